@@ -1,0 +1,291 @@
+Design review
+=============
+
+This is the project's table of review findings. The first table holds the findings of the
+plan's design review, R1 to R12, and the second the cases of a second review, S1 to S5
+(issue 6). Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Where that test is not built yet, the row names the step
+of the order of work in architecture.md that will build it, and the item stands in
+signoff/pending until then.
+
+Findings R1 to R12
+------------------
+
+R4 and R8 are built at step 1 and covered now. The measured CI run covers R7 and R12, and no
+test covers R11. The tests of the other findings belong to parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - term_d1_margin measured "X1 settled" in every evaluate. With no crosspoint on, X1
+       sits at the charge-shared level until D1 turns the keeper on, so the margin was
+       negative by construction at every corner.
+     - The row measures the slowest evaluate that discharges X1 (one crosspoint on, the
+       latest literal, the largest F load), from X1 falling through 10% of VDD to D1
+       crossing 50%. The evaluate that leaves X1 high is held by term_share_margin.
+     - The spec rows term_d1_margin and term_share_margin on the single-term slice, whose
+       bench step 6 builds. Not built yet. Both rows stand in signoff/pending. S2 adds the
+       literal's arrival time to term_d1_margin.
+   * - R2
+     - high
+     - In the block only three-state pull-downs drive F and L, so Icarus sees z. A true term
+       gives T = x, every output is x, make sim cannot pass and the pla_output_flip fault
+       has no clean baseline.
+     - The models that read a dynamic line take z as "not pulled down" (F !== 0, L === 0).
+       signoff's logic check drives 0 and 1 only, so the checked function is unchanged.
+     - make sim on the clean copy and the fault pla_output_flip, built at step 9. The models
+       come with fe_pterm and fe_oterm at steps 5 and 6. Not built yet. The fault stands in
+       signoff/pending. S4 and S5 change fe_pterm's model further.
+   * - R3
+     - high
+     - fe_pterm_nb and fe_inv_1 had no instance in the demonstrator, so signoff routed
+       ("uses every row cell") fails once the demonstrator replaces the test block.
+     - The routed block holds both single-term study slices, one with fe_pterm and one with
+       fe_pterm_nb, and architecture.md maps every row cell to its use in the block.
+     - signoff routed. Step 3 routes a test block of the cells drawn so far, and step 9
+       routes the demonstrator with the study slices. Not built yet. The routed check stands
+       in signoff/pending.
+   * - R4
+     - high
+     - make cells and make char wrote lef/, lib/ and verilog/ in place, so rebuilt compared
+       each file with itself. A stale committed LEF or Liberty could land, the Verilog
+       delays were never compared, and a failed char left a half-written lib/.
+     - Every target writes under build/ only. make views, which CI never runs, copies into
+       the committed folders. [[rebuilt]] pairs lef/, lib/ and verilog/ with their build/
+       twins, and the hand-written models stay apart in models/.
+     - Built at step 1 for lef/. signoff/feral.toml pairs lef/\*.lef with build/lef/\*.lef
+       under [[rebuilt]], and make views is the only writer of lef/. lib/ and verilog/ join
+       the pairing at step 2, when make char first writes them.
+   * - R5
+     - high
+     - fe_c2 had no reset. Three of the four power-up states of the two latch controllers
+       offer a result before any request, every later result comes one vector late, and
+       Icarus holds X forever.
+     - fe_c2 gains the active-low reset RN. One pin, RUN, resets every handshake C-element
+       while the configuration is written, and make sim starts from X and raises RUN after
+       the last configuration row.
+     - signoff logic on fe_c2 with RN (step 7) and make sim from X (step 9). Not built yet.
+       fe_c2 stands in signoff/pending.
+   * - R6
+     - high
+     - tt, ss and ff miss the worst case of the ratioed bit. A PMOS write of 0 against a fast
+       NMOS fails first at fs, and mismatch sampled at typical sees the largest margin. The
+       D1 race binds at ff and sf, not ss.
+     - The locked file adds the skewed corners fs_1p32V_m40C and sf_1p08V_125C. The cfgbit
+       and term rows run at five corners, the bit's mismatch is sampled at fs, and fe_dly's
+       first pair is sized where the D1 margin is least.
+     - The spec rows cfgbit_* (bench at step 4) and term_* (fe_pterm at step 5, the slice
+       bench at step 6) at five corners. Not built yet. The rows stand in signoff/pending.
+   * - R7
+     - high
+     - CI must end within 60 minutes. make char and make block at 10 minutes each on 8 cores
+       already filled the 20-minute target, and pooled work takes four times as long on 2
+       cores, about 80 minutes before signoff run.
+     - The budget is in core-minutes, 100 for the whole run (make char 40, signoff run 40,
+       make block 10, the rest 10), measured with JOBS=2 on two CPUs. Each arc's table
+       points are swept inside one ngspice run.
+     - The measured CI run, recorded under `CI time`_ with the run that made it.
+   * - R8
+     - high
+     - With 0.30 um rails a Via1 landing on the first 0.42 um track is 0.165 um from the
+       rail (M1.b is 0.18 um), so only four of the six inner tracks can carry access points.
+       The device budget was also overstated (1.72 to 1.78 um).
+     - Rails are 0.26 um, so a Via1 landing on the 0.42 um track keeps 0.185 um to the
+       rail. The device budget is 1.75 um (NMOS up to 0.70 um, PMOS up to 1.05 um), worked
+       in doc/template.md.
+     - Built at step 1. signoff drc and abutment on the five drawn cells, and
+       tests/test_template.py. feral/template.py also refuses a rail wider than the landing
+       allows. The count of access points per pin comes with feral/pinaccess.py (step 3,
+       issue 4), not built yet.
+   * - R9
+     - high
+     - mux4c_area_ratio at 0.50 allows 13 sites, but a pass-gate tree with select inverters
+       and a restoring buffer needs 16 sites (0.59).
+     - The goal was set to 0.60 before the specification was locked.
+     - signoff goals on fe_mux4c, drawn at step 8. Not built yet. The goal stands in
+       signoff/pending.
+   * - R10
+     - medium
+     - A self-loaded fanout-of-four delay does not depend on size, so a starved inverter
+       scores as well on delay as a full one and better on energy. The inverter rows
+       measured nothing.
+     - Each device under test is driven by sg13g2_inv_1 and loads four sg13g2_inv_1 (or
+       20 fF), at the typical corner. The energy target is 0.95.
+     - The spec rows kit_* through make compare, built at step 7. Not built yet. The rows
+       stand in signoff/pending.
+   * - R11
+     - medium
+     - Issues of the first order of work were several times three hours of work (the
+       characteriser alone had a runner, a Liberty writer, four arc kinds, three corners and
+       nine cells).
+     - The order of work has ten steps of about three hours. The characteriser starts with
+       fe_inv_1 at the typical corner, and a minimal routed block comes before the
+       sequential cells.
+     - No test or run covers it. The order of work in architecture.md is the fix, and each
+       step's size shows when it closes.
+   * - R12
+     - medium
+     - The old CI target (20 minutes on 8 cores) did not bound signoff run itself, which
+       simulates the arcs again, the spec rows at every corner, 30 mismatch samples and five
+       fault copies.
+     - signoff run has its own share of 40 core-minutes. The kit rows run at the typical
+       corner only and the balance rows at the three Liberty corners, each with its reason
+       in the locked file.
+     - The measured CI run, recorded under `CI time`_.
+
+Cases S1 to S5 of the second review
+-----------------------------------
+
+We judged each case by reasoning against architecture.md, the locked specification and the
+text of "An Asynchronous PLA with Improved Security Characteristics" (Oikonomakos and Moore).
+Nothing was simulated. Our copy of the paper holds its text and figure captions but not the
+figures, so the circuits of Figures 1, 4, 6 and 7 were checked only as far as the text
+describes them. The timings in the cases (150 ps, 300 ps, 400 ps, 250 ps) are the reviewer's
+examples, not measurements.
+
+All five cases hold. Each concerns parts not built yet (fe_pterm, fe_oterm, fe_dly, fe_c2,
+fe_rtzlat, the demonstrator and make sim), so each stands in signoff/pending under the key
+given in its row. doc/cells.md carries the rules as requirements on those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 22 28 24 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Judgement
+     - Rule it adds
+     - Status
+   * - S1
+     - high
+     - Back-to-back vectors. After a vector the input controller's output R is 0, its
+       acknowledge K is 1, the input latches hold the old literals, and the sender has
+       raised its next request. When K falls the latches start to clear, but R rises again
+       one fe_inv_1 and one fe_c2 later. An old literal still high discharges an X1 that
+       should stay high, and s or d is wrong. make sim passes because fe_pterm's model
+       recovers once F is released.
+     - Holds. The plan drives the input latches and the PLA with the same R, so nothing
+       orders the latches' return to zero before the next evaluate. The race sets
+       fe_rtzlat clearing a literal loaded by ten crosspoints and routed wire against one
+       inverter and one C-element. A discharged X1 cannot recover in evaluate, because the
+       precharge PMOS is off and the keeper MP2 stays off while X2 is high. The paper
+       treats the PLA as bundled data coming from an asynchronous latch (section 2) and
+       resets the latch outputs once Req_out and Ack_out are both 0 (section 3.1), but its
+       text gives no timing between that reset and the next request.
+     - The input controller raises REQ again only after every literal has returned to 0,
+       by completion detection on the literals or by a delay in the acknowledge path
+       characterised at five corners. Back-to-back vectors are simulated at transistor level
+       at five corners.
+     - Not built yet. fe_c2 comes at step 7, fe_rtzlat at step 8, the input controller and
+       make sim at step 9, and the routed block's simulation at step 10. Pending key
+       brief:case:S1_back_to_back_literals.
+   * - S2
+     - high
+     - The literal's arrival. term_d1_margin uses "the latest literal", but no document
+       gives its time after REQ and the slice has no input latch. A bench that raises the
+       literal with REQ passes, while in the block the input latch opens with REQ and then
+       drives ten crosspoints over routed wire. X1 then falls after D1 rises, T is wrongly 1
+       for that time, L is discharged and Y stays 1. fe_oterm's model returns to 0 when T
+       falls, which hides the error in make sim.
+     - Holds. The row's figure depends on when the literal arrives, and neither
+       architecture.md nor the locked row fixes that time. In the block one R opens the
+       input latch and starts the evaluate, so the literal always trails REQ by the
+       latch's delay and its routed load. Once L is discharged nothing restores it before
+       precharge. A matched delay from the latches' request to the PLA's REQ would serve S1
+       and S2 together, and it would be sized from the same figure.
+     - doc/cells.md states the latest literal arrival after REQ, measured on fe_rtzlat
+       with its full routed load at each corner. The term_d1_margin bench applies the
+       literal at that time, and the routed block is held to it. We also require fe_oterm's
+       model to keep L low once pulled down until REQ falls, as S4 requires of fe_pterm.
+     - Not built yet. The term_d1_margin bench comes at step 6, the figure at step 8, and
+       the routed block at steps 9 and 10. Pending key brief:case:S2_literal_arrival.
+   * - S3
+     - high
+     - The matched delay against the OR plane. The output latch takes Y and L when the
+       delayed request from fe_dly arrives, and before the OR plane evaluates Y = 0 and
+       L = 1 read as a valid 0. No row compares fe_dly's Y with fe_oterm's Y, the slice puts
+       one OR crosspoint on L where each main PLA output has ten and routed wire, and make
+       sim has only typical delays.
+     - Holds. term_d1_margin ends at D1 and dly_fast_pair is a ratio of two delays inside
+       fe_dly, so no row of the locked file bounds the OR plane's evaluate against the
+       matched delay. The latch takes a single-rail output and its complement, so it cannot
+       tell a line that has not evaluated from a 0. The margin is likely least at sf, where
+       slow NMOS pull-downs race the delay line.
+     - A row of the project's own in signoff/feral.toml, at five corners. With the largest
+       L load, stated in doc/cells.md, fe_oterm's Y settles before the delayed request from
+       fe_dly opens the output latch, with a positive margin.
+     - Not built yet. fe_oterm, fe_dly and the single-term bench come at step 6, and the
+       routed L nets are held to the stated load at steps 9 and 10. Pending key
+       brief:case:S3_or_plane_vs_matched_delay.
+   * - S4
+     - high
+     - The checker's complement of p. p reaches the checker straight from fe_oterm, and its
+       complement is 1 in precharge, while literals must start at 0. If the checker's REQ
+       rises before p settles, the term with a crosspoint on the complement of p is
+       discharged and stays low after p rises, so the faulty result s = 0, d = 0, p = 1
+       leaves check at 0. fe_pterm's model returns T to 1 once F is z again, so make sim
+       reports the planted fault as caught.
+     - Holds. Only s and d pass through return-to-zero latches, and architecture.md does
+       not say when the checker's REQ rises. The complement of p, whether taken from L or
+       from an inverter on Y, is 1 until p's line evaluates, which breaks the plan's own
+       monotonic rule for the checker. The paper also latches only s and d and feeds s, d
+       and p to the checker (section 4), and its text does not say when the checker
+       evaluates. An early complement only discharges more terms, so it hides faults and
+       never raises a false alarm. We add that the checker's literals must hold until the
+       checker precharges, because the main PLA's precharge returns L to 1 and would
+       discharge a checker term late in its evaluate.
+     - The checker's REQ rises only after s, d and p have settled. Its literals, including
+       the complement of p, are 0 in its precharge and keep their values through its
+       evaluate. fe_pterm's Verilog model keeps X1 discharged until REQ falls.
+     - Not built yet. The model comes with fe_pterm at step 5, and the checker's request
+       with the demonstrator netlist at step 9. Pending key
+       brief:case:S4_checker_complement_start.
+   * - S5
+     - high
+     - Product terms pulse at the start of precharge. REQ falls while D1 is still 1, X1
+       precharges in every term, and by the plan's function every T is 1 until D1 falls. In
+       the checker four OR crosspoints then pull L down against one precharge PMOS, and
+       check, which has no output latch, pulses to 1 after every correct vector.
+     - Holds. The paper describes the same window. In precharge the NAND is briefly fed two
+       1s, because X1 is precharged while the 0 has not yet reached D1 (section 2.1), and
+       network N1 draws its current in that window (section 2.2). The paper's output
+       latches register only while Req_internal and Req_out are both 1 (section 3.1,
+       Figure 7c), which hides the pulse on s and d but not on the unlatched check. Whether
+       check reaches a full 1 depends on the pulse's width against L's precharge device
+       and keeper, and nothing in the plan bounds it.
+     - T must not pulse during precharge. fe_pterm gates its output so that
+       T = REQ & D1 & F, or an equivalent gating that keeps X2, the keeper and the
+       balancing windows as they are. The gate must close before X2 can fall at the start
+       of precharge, at every corner. term_function fails if Y rises at any time in
+       precharge.
+     - Not built yet. fe_pterm is drawn with the gated function at step 5, term_function's
+       bench comes at step 6, and make sim at step 9. Pending key
+       brief:case:S5_precharge_term_pulse.
+
+S5 changes fe_pterm's function. architecture.md (Logic of the dynamic cells) writes it as
+T = D1 & (!REQ | F), and the model as T = D1 & (!REQ | (F !== 0)). When fe_pterm is drawn at
+step 5, its schematic, Liberty function and Verilog model carry T = REQ & D1 & F instead, and
+the model keeps X1 discharged until REQ falls (S4). The locked specification's term_function
+row, which judges T and Y in every evaluate and precharge, will be checked against the gated
+function. Its wording does not change, so the locked file stays as it is. The gating also
+changes what switches in the first part of precharge, so the balance rows judge the gated
+cell.
+
+CI time
+-------
+
+The budget is 100 core-minutes for .ci/run from a clean clone with an empty HOME, measured
+with JOBS=2 on two CPUs (taskset -c 0,1), so that the run ends within 60 minutes on a 2-core
+machine. Each issue enters its measured figure here, with the run that made it, and the
+README carries the same figure.
+
+.. CI-TIME: to be filled from the measured run

@@ -1,0 +1,90 @@
+"""Read a cell schematic (cells/NAME.spice) and write it as the kit's CDL."""
+
+import re
+from pathlib import Path
+
+DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+
+class SchematicError(ValueError):
+    pass
+
+
+class Schematic:
+    def __init__(self, name, ports, directions, devices):
+        self.name = name
+        self.ports = ports
+        self.directions = directions
+        self.devices = devices
+
+
+def read(path, name):
+    """The subcircuit NAME of a schematic file: ports, directions, devices."""
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"{path}: no such schematic")
+    ports = None
+    directions = {}
+    devices = []
+    inside = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2:
+                raise SchematicError(f"{path}:{number}: .subckt without a name")
+            inside = words[1] == name
+            if inside:
+                ports = words[2:]
+        elif not inside:
+            continue
+        elif head.startswith(".ends"):
+            break
+        elif head == "*.pininfo":
+            for item in words[1:]:
+                port, _, kind = item.partition(":")
+                if kind not in DIRECTIONS:
+                    raise SchematicError(f"{path}:{number}: pin kind '{kind}' of {port} is not I, O or B")
+                directions[port] = DIRECTIONS[kind]
+        elif head.startswith("*"):
+            continue
+        elif head.startswith("x"):
+            model = next((word for word in words[1:] if "=" not in word and word in DEVICE_MODELS), None)
+            if model is None:
+                raise SchematicError(f"{path}:{number}: {words[0]} is not an {' or '.join(DEVICE_MODELS)}")
+            nodes = words[1:words.index(model)]
+            if len(nodes) != 4:
+                raise SchematicError(f"{path}:{number}: {words[0]} has {len(nodes)} nodes, not 4")
+            params = {}
+            for word in words[words.index(model) + 1:]:
+                key, sign, value = word.partition("=")
+                if not sign:
+                    raise SchematicError(f"{path}:{number}: '{word}' is not key=value")
+                params[key.lower()] = value
+            devices.append((words[0], nodes, model, params))
+        else:
+            raise SchematicError(f"{path}:{number}: unexpected line '{line.strip()}'")
+    if ports is None:
+        raise SchematicError(f"{path}: no subcircuit {name}")
+    missing = [port for port in ports if port not in directions]
+    if missing:
+        raise SchematicError(f"{path}: *.PININFO gives no direction for {', '.join(missing)}")
+    return Schematic(name, ports, directions, devices)
+
+
+def to_cdl(schematic):
+    """The subcircuit in the kit's CDL form: M devices, *.PININFO."""
+    letters = {"INPUT": "I", "OUTPUT": "O", "INOUT": "B"}
+    lines = [f".SUBCKT {schematic.name} {' '.join(schematic.ports)}",
+             "*.PININFO " + " ".join(f"{port}:{letters[schematic.directions[port]]}"
+                                     for port in schematic.ports)]
+    for name, nodes, model, params in schematic.devices:
+        device = "M" + re.sub(r"^[xX]", "", name)
+        words = [device, *nodes, model]
+        words += [f"{key}={value}" for key, value in params.items()]
+        lines.append(" ".join(words))
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"

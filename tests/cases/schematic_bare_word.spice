@@ -1,0 +1,6 @@
+* case_cell: XMN carries a bare word after its model.
+.subckt case_cell A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+XMN Y A VSS VSS sg13_lv_nmos w=0.70u l=0.13u fast
+XMP Y A VDD VDD sg13_lv_pmos w=1.05u l=0.13u ng=1 m=1
+.ends case_cell

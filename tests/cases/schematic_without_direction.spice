@@ -1,0 +1,6 @@
+* case_cell: *.PININFO gives no direction for Y.
+.subckt case_cell A Y VDD VSS
+*.PININFO A:I VDD:B VSS:B
+XMN Y A VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
+XMP Y A VDD VDD sg13_lv_pmos w=1.05u l=0.13u ng=1 m=1
+.ends case_cell
