@@ -288,4 +288,8 @@ with JOBS=2 on two CPUs (taskset -c 0,1), so that the run ends within 60 minutes
 machine. Each issue enters its measured figure here, with the run that made it, and the
 README carries the same figure.
 
-.. CI-TIME: to be filled from the measured run
+For this landing we ran ``.ci/run`` on a clean clone of commit 67b8958 with an empty HOME, under
+``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOFF OPEN, every open item on the pending list)
+after 1 min 32 s of wall time and 1 min 54 s of user time, which is 3.1 core-minutes of the 100
+allowed. make test took 92 s of it, with pytest's 46 tests taking 1.4 s of that. Neither
+make char nor make block exists yet, so their shares are unused.

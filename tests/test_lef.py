@@ -110,6 +110,5 @@ def test_gds_without_the_cell_fails(tmp_path, ports):
 
 
 def test_garbled_gds_fails(cases, ports):
-    # gdstk raises OSError("Error reading input file."), which does not name the file.
-    with pytest.raises((LefError, OSError)):
-        lef.macro_lef(cases / "garbled_layout.gds", ports)
+    with pytest.raises(LefError, match="garbled_layout.txt: cannot read GDS"):
+        lef.macro_lef(cases / "garbled_layout.txt", ports)

@@ -61,4 +61,6 @@ rows of fe_tap and the fill cells; signoff's lvs judges those cells.
 ## CI
 
 `.ci/run` checks that the machine's EDA tools are present, installs what is missing from Debian,
-runs `make test` and prints signoff/pending. Its time is recorded in doc/design_review.rst.
+runs `make test` and prints signoff/pending. On a clean clone of commit 67b8958 with an empty HOME,
+under `taskset -c 0,1` with JOBS=2, it ended green in 1 min 32 s (3.1 core-minutes of the 100 the
+plan allows); doc/design_review.rst records each issue's run.
