@@ -155,8 +155,9 @@ gate, Cnt.f and the source contacts. The sources run to the rails on Metal1.
 | A | (0.24, 1.26), (0.72, 1.26) |
 | Y | (1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10) |
 
-These positions are worked by hand from the shapes. feral/pinaccess.py, which counts them from the
-LEF with the Metal2 landing rule, comes with the routed test block (issue 4).
+We worked these positions out from the shapes above; no program has counted them yet.
+feral/pinaccess.py, which counts them from the LEF with the Metal2 landing rule, comes with the
+routed test block (issue 4).
 
 ## Results on the drawn cells
 
