@@ -75,3 +75,23 @@ def test_inverter_cdl_matches_lef(built):
     lef_pins = re.findall(r"^\s*PIN (\S+)$", (built / "cells" / "fe_inv_1.lef").read_text(),
                           re.MULTILINE)
     assert ports == lef_pins
+
+
+# Rows for the kit's own checks
+def test_row_places_the_cell_between_two_taps(built):
+    gen.write_row("fe_inv_1", built)
+    netlist = (built / "rows" / "row_fe_inv_1.cdl").read_text()
+    assert "XLEFT VDD VSS fe_tap" in netlist and "XRIGHT VDD VSS fe_tap" in netlist
+    assert "XCELL A Y VDD VSS fe_inv_1" in netlist
+    assert (built / "rows" / "row_fe_inv_1.gds").is_file()
+
+
+def test_row_of_unknown_cell_fails(built):
+    with pytest.raises(gen.GenError, match="unknown cell 'nosuchcell'"):
+        gen.write_row("nosuchcell", built)
+
+
+def test_row_without_merged_gds_fails(tmp_path):
+    with pytest.raises(gen.GenError, match="no merged GDS"):
+        gen.write_row("fe_inv_1", tmp_path)
+    assert not (tmp_path / "rows").exists()
