@@ -20,6 +20,7 @@ import gdstk
 
 from feral import lef, schematic
 from feral.cells import CELLS, GENERATORS
+from feral.rules import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
 TIMESTAMP = datetime.datetime(2026, 1, 1)
@@ -80,7 +81,7 @@ def build_all(build):
             shutil.copyfile(cells_dir / f"{name}.lef", stage / "lef" / f"{name}.lef")
             cdl.append(schematic.to_cdl(sch))
             verilog.append(model_path(name).read_text())
-        (stage / "lef" / "feral_site.lef").write_text(HEADER + "\n" + lef.site_lef() + "END LIBRARY\n")
+        (stage / "lef" / "feral_site.lef").write_text(lef.library_lef([lef.site_lef()], HEADER))
         (stage / "lef" / "feral.lef").write_text(
             lef.library_lef([lef.site_lef(), *macros], HEADER))
         (stage / "cdl" / "feral.cdl").write_text("\n".join(cdl))
@@ -103,11 +104,13 @@ def write_row(name, build):
     if not merged.is_file():
         raise GenError(f"feral-gen: {merged}: no merged GDS; run feral-gen --all first")
     cells = {cell.name: cell for cell in gdstk.read_gds(str(merged)).cells}
+    boundary = LAYERS["prBoundary"]
     row = gdstk.Cell(f"row_{name}")
     x = 0
     for part in (TAP, name, TAP):
         row.add(gdstk.Reference(cells[part], (x, 0)))
-        x += GENERATORS[part]().width
+        outline = cells[part].get_polygons(layer=boundary[0], datatype=boundary[1])
+        x += outline[0].bounding_box()[1][0]
     sch = schematic.read(ROOT / "cells" / f"{name}.spice", name)
     tap = schematic.read(ROOT / "cells" / f"{TAP}.spice", TAP)
     ports = " ".join(sch.ports)

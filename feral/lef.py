@@ -40,11 +40,8 @@ def _shape_lines(polygon, indent):
 
 
 def site_lef():
+    """The SITE block of FeralSite."""
     return "\n".join([
-        "VERSION 5.8 ;",
-        'BUSBITCHARS "[]" ;',
-        'DIVIDERCHAR "/" ;',
-        "",
         f"SITE {t.SITE_NAME}",
         "  CLASS CORE ;",
         "  SYMMETRY X Y ;",

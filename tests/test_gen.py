@@ -95,3 +95,9 @@ def test_row_without_merged_gds_fails(tmp_path):
     with pytest.raises(gen.GenError, match="no merged GDS"):
         gen.write_row("fe_inv_1", tmp_path)
     assert not (tmp_path / "rows").exists()
+
+
+def test_merged_lef_has_one_header(built):
+    merged = (built / "lef" / "feral.lef").read_text()
+    assert merged.count("VERSION 5.8 ;") == 1
+    assert merged.count("SITE FeralSite\n") == 1
