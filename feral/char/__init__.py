@@ -1,0 +1,1 @@
+"""The FERAL characteriser: ngspice benches on extracted netlists, Liberty and Verilog writers."""

@@ -1,0 +1,5 @@
+import sys
+
+from feral.char.run import main
+
+sys.exit(main())

@@ -1,0 +1,184 @@
+"""ngspice decks of the characteriser, one per run, each sweeping its points in a .control block.
+
+Nets of the test bench carry the cell's port names in lower case. Inputs are driven by PWL
+sources named vin_PIN, outputs loaded by capacitors named cload_PIN, and the supplies are vvdd
+and vvss. Every input edge is a straight ramp whose 20% to 80% part takes the table's slew, as
+signoff's own re-simulation drives it.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+LOW, HIGH = 0.2, 0.8  # slew thresholds (share of the swing)
+MIDDLE = 0.5  # delay thresholds
+START_NS = 0.1
+SETTLE_SHARE = 0.02  # an output ends a window this close to its rail
+TAIL_NS = 0.001  # leakage is read just before a window ends
+OVERRUN_NS = 0.05  # the tran runs past the last window, so that its end is inside
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclass
+class Bench:
+    """A cell in its test bench at one corner."""
+    cell: str
+    ports: list
+    inputs: list
+    outputs: list
+    netlist: Path
+    corner: object
+    kit: Path
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def header(self, title):
+        models = self.kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+        lines = [f"* {title}",
+                 f".lib {models} {self.corner.section}",
+                 f".include {self.netlist}",
+                 f".temp {self.corner.temp}",
+                 # Tighten reltol: at the default a point stopped on 'Timestep too small' at a
+                 # PWL breakpoint. The printed figures agree with the default's to 6 digits.
+                 ".option reltol=1e-4",
+                 f"xdut {' '.join(port.lower() for port in self.ports)} {self.cell}",
+                 f"vvdd vdd 0 {self.vdd}",
+                 "vvss vss 0 0"]
+        lines += [f"vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.inputs]
+        lines += [f"cload_{pin.lower()} {pin.lower()} 0 1f" for pin in self.outputs]
+        return lines
+
+
+def ramp_ns(slew_ns):
+    return slew_ns / (HIGH - LOW)
+
+
+def level(values, pin, vdd):
+    return vdd if values[pin] else 0.0
+
+
+def constant(pin, volts):
+    return f"alter @vin_{pin.lower()}[pwl] = [ 0 {volts:.6g} 1 {volts:.6g} ]"
+
+
+def leakage_deck(bench, states):
+    """DC operating point in each input state; prints leak_K (W) for state K.
+
+    The power is that of every source, VDD and the inputs held high: gate leakage drawn
+    through an input is the cell's too.
+    """
+    lines = bench.header(f"{bench.cell}: leakage at {bench.corner.name}") + [".control"]
+    for number, state in enumerate(states):
+        lines += [constant(pin, level(state, pin, bench.vdd)) for pin in bench.inputs]
+        drawn = [f"{bench.vdd} * i(vvdd)"] + [f"{bench.vdd} * i(vin_{pin.lower()})"
+                                             for pin in bench.inputs if state[pin]]
+        lines += ["op", f"let leak = -({' + '.join(drawn)})", f'echo "feral leak_{number} = $&leak"',
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", [f"leak_{number}" for number in range(len(states))]
+
+
+def _edge_pair(bench, arc, slew_ns, load_pf, hold_ns):
+    """Times and sources for one rise and one fall of the arc's input, other inputs held."""
+    vdd = bench.vdd
+    ramp = ramp_ns(slew_ns)
+    first = START_NS
+    second = first + ramp + hold_ns
+    end = second + ramp + hold_ns
+    pwl = (f"[ 0 0 {first:.6g}n 0 {first + ramp:.6g}n {vdd} {second:.6g}n {vdd} "
+           f"{second + ramp:.6g}n 0 ]")
+    lines = [f"alter @vin_{arc.pin.lower()}[pwl] = {pwl}"]
+    lines += [constant(pin, vdd if value else 0.0) for pin, value in arc.side]
+    lines += [f"alter cload_{pin.lower()} = {load_pf if pin == arc.output else 0.0:.6g}p"
+              for pin in bench.outputs]
+    return lines, first, second, end
+
+
+def output_edges(sense):
+    """Output edge after the input's rise, then after its fall."""
+    return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+
+
+FIGURES = ("delay", "slew", "charge", "leak", "input", "final")
+
+
+def transition_deck(bench, points, hold_ns, step_ns, title):
+    """One tran per point (arc, slew ns, load pF): the arc's input rises, then falls.
+
+    Prints per point and edge the delay and slew (s), the charge from VDD and the input's
+    charge (C), the leakage current at the end of the window (A) and the output's final
+    voltage. hold_ns(slew, load) and step_ns(slew, load) give each window's length after the
+    ramp and the largest time step.
+    """
+    vdd = bench.vdd
+    lines = bench.header(f"{bench.cell}: {title} at {bench.corner.name}") + [".control"]
+    names = []
+    for number, (arc, slew, load) in enumerate(points):
+        pin, out = arc.pin.lower(), arc.output.lower()
+        edges_, first, second, end = _edge_pair(bench, arc, slew, load, hold_ns(slew, load))
+        step = step_ns(slew, load)
+        lines += edges_ + [f"tran {step:.6g}n {end + OVERRUN_NS:.6g}n 0 {step:.6g}n"]
+        windows = [(first, second, "rise", output_edges(arc.sense)[0]),
+                   (second, end, "fall", output_edges(arc.sense)[1])]
+        for edge, (start, stop, into, out_edge) in enumerate(windows):
+            tag = f"{number}_{edge}"
+            low, high = (LOW, HIGH) if out_edge == "rise" else (HIGH, LOW)
+            lines += [
+                f"meas tran delay_{tag} trig v({pin}) val={MIDDLE * vdd:.6g} {into}=1 "
+                f"targ v({out}) val={MIDDLE * vdd:.6g} {out_edge}=1",
+                f"meas tran slew_{tag} trig v({out}) val={low * vdd:.6g} {out_edge}=1 "
+                f"targ v({out}) val={high * vdd:.6g} {out_edge}=1",
+                f"meas tran charge_{tag} integ i(vvdd) from={start:.6g}n to={stop:.6g}n",
+                f"meas tran leak_{tag} find i(vvdd) at={stop - TAIL_NS:.6g}n",
+                f"meas tran input_{tag} integ i(vin_{pin}) from={start:.6g}n to={stop:.6g}n",
+                f"meas tran final_{tag} find v({out}) at={stop:.6g}n",
+            ]
+            for figure in FIGURES:
+                lines.append(f'echo "feral {figure}_{tag} = $&{figure}_{tag}"')
+                names.append(f"{figure}_{tag}")
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+@dataclass
+class Edge:
+    """What one output edge of one point gives: seconds, farads, joules."""
+    input_edge: str
+    output_edge: str
+    delay: float
+    slew: float
+    energy: float
+    capacitance: float
+
+
+def edges(bench, points, figures, hold_ns):
+    """Per point, its two edges with internal energy and input capacitance worked out.
+
+    Internal energy is the energy from VDD over the window, less the leakage read at its end,
+    less the load's C V^2 where the output rises (Liberty's convention, and signoff's).
+    """
+    vdd = bench.vdd
+    result = []
+    for number, (arc, slew, load) in enumerate(points):
+        window = (ramp_ns(slew) + hold_ns(slew, load)) * 1e-9
+        pair = []
+        for edge, into in enumerate(("rise", "fall")):
+            tag = f"{number}_{edge}"
+            out_edge = output_edges(arc.sense)[edge]
+            final = figures[f"final_{tag}"]
+            rail = vdd if out_edge == "rise" else 0.0
+            if abs(final - rail) > SETTLE_SHARE * vdd:
+                raise ValueError(f"{bench.cell} {arc.pin} to {arc.output} at slew {slew} ns, load "
+                                 f"{load} pF: {arc.output} ends the window at {final:.4g} V, not "
+                                 f"settled at {rail} V")
+            supplied = -vdd * figures[f"charge_{tag}"]
+            leakage = -vdd * figures[f"leak_{tag}"] * window
+            stored = load * 1e-12 * vdd * vdd if out_edge == "rise" else 0.0
+            charge = figures[f"input_{tag}"]
+            capacitance = (-charge if into == "rise" else charge) / vdd
+            pair.append(Edge(into, out_edge, figures[f"delay_{tag}"], figures[f"slew_{tag}"],
+                             supplied - leakage - stored, capacitance))
+        result.append(pair)
+    return result

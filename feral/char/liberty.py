@@ -1,0 +1,232 @@
+"""The Liberty writer: header, cells with area, supply pins, functions, tables.
+
+Units are the kit's: ns, pF, V, uA, pW, kohm; energies are in pJ (1 V x 1 pF).
+"""
+
+import math
+from dataclasses import dataclass, field
+
+from feral.char.tables import SLEWS
+
+TEMPLATE = "delay_template"
+POWER_TEMPLATE = "energy_template"
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def number(value):
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"'{value}' is not a finite number")
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+@dataclass
+class Table:
+    """Values over index_1 (input slew, ns) and index_2 (load, pF)."""
+    name: str
+    index_1: tuple
+    index_2: tuple
+    values: list
+
+    def check(self):
+        for label, index in (("index_1", self.index_1), ("index_2", self.index_2)):
+            if not index:
+                raise LibertyError(f"{self.name}: {label} is empty")
+            for value in index:
+                number(value)
+            if any(later <= earlier for earlier, later in zip(index, index[1:])):
+                raise LibertyError(f"{self.name}: {label} {list(index)} does not increase")
+        if len(self.values) != len(self.index_1):
+            raise LibertyError(f"{self.name}: {len(self.values)} rows for {len(self.index_1)} "
+                               f"slews")
+        for row, values in enumerate(self.values):
+            if len(values) != len(self.index_2):
+                raise LibertyError(f"{self.name}: row {row} has {len(values)} points for "
+                                   f"{len(self.index_2)} loads")
+            for column, value in enumerate(values):
+                if value is None:
+                    raise LibertyError(f"{self.name}: no value at slew {self.index_1[row]} ns, "
+                                       f"load {self.index_2[column]} pF")
+                try:
+                    number(value)
+                except LibertyError as error:
+                    raise LibertyError(f"{self.name}: at slew {self.index_1[row]} ns, load "
+                                       f"{self.index_2[column]} pF: {error}") from None
+
+    @classmethod
+    def from_points(cls, name, index_1, index_2, points, scale=1.0):
+        """A table from a dict (slew, load) -> value; a point left out stays None."""
+        values = [[None if (slew, load) not in points else points[(slew, load)] * scale
+                   for load in index_2] for slew in index_1]
+        return cls(name, tuple(index_1), tuple(index_2), values)
+
+    def at(self, row, column):
+        return self.values[row][column]
+
+    def lines(self, indent, template):
+        self.check()
+        pad = " " * indent
+        rows = [", ".join(number(value) for value in row) for row in self.values]
+        text = [f"{pad}{self.name} ({template}) {{",
+                f"{pad}  index_1 (\"{', '.join(number(v) for v in self.index_1)}\");",
+                f"{pad}  index_2 (\"{', '.join(number(v) for v in self.index_2)}\");",
+                f"{pad}  values ( \\"]
+        endings = [", \\"] * (len(rows) - 1) + [" \\"]
+        text += [f"{pad}    \"{row}\"{ending}" for row, ending in zip(rows, endings)]
+        text += [f"{pad}  );", f"{pad}}}"]
+        return text
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    sense: str
+    cell_rise: Table
+    rise_transition: Table
+    cell_fall: Table
+    fall_transition: Table
+    rise_power: Table
+    fall_power: Table
+
+
+@dataclass
+class Output:
+    name: str
+    function: str
+    max_capacitance: float
+    min_capacitance: float
+    timings: list = field(default_factory=list)
+
+
+@dataclass
+class Input:
+    name: str
+    rise_capacitance: float
+    fall_capacitance: float
+    rise_range: tuple
+    fall_range: tuple
+
+    @property
+    def capacitance(self):
+        return (self.rise_capacitance + self.fall_capacitance) / 2
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    supplies: tuple = ("VDD", "VSS")
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    leakage: list = field(default_factory=list)  # (when, pW)
+    attributes: dict = field(default_factory=dict)
+
+
+def _cell_lines(cell):
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};"]
+    lines += [f"    {key} : {value};" for key, value in cell.attributes.items()]
+    if cell.leakage:
+        mean = sum(value for _, value in cell.leakage) / len(cell.leakage)
+        lines.append(f"    cell_leakage_power : {number(mean)};")
+        for when, value in cell.leakage:
+            lines += ["    leakage_power () {", f"      value : {number(value)};",
+                      f"      when : \"{when}\";", "    }"]
+    for supply in cell.supplies:
+        kind = "primary_power" if supply == "VDD" else "primary_ground"
+        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
+                  f"      pg_type : {kind};", "    }"]
+    for pin in cell.outputs:
+        lines += [f"    pin ({pin.name}) {{", "      direction : output;",
+                  f"      function : \"{pin.function}\";",
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      min_capacitance : {number(pin.min_capacitance)};",
+                  f"      max_capacitance : {number(pin.max_capacitance)};"]
+        for timing in pin.timings:
+            lines += ["      timing () {", f"        related_pin : \"{timing.related_pin}\";",
+                      f"        timing_sense : {timing.sense};",
+                      "        timing_type : combinational;"]
+            for table in (timing.cell_rise, timing.rise_transition, timing.cell_fall,
+                          timing.fall_transition):
+                lines += table.lines(8, TEMPLATE)
+            lines += ["      }", "      internal_power () {",
+                      f"        related_pin : \"{timing.related_pin}\";"]
+            lines += timing.rise_power.lines(8, POWER_TEMPLATE)
+            lines += timing.fall_power.lines(8, POWER_TEMPLATE)
+            lines.append("      }")
+        lines.append("    }")
+    for pin in cell.inputs:
+        lines += [f"    pin ({pin.name}) {{", "      direction : input;",
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      max_transition : {number(SLEWS[-1])};",
+                  f"      capacitance : {number(pin.capacitance)};",
+                  f"      rise_capacitance : {number(pin.rise_capacitance)};",
+                  f"      rise_capacitance_range ({number(pin.rise_range[0])}, "
+                  f"{number(pin.rise_range[1])});",
+                  f"      fall_capacitance : {number(pin.fall_capacitance)};",
+                  f"      fall_capacitance_range ({number(pin.fall_range[0])}, "
+                  f"{number(pin.fall_range[1])});",
+                  "    }"]
+    lines.append("  }")
+    return lines
+
+
+def library(name, corner, cells, header):
+    """The whole Liberty file as text."""
+    if not cells:
+        raise LibertyError(f"{name}: no cells")
+    slews = ", ".join(number(value) for value in SLEWS)
+    lines = [f"/* {line} */" for line in header] + [
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1, pf);",
+        "  current_unit : \"1uA\";",
+        "  leakage_power_unit : \"1pW\";",
+        "  pulling_resistance_unit : \"1kohm\";",
+        "  time_unit : \"1ns\";",
+        "  voltage_unit : \"1V\";",
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.002;",
+        "  default_input_pin_cap : 0.002;",
+        "  default_output_pin_cap : 0;",
+        f"  default_max_transition : {number(SLEWS[-1])};",
+        "  input_threshold_pct_fall : 50;",
+        "  input_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  slew_derate_from_library : 1;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {number(corner.temp)};",
+        f"  nom_voltage : {number(corner.vdd)};",
+        f"  voltage_map (VDD, {number(corner.vdd)});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {number(corner.temp)};",
+        f"    voltage : {number(corner.vdd)};",
+        "  }",
+        f"  default_operating_conditions : {name};",
+        f"  lu_table_template ({TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 (\"{slews}\");",
+        "    index_2 (\"0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3\");",
+        "  }",
+        f"  power_lut_template ({POWER_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 (\"{slews}\");",
+        "    index_2 (\"0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3\");",
+        "  }",
+    ]
+    for cell in cells:
+        lines += _cell_lines(cell)
+    lines.append("}")
+    return "\n".join(lines) + "\n"

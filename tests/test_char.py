@@ -1,0 +1,305 @@
+"""The characteriser's parts: functions and arcs, table picks, the ngspice runner, the writers."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from feral.char import liberty, logic, tables, verilog
+from feral.char.corners import CORNERS
+from feral.char.ngspice import SimulationError, parse, run
+from feral.char.run import CharError, characterise, main
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# Functions and arcs
+def test_inverter_has_one_negative_arc():
+    assert logic.arcs(["A"], "!A", "Y") == [logic.Arc("A", "Y", (), "negative_unate")]
+
+
+def test_nand_arcs_hold_the_other_input_high():
+    found = logic.arcs(["A", "B"], "!(A&B)", "Y")
+    assert [(arc.pin, arc.side, arc.sense) for arc in found] == [
+        ("A", (("B", True),), "negative_unate"), ("B", (("A", True),), "negative_unate")]
+    assert found[0].when == "B"
+
+
+def test_xor_is_non_unate():
+    senses = [arc.sense for arc in logic.arcs(["A", "B"], "A^B", "Y") if arc.pin == "A"]
+    assert sorted(senses) == ["negative_unate", "positive_unate"]
+    assert logic.timing_sense(senses) == "non_unate"
+
+
+@pytest.mark.parametrize("text, values, expected", [
+    ("A'", {"A": True}, False),
+    ("A B", {"A": True, "B": False}, False),
+    ("A+B", {"A": False, "B": True}, True),
+    ("!(A*B)|C", {"A": True, "B": True, "C": False}, False),
+    ("A^1", {"A": True}, False),
+])
+def test_function_forms(text, values, expected):
+    assert logic.evaluate(logic.parse(text), values) is expected
+
+
+@pytest.mark.parametrize("text", ["", "A&", "(A", "A)", "A $ B", "!"])
+def test_garbled_function_fails(text):
+    with pytest.raises(logic.FunctionError):
+        logic.parse(text)
+
+
+def test_function_of_a_pin_that_is_no_input_fails():
+    with pytest.raises(logic.FunctionError, match="reads B"):
+        logic.arcs(["A"], "A&B", "Y")
+
+
+def test_output_that_follows_no_input_fails():
+    with pytest.raises(logic.FunctionError):
+        logic.timing_sense([])
+
+
+# Table indexes
+def test_loads_scale_with_max_capacitance():
+    index = tables.loads(0.5)
+    assert index[0] == tables.LEAST_LOAD and index[-1] == 0.5 and len(index) == 7
+    assert list(index) == sorted(set(index))
+
+
+@pytest.mark.parametrize("max_capacitance", [0.0128, 0.01])
+def test_loads_refuse_a_max_capacitance_below_the_least_load(max_capacitance):
+    # 0.0128 x 0.078 is just under 0.001 pF
+    with pytest.raises(tables.TableError):
+        tables.loads(max_capacitance)
+
+
+def test_loads_just_above_the_least_load():
+    assert tables.loads(0.013)[1] > tables.LEAST_LOAD
+
+
+def test_midpoints_interleave():
+    assert tables.with_midpoints((1.0, 2.0, 4.0)) == (1.0, 1.5, 2.0, 3.0, 4.0)
+
+
+def bent_table(middle_value):
+    """A table linear in both axes but for one value at slew 1.5, load 10."""
+    fine = ((1.0, 1.5, 2.0), (10.0, 15.0, 20.0))
+    values = {(slew, load): slew + load / 100 for slew in fine[0] for load in fine[1]}
+    values[(1.5, 10.0)] = middle_value
+    return fine, values
+
+
+def test_a_linear_table_gains_no_point():
+    fine, values = bent_table(1.6)
+    assert tables.refine(fine, [values]) == ((1.0, 2.0), (10.0, 20.0))
+
+
+def test_a_bend_just_past_the_limit_gains_its_point():
+    # Interpolation gives 1.6; 2.5% of 1.642 is 0.04105
+    fine, values = bent_table(1.642)
+    assert tables.refine(fine, [values]) == ((1.0, 1.5, 2.0), (10.0, 20.0))
+
+
+def test_a_bend_just_inside_the_limit_gains_none():
+    fine, values = bent_table(1.64)
+    assert tables.refine(fine, [values]) == ((1.0, 2.0), (10.0, 20.0))
+
+
+def test_bend_of_a_small_value_is_judged_in_ns():
+    fine = ((1.0, 1.5, 2.0), (10.0, 20.0))
+    values = {(slew, load): 0.0 for slew in fine[0] for load in fine[1]}
+    values[(1.5, 10.0)] = 0.0009
+    assert tables.bends(fine, values, 0) == []
+    values[(1.5, 10.0)] = 0.0011
+    assert tables.bends(fine, values, 0) == [1.5]
+
+
+def test_bend_without_a_simulated_point_fails():
+    fine, values = bent_table(1.6)
+    del values[(1.5, 20.0)]
+    with pytest.raises(tables.TableError, match="no simulated value"):
+        tables.bends(fine, values, 0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_picks_the_larger_delay_in_either_order(order):
+    states = [{(1, 1): 2.0, (1, 2): 5.0}, {(1, 1): 3.0, (1, 2): 4.0}]
+    picked = tables.slowest([states[index] for index in order])
+    assert picked == {(1, 1): 3.0, (1, 2): 5.0}
+
+
+def test_slowest_of_tables_over_other_points_fails():
+    with pytest.raises(tables.TableError):
+        tables.slowest([{(1, 1): 1.0}, {(1, 2): 1.0}])
+    with pytest.raises(tables.TableError):
+        tables.slowest([])
+
+
+@pytest.mark.parametrize("values", [[0.4, 0.3], [0.3, 0.4]])
+def test_least_picks_the_smaller_limit_in_either_order(values):
+    assert tables.least(values) == 0.3
+
+
+@pytest.mark.parametrize("values", [[], [0.3, math.nan], [0.3, None]])
+def test_least_of_nothing_or_garbage_fails(values):
+    with pytest.raises(tables.TableError):
+        tables.least(values)
+
+
+@pytest.mark.parametrize("points", [[(1.0, 1.0), (2.0, 3.0), (4.0, 7.0)],
+                                    [(4.0, 7.0), (2.0, 3.0), (1.0, 1.0)]])
+def test_crossing_interpolates_between_the_samples_around_it(points):
+    assert tables.crossing(points, 5.0) == pytest.approx(3.0)
+
+
+def test_crossing_never_reached_fails():
+    with pytest.raises(tables.TableError, match="never reach"):
+        tables.crossing([(1.0, 1.0), (2.0, 2.0)], 2.5)
+
+
+# The ngspice runner
+def test_parse_reads_figures():
+    assert parse("feral a = 1.5E-12\nnoise\nferal b = 2\n", ["a", "b"]) == {"a": 1.5e-12, "b": 2.0}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("feral a = 1\n", "printed no measure b"),
+    ("feral a = 1\nferal b = \n", "b is '', not a number"),
+    ("feral a = 1\nferal b = nan\n", "b is nan"),
+    ("Error: measure  b  trig(TARG) : out of interval\nferal a = 1\nferal b = 2\n", "out of interval"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\nferal a = 1\nferal b = 2\n", "too small"),
+])
+def test_parse_refuses(log, message):
+    with pytest.raises(SimulationError, match=message):
+        parse(log, ["a", "b"])
+
+
+def test_run_returns_the_printed_figure(tmp_path, cases, kit):
+    figures = run((cases / "ngspice_divider.sp").read_text(), tmp_path, kit, ["middle"])
+    assert figures["middle"] == pytest.approx(0.6)
+
+
+def test_run_without_the_measure_fails(tmp_path, cases, kit):
+    with pytest.raises(SimulationError, match="printed no measure bottom"):
+        run((cases / "ngspice_divider.sp").read_text(), tmp_path, kit, ["middle", "bottom"])
+
+
+@pytest.mark.parametrize("case", ["ngspice_no_operating_point.sp", "ngspice_timestep_too_small.sp"])
+def test_run_that_does_not_converge_fails(tmp_path, cases, case, kit):
+    with pytest.raises(SimulationError):
+        run((cases / case).read_text(), tmp_path, kit)
+
+
+# The Liberty writer
+def table(values):
+    return liberty.Table("cell_rise", (0.1, 0.2), (0.001, 0.01), values)
+
+
+def test_table_lines_hold_every_point():
+    text = "\n".join(table([[1.0, 2.0], [3.0, 4.0]]).lines(0, "delay_template"))
+    assert '"1, 2", \\' in text and '"3, 4" \\' in text
+
+
+@pytest.mark.parametrize("values, message", [
+    ([[1.0, None], [3.0, 4.0]], "no value at slew 0.1 ns, load 0.01 pF"),
+    ([[1.0, 2.0], [3.0]], "row 1 has 1 points"),
+    ([[1.0, 2.0]], "1 rows for 2 slews"),
+    ([[1.0, math.nan], [3.0, 4.0]], "not a finite number"),
+])
+def test_table_with_a_missing_or_bad_point_fails(values, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        table(values).check()
+
+
+def test_table_from_points_leaves_a_missing_point_out():
+    points = {(0.1, 0.001): 1.0, (0.1, 0.01): 2.0, (0.2, 0.001): 3.0}
+    with pytest.raises(liberty.LibertyError, match="no value at slew 0.2 ns, load 0.01 pF"):
+        liberty.Table.from_points("cell_rise", (0.1, 0.2), (0.001, 0.01), points).check()
+
+
+def test_table_index_that_does_not_increase_fails():
+    with pytest.raises(liberty.LibertyError, match="does not increase"):
+        liberty.Table("cell_rise", (0.2, 0.1), (0.001, 0.01), [[1, 2], [3, 4]]).check()
+
+
+def test_library_without_cells_fails():
+    with pytest.raises(liberty.LibertyError):
+        liberty.library("feral_typ", CORNERS["typ"], [], ["header"])
+
+
+def test_library_header_and_supplies():
+    text = liberty.library("feral_typ_1p20V_25C", CORNERS["typ"],
+                           [liberty.Cell("fe_fill_1", 1.4112, attributes={"dont_use": "true"})],
+                           ["written by a test"])
+    assert text.startswith("/* written by a test */\nlibrary (feral_typ_1p20V_25C) {")
+    for line in ("nom_voltage : 1.2;", "voltage_map (VDD, 1.2);", "slew_lower_threshold_pct_rise : 20;",
+                 "area : 1.4112;", "pg_pin (VSS) {", "dont_use : true;"):
+        assert line in text
+
+
+# The Verilog with specify delays
+def timing_cell(rise_values, fall_values):
+    slews = tables.SLEWS[:3]
+    loads = tables.loads(0.5)[:3]
+    made = {name: liberty.Table(name, slews, loads, values) for name, values in (
+        ("cell_rise", rise_values), ("cell_fall", fall_values), ("rise_transition", rise_values),
+        ("fall_transition", fall_values), ("rise_power", rise_values), ("fall_power", fall_values))}
+    pin = liberty.Output("Y", "!A", 0.5, 0.001, [liberty.Timing("A", "negative_unate", **made)])
+    return liberty.Cell("fe_inv_1", 4.2336, outputs=[pin])
+
+
+MODEL = "module fe_inv_1 (A, Y);\n  input A;\n  output Y;\n  assign Y = ~A;\nendmodule\n"
+
+
+def test_specify_takes_the_stated_entry():
+    rise = [[1, 2, 3], [4, 5, 6], [7, 8, 9]]
+    fall = [[11, 12, 13], [14, 15, 16], [17, 18, 19]]
+    text = verilog.with_delays(MODEL, timing_cell(rise, fall), "models/fe_inv_1.v", "lib/x.lib")
+    # Row 1 is slew 0.0966 ns and column 1 the load 0.039 pF (0.078 of 0.5 pF)
+    assert "(A => Y) = (5, 15);" in text
+    assert "input slew 0.0966 ns, load 0.039 pF" in text
+    assert text.index("specify") < text.index("endmodule")
+
+
+@pytest.mark.parametrize("model, message", [
+    (MODEL + MODEL, "not one module"),
+    (MODEL.replace("fe_inv_1", "fe_inv_2"), "not one module fe_inv_1"),
+    (MODEL.replace("endmodule", "specify\nendspecify\nendmodule"), "already has a specify"),
+])
+def test_model_that_cannot_take_delays_fails(model, message):
+    cell = timing_cell([[1] * 3] * 3, [[1] * 3] * 3)
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.with_delays(model, cell, "models/fe_inv_1.v", "lib/x.lib")
+
+
+def test_table_without_the_stated_entry_fails():
+    cell = timing_cell([[1] * 3] * 3, [[1] * 3] * 3)
+    cell.outputs[0].timings[0].cell_rise.index_2 = (0.001, 0.04, 0.065)
+    with pytest.raises(verilog.VerilogError, match="no entry"):
+        verilog.with_delays(MODEL, cell, "models/fe_inv_1.v", "lib/x.lib")
+
+
+# make char's own refusals
+def test_unknown_corner_fails(tmp_path, kit):
+    with pytest.raises(CharError, match="unknown corner 'nocorner'"):
+        characterise("nocorner", tmp_path, 1, kit)
+
+
+def test_failed_run_leaves_no_liberty(tmp_path, kit):
+    stale = tmp_path / "lib" / "feral_typ_1p20V_25C.lib"
+    stale.parent.mkdir()
+    stale.write_text("library (stale) {}\n")
+    with pytest.raises(CharError, match="no LEF"):
+        characterise("typ", tmp_path, 1, kit)
+    assert not stale.exists()
+
+
+def test_main_without_kit_fails(monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main(["--corner", "typ"]) != 0
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_main_with_a_kit_that_is_not_there_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert main(["--corner", "typ", "--build", str(tmp_path)]) != 0
+    assert "no ihp-sg13g2 ngspice models" in capsys.readouterr().err
