@@ -11,8 +11,9 @@ signoff/pending until then.
 Findings R1 to R12
 ------------------
 
-R4 and R8 are built at step 1 and covered now. The measured CI run covers R7 and R12, and no
-test covers R11. The tests of the other findings belong to parts that are not built yet.
+R4 and R8 are built at step 1 and covered now, and step 2 adds lib/ and verilog/ to R4 and the
+inverter rows of R10. The measured CI run covers R7 and R12, and no test covers R11. The tests
+of the other findings belong to parts that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +62,10 @@ test covers R11. The tests of the other findings belong to parts that are not bu
      - Every target writes under build/ only. make views, which CI never runs, copies into
        the committed folders. [[rebuilt]] pairs lef/, lib/ and verilog/ with their build/
        twins, and the hand-written models stay apart in models/.
-     - Built at step 1 for lef/. signoff/feral.toml pairs lef/\*.lef with build/lef/\*.lef
-       under [[rebuilt]], and make views is the only writer of lef/. lib/ and verilog/ join
-       the pairing at step 2, when make char first writes them.
+     - signoff rebuilt. signoff/feral.toml pairs lef/\*.lef, lib/\*.lib and verilog/\*.v
+       with their build/ twins under [[rebuilt]], and make views is the only writer of the
+       committed folders. make char removes its Liberty file before it starts and writes
+       the new one only once every run has passed, which tests/test_char.py holds.
    * - R5
      - high
      - fe_c2 had no reset. Three of the four power-up states of the two latch controllers
@@ -119,8 +121,10 @@ test covers R11. The tests of the other findings belong to parts that are not bu
        measured nothing.
      - Each device under test is driven by sg13g2_inv_1 and loads four sg13g2_inv_1 (or
        20 fF), at the typical corner. The energy target is 0.95.
-     - The spec rows kit_* through make compare, built at step 7. Not built yet. The rows
-       stand in signoff/pending.
+     - The spec rows kit_inv_delay and kit_inv_energy through benches/kitcmp.sp, built at
+       step 2 and met (doc/characterisation.md). tests/test_kitcmp.py holds the bench
+       against a second deck and the kit's Liberty. The rows kit_buf4_* wait for fe_buf_4
+       (step 7) and stand in signoff/pending.
    * - R11
      - medium
      - Issues of the first order of work were several times three hours of work (the
@@ -293,3 +297,10 @@ For this landing we ran ``.ci/run`` on a clean clone of commit 67b8958 with an e
 after 1 min 32 s of wall time and 1 min 54 s of user time, which is 3.1 core-minutes of the 100
 allowed. make test took 92 s of it, with pytest's 46 tests taking 1.4 s of that. Neither
 make char nor make block exists yet, so their shares are unused.
+
+For the characteriser (step 2) we ran ``.ci/run`` on a clean clone of commit fdf6c84 with an
+empty HOME, under ``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOFF OPEN) after 1 min 33 s
+of wall time, which is 3.1 core-minutes of the 100 allowed, with 1 min 50 s of user and system
+time. In the same clone, ``make chars`` alone took 51 s of wall time (1.7 core-minutes of make
+char's 40), and each corner's characterisation of fe_inv_1 about 16 s, most of it the single
+table run of its one arc. make block does not exist yet, so its share is unused.

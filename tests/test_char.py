@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from feral.char import liberty, logic, tables, verilog
+from feral.char.bench import Bench, edges
 from feral.char.corners import CORNERS
 from feral.char.ngspice import SimulationError, parse, run
 from feral.char.run import CharError, characterise, main
@@ -303,3 +304,44 @@ def test_main_with_a_kit_that_is_not_there_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert main(["--corner", "typ", "--build", str(tmp_path)]) != 0
     assert "no ihp-sg13g2 ngspice models" in capsys.readouterr().err
+
+
+# Energy and capacitance of one point
+def inverter_bench():
+    return Bench("fe_inv_1", ["A", "Y", "VDD", "VSS"], ["A"], ["Y"], Path("fe_inv_1.spice"),
+                 CORNERS["typ"], Path("kit"))
+
+
+def point_figures(final_fall=0.0, final_rise=1.2):
+    """Printed figures of one point: the input rises (Y falls), then falls (Y rises)."""
+    return {"delay_0_0": 20e-12, "slew_0_0": 15e-12, "charge_0_0": 0.5e-15, "leak_0_0": -1e-11,
+            "input_0_0": -3e-15, "final_0_0": final_fall,
+            "delay_0_1": 25e-12, "slew_0_1": 18e-12, "charge_0_1": -10e-15, "leak_0_1": -2e-11,
+            "input_0_1": 2.9e-15, "final_0_1": final_rise}
+
+
+def test_edges_work_out_internal_energy_and_capacitance():
+    arc = logic.Arc("A", "Y", (), "negative_unate")
+    hold = lambda slew, load: 1.0
+    fall, rise = edges(inverter_bench(), [(arc, 0.06, 0.005)], point_figures(), hold)[0]
+    window = (0.1 + 1.0) * 1e-9  # ramp of 0.06 ns slew, then the hold
+    assert (fall.output_edge, rise.output_edge) == ("fall", "rise")
+    # Y falls: the PMOS gate returns charge to VDD, nothing is stored in the load
+    assert fall.energy == pytest.approx(-1.2 * 0.5e-15 - 1.2 * 1e-11 * window)
+    # Y rises: VDD gives 12 fJ, of which the 5 fF load keeps C V^2 = 7.2 fJ
+    assert rise.energy == pytest.approx(1.2 * 10e-15 - 1.2 * 2e-11 * window - 5e-15 * 1.44)
+    assert (fall.capacitance, rise.capacitance) == (pytest.approx(2.5e-15), pytest.approx(2.4167e-15, rel=1e-4))
+
+
+@pytest.mark.parametrize("finals", [(0.03, 1.2), (0.0, 1.17)])
+def test_output_that_has_not_settled_fails(finals):
+    arc = logic.Arc("A", "Y", (), "negative_unate")
+    figures = point_figures(*finals)
+    with pytest.raises(ValueError, match="not settled"):
+        edges(inverter_bench(), [(arc, 0.06, 0.005)], figures, lambda slew, load: 1.0)
+
+
+def test_output_settled_just_inside_the_limit_passes():
+    arc = logic.Arc("A", "Y", (), "negative_unate")
+    assert edges(inverter_bench(), [(arc, 0.06, 0.005)], point_figures(0.02, 1.18),
+                 lambda slew, load: 1.0)

@@ -15,7 +15,6 @@ START_NS = 0.1
 SETTLE_SHARE = 0.02  # an output ends a window this close to its rail
 TAIL_NS = 0.001  # leakage is read just before a window ends
 OVERRUN_NS = 0.05  # the tran runs past the last window, so that its end is inside
-SUPPLIES = ("VDD", "VSS")
 
 
 @dataclass

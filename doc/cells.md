@@ -25,6 +25,10 @@ sg13g2_stdcell.lef, where rows are 3.78 um high. fe_inv_1 uses the whole device 
 Wn = 0.70 um and Wp = 1.05 um against sg13g2_inv_1's 0.74 um and 1.12 um, and takes 0.778 of
 the kit cell's area. The fills take the same share of theirs.
 
+Every drawn cell has Liberty at the three corners of the Liberty files and a Verilog model with
+the typical delays, both written by make char from the extracted netlist. doc/characterisation.md
+gives fe_inv_1's figures and its comparison with sg13g2_inv_1.
+
 FERAL cells carry no ties of their own. fe_tap holds both, each drawn inside its own outline so
 that a flipped neighbour row never sees its implant. Taps stand at most 39.84 um apart (83
 sites), so that no Activ is farther than LU.a and LU.b (20 um) from a tie. template.py computes
