@@ -16,6 +16,8 @@ from pathlib import Path
 
 import pytest
 
+from feral.char.ngspice import spiceinit
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "kitcmp.sp"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -102,10 +104,7 @@ def ngspice(deck, folder):
     """Run a deck in batch with one thread. Returns the log."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    # Load the kit's PSP model from a start-up file of our own, as the kit's .spiceinit does.
-    osdi = sorted((kit_root() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / ".spiceinit").write_text(spiceinit(kit_root()))
     path = folder / "deck.sp"
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
