@@ -98,6 +98,10 @@ MN_A = Rule(0.20, "Mn.a", "min", "5.17", "Metal(n) width")
 MN_B = Rule(0.21, "Mn.b", "min", "5.17", "Metal(n) space or notch")
 MN_C = Rule(0.005, "Mn.c", "min", "5.17", "Metal(n) enclosure of Via(n-1)")
 MN_D = Rule(0.144, "Mn.d", "min", "5.17", "Metal(n) area (um2)")
+# The rule table has no Mn_c1, so the deck's M2.c1 cites Vn.c1, which holds the same 0.05.
+M2_C1 = Rule(0.05, "Vn.c1", "min", "5.20",
+             "Metal2 endcap enclosure of Via1 (deck rule M2.c1), cited as Vn.c1, the Metal(n-1) "
+             "endcap enclosure of Via(n), because the table has no Mn_c1")
 
 # Latch-up ties
 LU_A = Rule(20.0, "LU.a", "max", "7.2.2", "space from P+Activ in NWell to an NWell tie")
