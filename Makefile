@@ -4,6 +4,7 @@
 #   make cells   every cell under build/, then merged views
 #   make char    Liberty of one corner (CORNER=typ|slow|fast) from the extracted netlists
 #   make views   copy built LEF, Liberty and Verilog into lef/, lib/ and verilog/
+#   make block   ORFS places and routes the test block of every drawn cell
 #   make drc lvs the kit's own DRC and LVS scripts on each cell
 
 SHELL := /bin/bash
@@ -16,11 +17,16 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 KIT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # Run the package from this tree, so a patched copy (signoff faults) builds its own sources.
 FERAL = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m
+BLOCK = build/block
 CELLS = $(shell PYTHONPATH=$(CURDIR) $(VENV)/bin/python -c 'from feral.cells import CELLS; print(*CELLS)')
 
-.PHONY: all install cells extract char chars views rows drc lvs test unit signoff check-kit clean
+.PHONY: all install cells extract char chars views block rows drc lvs test unit signoff check-kit check-flow clean
 
-all: cells chars
+all: cells chars block
+
+check-flow:
+	@test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME is not set (OpenROAD-flow-scripts' flow folder)" >&2; exit 2; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make: $(FLOW_HOME): no ORFS Makefile there" >&2; exit 2; }
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set (the kit lives at \$$PDK_ROOT/ihp-sg13g2)" >&2; exit 2; }
@@ -35,6 +41,7 @@ $(VENV)/installed: pyproject.toml
 
 cells: install check-kit
 	$(FERAL) feral.gen --all --build build
+	$(FERAL) feral.pinaccess build/lef/feral.lef --pending signoff/pending
 
 # The kit's inverter too: benches/kitcmp.sp and its test compare fe_inv_1 with it.
 extract: cells
@@ -56,6 +63,22 @@ views: cells chars
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# The routed test block: a fresh ORFS run in build/block/orfs on the platform as just built.
+# It fails on any detailed-route violation, then lists pins without access in OpenROAD's run.
+block: chars check-flow
+	rm -rf $(BLOCK)
+	$(FERAL) feral.platform --build build
+	$(FERAL) feral.block netlist --out $(BLOCK)/feral_test_block.v
+	@echo "make block: ORFS, log in $(BLOCK)/flow.log"
+	@$(MAKE) -C $(BLOCK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  PLATFORM_DIR=$(CURDIR)/build/platform/feral BLOCK_NETLIST=$(CURDIR)/$(BLOCK)/feral_test_block.v \
+	  WORK_HOME=$(CURDIR)/$(BLOCK)/orfs NUM_CORES=$(JOBS) > $(BLOCK)/flow.log 2>&1 \
+	  || { tail -n 30 $(BLOCK)/flow.log; echo "make block: ORFS failed, see $(BLOCK)/flow.log" >&2; exit 1; }
+	$(FERAL) feral.block finish --work $(BLOCK)/orfs --out $(BLOCK)
+	openroad -python -exit block/pin_access.py $(BLOCK)/6_final.odb $(BLOCK)/pin_access.txt > $(BLOCK)/pin_access.log 2>&1 \
+	  || { cat $(BLOCK)/pin_access.log; exit 1; }
+	$(FERAL) feral.pinaccess build/lef/feral.lef --openroad $(BLOCK)/pin_access.txt --pending signoff/pending
 
 # Each cell stands between two fe_tap, as in a row: the cells carry no ties of their own.
 rows: cells
@@ -82,10 +105,10 @@ lvs: rows
 unit: install check-kit
 	$(FERAL) pytest -q
 
-signoff: cells chars
+signoff: cells chars block
 	signoff run signoff/feral.toml
 
-test: chars unit signoff
+test: chars unit block signoff
 
 clean:
 	rm -rf build

@@ -10,8 +10,9 @@ signal pin. Supply pins are not counted.
 
     python -m feral.pinaccess LEF... [--openroad FILE] [--pending FILE]
 
---openroad adds OpenROAD's counts (lines CELL PIN COUNT) to the list of pins
-below two. --pending names signoff/pending, where each listed pin needs a row
+--openroad adds OpenROAD's pin access in the routed block (lines CELL PIN
+WITHOUT PLACED: of PLACED instances of CELL, WITHOUT have no access point on
+PIN); a pin that OpenROAD leaves without access in any instance joins the list. --pending names signoff/pending, where each listed pin needs a row
 brief:pinaccess:CELL.PIN. The command exits 0, 1 when such a row is missing,
 and 2 when an input is unreadable or garbled. It writes nothing to disk.
 """
@@ -460,21 +461,23 @@ def read_lines(path, what):
 
 
 def read_openroad(path, counts):
-    """OpenROAD's counts as (cell, pin, count), from lines CELL PIN COUNT."""
+    """OpenROAD's pins without access as (cell, pin, without, placed), from lines CELL PIN WITHOUT PLACED."""
     path, rows = read_lines(path, "OpenROAD pin access")
     known = {(entry.cell, entry.pin) for entry in counts}
     seen = set()
     found = []
     for number, words in rows:
-        if len(words) != 3 or not INTEGER.match(words[2]):
-            raise InputError(f"{path}:{number}: expected CELL PIN COUNT, got '{' '.join(words)}'")
-        cell, pin, count = words[0], words[1], int(words[2])
+        if len(words) != 4 or not all(INTEGER.match(word) for word in words[2:]):
+            raise InputError(f"{path}:{number}: expected CELL PIN WITHOUT PLACED, got '{' '.join(words)}'")
+        cell, pin, without, placed = words[0], words[1], int(words[2]), int(words[3])
+        if without > placed:
+            raise InputError(f"{path}:{number}: {cell} {pin}: {without} without access of {placed} placed")
         if (cell, pin) not in known:
             raise InputError(f"{path}:{number}: {cell} {pin} is not a signal pin of the LEF")
         if (cell, pin) in seen:
             raise InputError(f"{path}:{number}: {cell} {pin} appears twice")
         seen.add((cell, pin))
-        found.append((cell, pin, count))
+        found.append((cell, pin, without, placed))
     return found
 
 
@@ -505,14 +508,14 @@ def report(counts, openroad):
     for entry in counts:
         points = " ".join(f"({micrometres(x)}, {micrometres(y)})" for x, y in entry.points)
         lines.append(f"{entry.cell} {entry.pin} {entry.count} {points}".rstrip())
-    opinions = [(entry.cell, entry.pin, entry.count, "") for entry in counts]
-    opinions += [(cell, pin, count, " (OpenROAD)") for cell, pin, count in openroad]
-    listed = [row for row in opinions if row[2] < MINIMUM_POINTS]
+    listed = [(entry.cell, entry.pin, f"{entry.count}") for entry in counts if entry.count < MINIMUM_POINTS]
+    listed += [(cell, pin, f"without access in {without} of {placed} instances (OpenROAD)")
+               for cell, pin, without, placed in openroad if without]
     lines.append("pins with fewer than two access points:")
-    lines += [f"  {cell} {pin} {count}{source}" for cell, pin, count, source in listed] or ["  none"]
+    lines += [f"  {cell} {pin} {what}" for cell, pin, what in listed] or ["  none"]
     lowest = worst(counts)
     lines.append(f"worst pin: {lowest.cell} {lowest.pin} {lowest.count}")
-    return lines, sorted({(cell, pin) for cell, pin, _, _ in listed})
+    return lines, sorted({(cell, pin) for cell, pin, _ in listed})
 
 
 def main(argv=None):
@@ -522,7 +525,7 @@ def main(argv=None):
     parser.add_argument("lef", nargs="+", type=Path, metavar="LEF",
                         help="LEF files; lef/feral.lef alone is the normal input")
     parser.add_argument("--openroad", type=Path, metavar="FILE",
-                        help="OpenROAD's counts, one CELL PIN COUNT a line")
+                        help="OpenROAD's pin access, one CELL PIN WITHOUT PLACED a line")
     parser.add_argument("--pending", type=Path, metavar="FILE",
                         help="signoff/pending; exit 1 if a listed pin has no brief:pinaccess row")
     arguments = parser.parse_args(argv)

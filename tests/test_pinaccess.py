@@ -224,14 +224,15 @@ def test_openroad_pin_below_two_joins_the_list(capsys, cases):
     code, out, _ = run(capsys, cases / "pinaccess_worst_a.lef", "--openroad", cases / "pinaccess_openroad.txt")
     assert code == 0
     assert ("pins with fewer than two access points:\n"
-            "  pinaccess_cell A 1\n  pinaccess_cell Y 1 (OpenROAD)\n") in out
+            "  pinaccess_cell A 1\n"
+            "  pinaccess_cell Y without access in 1 of 3 instances (OpenROAD)\n") in out
 
 
 def test_garbled_openroad_line_fails(capsys, cases):
     path = cases / "pinaccess_openroad_garbled.txt"
     code, out, err = run(capsys, cases / "pinaccess_worst_a.lef", "--openroad", path)
     assert (code, out) == (2, "")
-    assert err.startswith(f"{path}:3: expected CELL PIN COUNT")
+    assert err.startswith(f"{path}:3: expected CELL PIN WITHOUT PLACED")
 
 
 def test_openroad_pin_the_lef_lacks_fails(capsys, cases):
@@ -279,3 +280,10 @@ def test_garbled_pending_row_fails(capsys, cases):
 def test_committed_lef_against_the_committed_pending_list(capsys):
     code, _, err = run(capsys, FERAL_LEF, "--pending", ROOT / "signoff" / "pending")
     assert (code, err) == (0, "")
+
+
+def test_openroad_more_without_access_than_placed_fails(capsys, cases):
+    path = cases / "pinaccess_openroad_more_than_placed.txt"
+    code, out, err = run(capsys, cases / "pinaccess_worst_a.lef", "--openroad", path)
+    assert (code, out) == (2, "")
+    assert err.startswith(f"{path}:3: pinaccess_cell Y: 4 without access of 3 placed")
