@@ -12,7 +12,8 @@ Findings R1 to R12
 ------------------
 
 R4 and R8 are built at step 1 and covered now, and step 2 adds lib/ and verilog/ to R4 and the
-inverter rows of R10. The measured CI run covers R7 and R12, and no test covers R11. The tests
+inverter rows of R10. Step 3 adds the pin access count that R8 names, feral/pinaccess.py, and
+the measured share of make block in R7. The measured CI run covers R7 and R12, and no test covers R11. The tests
 of the other findings belong to parts that are not built yet.
 
 .. list-table::
@@ -304,3 +305,10 @@ of wall time, which is 3.1 core-minutes of the 100 allowed, with 1 min 50 s of u
 time. In the same clone, ``make chars`` alone took 51 s of wall time (1.7 core-minutes of make
 char's 40), and each corner's characterisation of fe_inv_1 about 16 s, most of it the single
 table run of its one arc. make block does not exist yet, so its share is unused.
+
+For the routed test block (step 3) we ran ``.ci/run`` on a clean clone of commit 613e511 with an
+empty HOME, under ``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOFF OPEN) after 2 min 1 s
+of wall time, which is 4.0 core-minutes of the 100 allowed, with 2 min 24 s of user and system
+time. In the same clone, ``make block`` alone (after make chars) took 28 s of wall time, 0.94
+core-minutes of its 10, with 30 s of user and system time. The ORFS run of 320 fe_inv_1 takes
+most of it, and its detailed route finishes in two iterations.

@@ -34,8 +34,19 @@ that a flipped neighbour row never sees its implant. Taps stand at most 39.84 um
 sites), so that no Activ is farther than LU.a and LU.b (20 um) from a tie. template.py computes
 that pitch from rules.py.
 
-The number of Metal2 access points of each pin comes with the pin access script,
-feral/pinaccess.py (issue 4, not built yet). This table gains that column then.
+## Pin access
+
+feral/pinaccess.py counts the Metal2 access points of every signal pin from the LEF, and make
+cells and make block print each pin with fewer than two (doc/block.md). Every pin drawn so far
+has at least two.
+
+| cell | pin | access points |
+|---|---|---|
+| fe_inv_1 | A | 2 |
+| fe_inv_1 | Y | 4 |
+
+fe_tap and the fill cells have no signal pin. In the routed test block, OpenROAD found an access
+point for both pins of all 320 fe_inv_1.
 
 ## Cells not drawn yet
 

@@ -33,8 +33,8 @@ The widest rail that still lets a Via1 land on the first inner track (y = 0.42) 
 
 and we take 0.26, whose half lies on the 0.005 grid. The Metal1 landing of a Via1 on the track
 starts at 0.42 - 0.095 - 0.01 = 0.315, which is 0.185 above the rail edge (M1.b is 0.18). All six
-inner tracks, 0.42 to 2.52, can therefore carry access points. The ORFS platform's followpins will
-use the same width.
+inner tracks, 0.42 to 2.52, can therefore carry access points. The ORFS platform's followpins use
+the same width (doc/block.md).
 
 ## Vertical budget
 
@@ -136,7 +136,8 @@ abutment/placed.gds), and the strip removes it.
 
 LU.a and LU.b allow 20 um from any Activ to the nearest tie of its well. Two ties may therefore be
 40 um apart, and the widest whole number of sites under that is 83 sites, 39.84 um
-(TAP_PITCH_MAX). The ORFS platform places fe_tap at that pitch or closer.
+(TAP_PITCH_MAX). The ORFS platform places fe_tap at that pitch along each row, in a checkerboard
+whose rows are offset by half of it (doc/block.md).
 
 ## fe_inv_1 on the template
 
@@ -155,9 +156,8 @@ gate, Cnt.f and the source contacts. The sources run to the rails on Metal1.
 | A | (0.24, 1.26), (0.72, 1.26) |
 | Y | (1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10) |
 
-We worked these positions out from the shapes above; no program has counted them yet.
-feral/pinaccess.py, which counts them from the LEF with the Metal2 landing rule, comes with the
-routed test block (issue 4).
+We worked these positions out from the shapes above. feral/pinaccess.py, which counts them from
+the LEF with the Metal2 landing rule, finds the same six, and a unit test holds it to this table.
 
 ## Results on the drawn cells
 
