@@ -101,14 +101,14 @@ lvs: rows
 	  grep -E "Status|Outcome" build/lvs/$$cell.log; \
 	done
 
-# Some tests read build/extracted and build/lib, so make test characterises first.
+# Some tests read build/extracted, build/lib and build/block, so make test builds them first.
 unit: install check-kit
 	$(FERAL) pytest -q
 
 signoff: cells chars block
 	signoff run signoff/feral.toml
 
-test: chars unit block signoff
+test: chars block unit signoff
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 """The test block's netlist, the route report reader, and the ORFS platform's assembly."""
 
 import re
+import subprocess
 import shutil
 from pathlib import Path
 
@@ -210,3 +211,41 @@ def test_technology_without_its_map_file_fails(tmp_path):
     with pytest.raises(PlatformError, match="expected one <map-file>sg13g2.map</map-file>"):
         platform.assemble(tmp_path, tmp_path / "kit")
     assert not (tmp_path / "platform" / "feral").exists()
+
+
+# OpenROAD's pin access on the routed block (make block)
+PIN_ACCESS = Path(__file__).parent.parent / "block" / "pin_access.py"
+ROUTED = Path(__file__).parent.parent / "build" / "block"
+
+
+def pin_access(odb, out):
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on PATH")
+    return subprocess.run(["openroad", "-python", "-exit", str(PIN_ACCESS), str(odb), str(out)],
+                          capture_output=True, text=True, check=False)
+
+
+def test_openroad_pin_access_counts_every_placed_instance(tmp_path):
+    odb = ROUTED / "6_final.odb"
+    netlist = ROUTED / "feral_test_block.v"
+    if not odb.is_file() or not netlist.is_file():
+        pytest.fail(f"{ROUTED}: no routed block; run make block")
+    out = tmp_path / "pin_access.txt"
+    result = pin_access(odb, out)
+    assert result.returncode == 0, result.stderr
+    rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
+    # The netlist, a second count: one row per signal pin, each placed as often as written
+    placed = [cell for cell, _, _ in instances(netlist.read_text())]
+    pins = block.signal_pins(set(placed))
+    expected = sorted((cell, pin) for cell in pins for pin in pins[cell][0] + pins[cell][1])
+    assert sorted((cell, pin) for cell, pin, _, _ in rows) == expected
+    for cell, pin, without, count in rows:
+        assert int(count) == placed.count(cell)
+        assert 0 <= int(without) <= int(count)
+
+
+def test_openroad_pin_access_of_a_missing_database_fails(tmp_path):
+    out = tmp_path / "pin_access.txt"
+    result = pin_access(tmp_path / "none.odb", out)
+    assert result.returncode != 0
+    assert not out.exists()

@@ -45,7 +45,7 @@ state of this library until the plan is built.
 | `make views` | copies build/lef, build/lib and build/verilog into the committed lef/, lib/ and verilog/ (CI never runs it) |
 | `make drc` | the kit's run_drc.py --no_density on each cell placed between two fe_tap |
 | `make lvs` | the kit's run_lvs.py on each cell placed between two fe_tap |
-| `make test` | make cells, make chars, pytest, make block, `signoff run signoff/feral.toml` |
+| `make test` | make cells, make chars, make block, pytest, `signoff run signoff/feral.toml` |
 
 make drc and make lvs only run the kit's scripts and show their summaries. The kit's KLayout LVS
 extracts no circuit from a layout without devices, so it reports "netlists do not match" for the
