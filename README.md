@@ -18,7 +18,7 @@ Two commands set up and use a fresh machine. Each installs what it uses (a virtu
 build/venv with the package in editable mode and gdstk).
 
     make all      # every cell, the merged views, Liberty at three corners and the routed block, under build/
-    make test     # every cell and corner, unit tests, the routed block, then signoff run
+    make test     # every cell and corner, the routed block, unit tests, then signoff run
 
 ## Tools
 
