@@ -306,9 +306,10 @@ time. In the same clone, ``make chars`` alone took 51 s of wall time (1.7 core-m
 char's 40), and each corner's characterisation of fe_inv_1 about 16 s, most of it the single
 table run of its one arc. make block does not exist yet, so its share is unused.
 
-For the routed test block (step 3) we ran ``.ci/run`` on a clean clone of commit 613e511 with an
-empty HOME, under ``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOFF OPEN) after 2 min 1 s
-of wall time, which is 4.0 core-minutes of the 100 allowed, with 2 min 24 s of user and system
-time. In the same clone, ``make block`` alone (after make chars) took 28 s of wall time, 0.94
-core-minutes of its 10, with 30 s of user and system time. The ORFS run of 320 fe_inv_1 takes
+For the routed test block (step 3) we ran ``.ci/run`` on a clean clone of commit cffbbb0 with an
+empty HOME, under ``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOFF OPEN) after 2 min 20 s
+of wall time, which is 4.7 core-minutes of the 100 allowed, with 2 min 44 s of user and system
+time. An earlier run of the same code on commit 613e511 took 2 min 1 s. In that clone,
+``make block`` alone (after make chars) took 28 s of wall time, 0.94 core-minutes of its 10,
+with 30 s of user and system time. The ORFS run of 320 fe_inv_1 takes
 most of it, and its detailed route finishes in two iterations.

@@ -76,7 +76,8 @@ rows of fe_tap and the fill cells; signoff's lvs judges those cells.
 ## CI
 
 `.ci/run` checks that the machine's EDA tools are present, installs what is missing from Debian,
-runs `make test` and prints signoff/pending. On a clean clone of commit 613e511 with an empty HOME,
-under `taskset -c 0,1` with JOBS=2, it ended green in 2 min 1 s (4.0 core-minutes of the 100 the
-plan allows), and make block alone took 28 s in the same clone (0.94 core-minutes of its 10).
+runs `make test` and prints signoff/pending. On a clean clone of commit cffbbb0 with an empty HOME,
+under `taskset -c 0,1` with JOBS=2, it ended green in 2 min 20 s (4.7 core-minutes of the 100 the
+plan allows). make block alone took 28 s in a clean clone of commit 613e511 (0.94 core-minutes of
+its 10).
 doc/design_review.rst records each issue's run.
