@@ -310,6 +310,6 @@ For the routed test block (step 3) we ran ``.ci/run`` on a clean clone of commit
 empty HOME, under ``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOFF OPEN) after 2 min 20 s
 of wall time, which is 4.7 core-minutes of the 100 allowed, with 2 min 44 s of user and system
 time. An earlier run on commit 613e511, before the test of the pin access script, took 2 min 1
-s. In that clone, ``make block`` alone (after make chars) took 28 s of wall time, 0.94 core-
-minutes of its 10, with 30 s of user and system time. The ORFS run of 320 fe_inv_1 takes most of
-it, and its detailed route finishes in two iterations.
+s. In that clone, ``make block`` alone (after make chars) took 28 s of wall time, 0.94
+core-minutes of its 10, with 30 s of user and system time. The ORFS run of 320 fe_inv_1 takes
+most of it, and its detailed route finishes in two iterations.
