@@ -16,10 +16,9 @@ proc feral_offset { origin offset pitch } {
 set m1_y [feral_offset $core_y 0 $::feral::track_pitch]
 set m2_x [feral_offset $core_x $::feral::metal2_offset $::feral::metal2_pitch]
 
-make_tracks Metal1 -x_offset $m2_x -x_pitch $::feral::metal2_pitch -y_offset $m1_y -y_pitch $::feral::track_pitch
-make_tracks Metal2 -x_offset $m2_x -x_pitch $::feral::metal2_pitch -y_offset $m1_y -y_pitch $::feral::track_pitch
-make_tracks Metal3 -x_offset $m2_x -x_pitch $::feral::metal2_pitch -y_offset $m1_y -y_pitch $::feral::track_pitch
-make_tracks Metal4 -x_offset $m2_x -x_pitch $::feral::metal2_pitch -y_offset $m1_y -y_pitch $::feral::track_pitch
-make_tracks Metal5 -x_offset $m2_x -x_pitch $::feral::metal2_pitch -y_offset $m1_y -y_pitch $::feral::track_pitch
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset $m2_x -x_pitch $::feral::metal2_pitch \
+    -y_offset $m1_y -y_pitch $::feral::track_pitch
+}
 make_tracks TopMetal1
 make_tracks TopMetal2
