@@ -5,7 +5,8 @@
 #   make char    Liberty of one corner (CORNER=typ|slow|fast) from the extracted netlists
 #   make views   copy built LEF, Liberty and Verilog into lef/, lib/ and verilog/
 #   make block   ORFS places and routes the test block of every drawn cell
-#   make drc lvs the kit's own DRC and LVS scripts on each cell
+#   make drc lvs the kit's own DRC and LVS scripts on each cell in a row, JOBS at a time
+#                (CELLS="NAME ..." for some cells only)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -15,6 +16,8 @@ CORNER ?= typ
 CORNERS = typ slow fast
 KIT = $(PDK_ROOT)/ihp-sg13g2
 KIT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+KIT_DRC = $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
+KIT_LVS = $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 # Run the package from this tree, so a patched copy (signoff faults) builds its own sources.
 FERAL = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m
 BLOCK = build/block
@@ -80,26 +83,33 @@ block: chars check-flow
 	  || { cat $(BLOCK)/pin_access.log; exit 1; }
 	$(FERAL) feral.pinaccess build/lef/feral.lef --openroad $(BLOCK)/pin_access.txt --pending signoff/pending
 
-# Each cell stands between two fe_tap, as in a row: the cells carry no ties of their own.
+# Each cell in a row of fe_tap, fe_inv_1, the cell and fe_tap: the cells carry no ties of their own.
 rows: cells
 	@for cell in $(CELLS); do $(FERAL) feral.gen --row $$cell --build build || exit 1; done
 
+# One kit process per cell, JOBS at a time, each in its own run folder; -k runs every cell.
 drc: rows
-	@for cell in $(CELLS); do \
-	  echo "== kit DRC: row_$$cell"; \
-	  $(KIT_PYTHON) $(KIT)/libs.tech/klayout/tech/drc/run_drc.py --path=build/rows/row_$$cell.gds \
-	    --topcell=row_$$cell --run_dir=build/drc/$$cell --no_density > build/drc/$$cell.log 2>&1; \
-	  tail -n 3 build/drc/$$cell.log; \
-	done
+	@rm -rf build/drc && mkdir -p build/drc
+	@$(MAKE) --no-print-directory -k -j $(JOBS) $(CELLS:%=drc-%)
 
 lvs: rows
-	@for cell in $(CELLS); do \
-	  echo "== kit LVS: row_$$cell"; \
-	  $(KIT_PYTHON) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/rows/row_$$cell.gds \
-	    --netlist=build/rows/row_$$cell.cdl --topcell=row_$$cell --run_dir=build/lvs/$$cell \
-	    > build/lvs/$$cell.log 2>&1; \
-	  grep -E "Status|Outcome" build/lvs/$$cell.log; \
-	done
+	@rm -rf build/lvs && mkdir -p build/lvs
+	@$(MAKE) --no-print-directory -k -j $(JOBS) $(CELLS:%=lvs-%)
+
+drc-%:
+	@$(KIT_PYTHON) $(KIT_DRC) --path=build/rows/row_$*.gds --topcell=row_$* --run_dir=build/drc/$* \
+	  --mp=1 --no_density > build/drc/$*.log 2>&1 \
+	  || { tail -n 4 build/drc/$*.log; echo "make drc: row_$* fails the kit's DRC, see build/drc/$*.log" >&2; exit 1; }
+	@echo "make drc: row_$* passes the kit's DRC"
+
+# The kit's run_lvs.py exits 0 when the netlists do not match, so also require its deck's match line.
+lvs-%:
+	@$(KIT_PYTHON) $(KIT_LVS) --layout=build/rows/row_$*.gds --netlist=build/rows/row_$*.cdl \
+	  --topcell=row_$* --run_dir=build/lvs/$* > build/lvs/$*.log 2>&1 \
+	  || { tail -n 4 build/lvs/$*.log; echo "make lvs: row_$* stops the kit's LVS, see build/lvs/$*.log" >&2; exit 1; }
+	@grep -q "Congratulations! Netlists match." build/lvs/$*/row_$*.log \
+	  || { echo "make lvs: row_$* fails the kit's LVS, see build/lvs/$*.log" >&2; exit 1; }
+	@echo "make lvs: row_$* passes the kit's LVS"
 
 # Some tests read build/extracted, build/lib and build/block, so make test builds them first.
 unit: install check-kit
