@@ -14,20 +14,31 @@ everything of the plan that is not built or not met yet.
 
 ## Set-up
 
-Two commands set up and use a fresh machine. Each installs what it uses (a virtual environment in
-build/venv with the package in editable mode and gdstk).
+The project runs on a machine that has the IHP SG13G2 kit and the EDA tools below. Before the
+first make, set PDK_ROOT to the folder that holds ihp-sg13g2, PYTHON_EXE to a Python with
+KLayout's `klayout` module, and FLOW_HOME to the flow folder of OpenROAD-flow-scripts. On this
+machine they are
+
+    export PDK_ROOT=/opt/pdk PYTHON_EXE=/opt/eda/bin/python3 FLOW_HOME=/opt/orfs/flow
+
+Two commands then set up and use a fresh clone. Each installs what it uses (a virtual environment
+in build/venv with the package in editable mode and gdstk).
 
     make all      # every cell, the merged views, Liberty at three corners and the routed block, under build/
     make test     # every cell and corner, the routed block, unit tests, then signoff run
 
+make test exits 0 when signoff's last line is SIGNOFF PASS or SIGNOFF OPEN, and non-zero on
+SIGNOFF FAIL, SIGNOFF ERROR or any failed step before it.
+
 ## Tools
 
-The project needs the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2`, KLayout with its Python module in
-`$PYTHON_EXE` (for the kit's run_drc.py and run_lvs.py), Magic, Netgen, ngspice, OpenROAD, Yosys,
-OpenROAD-flow-scripts at `$FLOW_HOME` (its flow folder) and `signoff`.
+Besides the kit, the project needs KLayout (with its Python module in `$PYTHON_EXE`, for the kit's
+run_drc.py and run_lvs.py), Magic, Netgen, ngspice, Icarus Verilog, OpenROAD, Yosys,
+OpenROAD-flow-scripts and `signoff`.
 
-`signoff` is the project's sign-off. It runs the kit's DRC, the abutment of every pair of cells,
-LVS with Magic and Netgen, extraction, the LEF and originality checks, the logic of each cell in
+`signoff` is the project's sign-off. It comes with the machine, not with this repository, and
+runs under /opt/eda/bin/python3. It runs the kit's DRC, the abutment of every pair of cells, LVS
+with Magic and Netgen, extraction, the LEF and originality checks, the logic of each cell in
 ngspice, and the specification in signoff/feral.limits.toml. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the
 state of this library until the plan is built.
@@ -37,19 +48,28 @@ state of this library until the plan is built.
 | command | what it does |
 |---|---|
 | `make cells` | every cell into build/cells (GDS, CDL, LEF, model), then build/feral.gds, build/lef, build/cdl, and the pins with fewer than two Metal2 access points |
-| `feral-gen NAME --out DIR` | one cell's four views (run from build/venv/bin, or `python -m feral.gen`) |
+| `feral-gen NAME [NAME ...] --out DIR` | the four views of the named cells into DIR, written only once every named cell builds |
+| `feral-gen --all --build DIR` | what make cells writes, into DIR |
+| `feral-gen --row NAME --build DIR` | DIR/rows/row_NAME.gds and .cdl, the row that make drc and make lvs check (after --all) |
 | `make extract` | `signoff extract` of every cell and of sg13g2_inv_1 into build/extracted |
 | `make char CORNER=typ` | the Liberty of one corner (typ, slow or fast) in build/lib, and at typ the Verilog with delays in build/verilog |
 | `make chars` | make char at the three corners |
 | `make block` | the ORFS platform in build/platform/feral, then the routed test block in build/block (6_final.odb, 6_final.gds); fails on any detailed-route violation |
 | `make views` | copies build/lef, build/lib and build/verilog into the committed lef/, lib/ and verilog/ (CI never runs it) |
-| `make drc` | the kit's run_drc.py --no_density on each cell placed between two fe_tap |
-| `make lvs` | the kit's run_lvs.py on each cell placed between two fe_tap |
+| `make drc` | the kit's run_drc.py --no_density on each cell's row, in build/drc |
+| `make lvs` | the kit's run_lvs.py on each cell's row, in build/lvs |
 | `make test` | make cells, make chars, make block, pytest, `signoff run signoff/feral.toml` |
 
-make drc and make lvs only run the kit's scripts and show their summaries. The kit's KLayout LVS
-extracts no circuit from a layout without devices, so it reports "netlists do not match" for the
-rows of fe_tap and the fill cells; signoff's lvs judges those cells.
+feral-gen is in build/venv/bin, or runs as `python -m feral.gen`.
+
+make drc and make lvs check each cell in a row of fe_tap, fe_inv_1, the cell and fe_tap, so that
+the kit's LVS has devices to compare in the rows of the tap and the fills. A cell with a pin named
+A or Y stands without fe_inv_1, because the kit's LVS flattens the row and would give two nets the
+same name; such a cell has devices of its own. Each cell's check is one kit process with its own
+run folder and log (build/drc/CELL and build/drc/CELL.log), JOBS of them at a time, and
+`CELLS="fe_inv_1 fe_fill_1"` checks some cells only. The target fails when a kit script exits
+non-zero. The kit's run_lvs.py exits 0 even when the netlists do not match, so make lvs also
+requires the match line of the kit's LVS deck in the run folder's log.
 
 ## Layout of the repository
 
@@ -80,4 +100,4 @@ runs `make test` and prints signoff/pending. On a clean clone of commit cffbbb0 
 under `taskset -c 0,1` with JOBS=2, it ended green in 2 min 20 s (4.7 core-minutes of the 100 the
 plan allows). make block alone took 28 s in a clean clone of commit 613e511 (0.94 core-minutes of
 its 10).
-doc/design_review.rst records each issue's run.
+doc/design_review.rst records the run of each step.

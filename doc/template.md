@@ -164,6 +164,7 @@ the LEF with the Metal2 landing rule, finds the same six, and a unit test holds 
 In the signoff run of this landing (signoff run signoff/feral.toml, report in
 build/signoff/feral/report.json), drc, abutment, lvs, pex, lef and original pass for fe_inv_1,
 fe_tap, fe_fill_1, fe_fill_2 and fe_fill_4, and the goals inv_area_ratio and fill_area_ratio are
-both 0.778 against 0.78. The kit's own DRC deck (make drc) reports no violation on each cell placed
-between two fe_tap, and the kit's KLayout LVS (make lvs) matches fe_inv_1 between two taps, with
-both bulks on their rails through the ties.
+both 0.778 against 0.78. make drc and make lvs check each cell in a row of fe_tap,
+fe_inv_1, the cell and fe_tap (fe_inv_1's own row has one inverter). On the rows of the five
+cells, the kit's own DRC deck reports no violation, and the kit's KLayout LVS matches every row,
+with both bulks on their rails through the ties.
