@@ -2,9 +2,10 @@ Design review
 =============
 
 This is the project's table of review findings. The first table holds the findings of the
-plan's design review, R1 to R12, and the second the cases of a second review, S1 to S5
-(issue 6). Each row gives the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it. Where that test is not built yet, the row names the step
+plan's design review, R1 to R12, the second the cases S1 to S5 of a second reading of the
+plan, and the third the findings C1 to C5 of the review of the revised plan. Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Where that test is not built yet, the row names the step
 of the order of work in architecture.md that will build it, and the item stands in
 signoff/pending until then.
 
@@ -45,7 +46,8 @@ of the other findings belong to parts that are not built yet.
        signoff's logic check drives 0 and 1 only, so the checked function is unchanged.
      - make sim on the clean copy and the fault pla_output_flip, built at step 9. The models
        come with fe_pterm and fe_oterm at steps 5 and 6. Not built yet. The fault stands in
-       signoff/pending. S4 and S5 change fe_pterm's model further.
+       signoff/pending. C3 replaces the z reading: the head cells' models drive their own
+       line, weaker than the crosspoints.
    * - R3
      - high
      - fe_pterm_nb and fe_inv_1 had no instance in the demonstrator, so signoff routed
@@ -106,8 +108,8 @@ of the other findings belong to parts that are not built yet.
        in doc/template.md.
      - Built at step 1. signoff drc and abutment on the five drawn cells, and
        tests/test_template.py. feral/template.py also refuses a rail wider than the landing
-       allows. The count of access points per pin comes with feral/pinaccess.py (step 3,
-       issue 4), not built yet.
+       allows. feral/pinaccess.py (step 3) counts the access points of every pin, and make
+       cells and make block print each pin with fewer than two.
    * - R9
      - high
      - mux4c_area_ratio at 0.50 allows 13 sites, but a pass-gate tree with select inverters
@@ -251,9 +253,10 @@ given in its row. doc/cells.md carries the rules as requirements on those parts.
      - The checker's REQ rises only after s, d and p have settled. Its literals, including
        the complement of p, are 0 in its precharge and keep their values through its
        evaluate. fe_pterm's Verilog model keeps X1 discharged until REQ falls.
-     - Not built yet. The model comes with fe_pterm at step 5, and the checker's request
-       with the demonstrator netlist at step 9. Pending key
-       brief:case:S4_checker_complement_start.
+     - Not built yet. The revised plan reads s, d and p from three output latches, six
+       fe_rtzlat in all, and takes the checker's REQ from their request. The model comes
+       with fe_pterm at step 5, and the checker's request with the demonstrator netlist at
+       step 9. Pending key brief:case:S4_checker_complement_start.
    * - S5
      - high
      - Product terms pulse at the start of precharge. REQ falls while D1 is still 1, X1
@@ -267,30 +270,95 @@ given in its row. doc/cells.md carries the rules as requirements on those parts.
        Figure 7c), which hides the pulse on s and d but not on the unlatched check. Whether
        check reaches a full 1 depends on the pulse's width against L's precharge device
        and keeper, and nothing in the plan bounds it.
-     - T must not pulse during precharge. fe_pterm gates its output so that
-       T = REQ & D1 & F, or an equivalent gating that keeps X2, the keeper and the
-       balancing windows as they are. The gate must close before X2 can fall at the start
-       of precharge, at every corner. term_function fails if Y rises at any time in
-       precharge.
-     - Not built yet. fe_pterm is drawn with the gated function at step 5, term_function's
-       bench comes at step 6, and make sim at step 9. Pending key
-       brief:case:S5_precharge_term_pulse.
+     - Y must not rise during precharge. The rule first gated fe_pterm's T with REQ. The
+       revised plan keeps T's pulse, which the balance needs (C2), and gates fe_oterm's
+       output instead, Y = NOR(L, !REQ), so Y and check stay 0 through every precharge
+       (C1). The single-term bench fails if Y rises at any time in precharge.
+     - Not built yet. fe_oterm with the gate and the single-term bench come at step 6,
+       and make sim at step 9. Pending key brief:case:S5_precharge_term_pulse.
 
-S5 changes fe_pterm's function. architecture.md (Logic of the dynamic cells) writes it as
-T = D1 & (!REQ | F), and the model as T = D1 & (!REQ | (F !== 0)). When fe_pterm is drawn at
-step 5, its schematic, Liberty function and Verilog model carry T = REQ & D1 & F instead, and
-the model keeps X1 discharged until REQ falls (S4). The locked specification's term_function
-row, which judges T and Y in every evaluate and precharge, will be checked against the gated
-function. Its wording does not change, so the locked file stays as it is. The gating also
-changes what switches in the first part of precharge, so the balance rows judge the gated
-cell.
+Findings C1 to C5 of the revised plan
+-------------------------------------
+
+The plan took in S1 to S5, and a review of the revised plan (../shared/design-review.md, Review
+of the revised plan) found five faults between the changed parts and the rest. Each is fixed in
+architecture.md, and doc/cells.md carries the fixes as rules on the PLA cells. None of the parts
+they concern is built yet, so each row names the step that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - fe_oterm was given Y = REQ & !L but drawn as an inverter. The logic check drives
+       L = 0 at REQ = 0, the precharge PMOS cannot lift a driven line, and the transistors
+       give Y = 1 where Liberty and the model give 0, at typ and slow. Liberty also gains a
+       REQ arc the cell does not have.
+     - fe_oterm draws the gate, Y = NOR(L, !REQ) from a local inverse of REQ, so Liberty,
+       model and transistors agree.
+     - signoff logic on fe_oterm, drawn at step 6. Not built yet. The cell stands in
+       signoff/pending.
+   * - C2
+     - high
+     - Gating T in fe_pterm removes T's pulse at the start of precharge and the OR-plane
+       current it draws in experiments B to D, which is what made A's precharge spike
+       smaller than B's in the paper. A then has the largest precharge peak, and N1, which
+       conducts only in A, adds to it, so balance_precharge fails at three corners
+       whatever N1's size.
+     - fe_pterm keeps the paper's INV2, T = D1 & (!REQ | F). The precharge gating moves
+       into fe_oterm (C1), which still keeps check at 0 through every precharge (S5).
+     - The spec rows balance_* and term_function, and the single-term bench's test that Y
+       never rises in precharge, at steps 5 and 6. Not built yet. The rows stand in
+       signoff/pending.
+   * - C3
+     - high
+     - In Icarus only three-state pull-downs drive L, so L is z whenever its output is 0.
+       The output latch reads it as DN, at vector 001 QN of d is x or stays 0, the
+       checker term on the complements of s, d and p sees no literal high, and check
+       rises on the clean design. pla_output_flip then has no baseline.
+     - The head cells' models drive their line as the silicon does, weaker than the
+       crosspoints (pull1 against strong0). fe_oterm drives L to 1 in precharge and holds
+       it in evaluate, and fe_pterm drives F to 0 in precharge. No net a cell reads is z.
+     - make sim on the clean copy and the fault pla_output_flip (step 9), with the models
+       of fe_pterm (step 5) and fe_oterm (step 6). Not built yet. make sim and the fault
+       stand in signoff/pending.
+   * - C4
+     - high
+     - demo_vectors at five corners simulates about 1,400 transistors through fifteen
+       configuration writes, a reset and eight handshakes, some 50 ns at about 700
+       iterations a ns. That is about 9 core-minutes a corner and 45 at five corners, more
+       than signoff run's whole share of 40.
+     - The row runs at sf only, with its reason, and sets the bits by initial condition.
+       Step 10's routed run replaces step 9's. The slice rows hold the same races at five
+       corners.
+     - The project's own spec row demo_vectors (step 9) and the CI time recorded for that
+       step. Not built yet. Pending key brief:row:demo_vectors.
+   * - C5
+     - medium
+     - A receiver holds Ack_out high while the next vector evaluates. Its fall starts the
+       output latches' return to zero and raises the checker's request one fe_inv_1 and
+       one fe_c2 later. From 001 to 000, Q of s can still be high, the checker starts with
+       s and its complement both high, and a parity error in that vector is missed.
+     - The output controller's return to zero also passes through a matched delay, and
+       lit_clear_margin covers both latch controllers with their own literal loads.
+     - The project's own spec row lit_clear_margin (step 8) and demo_vectors (step 9).
+       Not built yet. Pending keys brief:row:lit_clear_margin and brief:row:demo_vectors.
+
+The plan also adds term_or_margin, the project's own row for S3, at step 6. It stands in
+signoff/pending under brief:row:term_or_margin.
 
 CI time
 -------
 
 The budget is 100 core-minutes for .ci/run from a clean clone with an empty HOME, measured
 with JOBS=2 on two CPUs (taskset -c 0,1), so that the run ends within 60 minutes on a 2-core
-machine. Each issue enters its measured figure here, with the run that made it, and the
+machine. Each step enters its measured figure here, with the run that made it, and the
 README carries the same figure.
 
 For this landing we ran ``.ci/run`` on a clean clone of commit 67b8958 with an empty HOME, under

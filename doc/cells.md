@@ -60,9 +60,9 @@ design change recorded here. The step is that of architecture.md's order of work
 | fe_tie | HI = 1 and LO = 0, with no gate on a rail | HI, LO | sg13g2_tiehi and sg13g2_tielo (14.5152 together) | 7 |
 | fe_cfgbit | five-transistor configuration bit, a latch of two inverters with a PMOS write device and active-low write ("An Asynchronous FPGA THx2 Programmable Cell for Mitigating Side-Channel Attacks", section III) | D, WN, Q, QN | sg13g2_dlhq_1 (30.8448) | 4 |
 | fe_xpt | crosspoint, a configuration bit and a series NMOS pull-down from PD to VSS that is on when A and the bit are 1. PD is a three-state output. | A, D, WN, PD | sg13g2_dlhq_1 and sg13g2_nand2_1 (38.1024 together) | 4 |
-| fe_pterm | product-term head with precharge PMOS on X1, foot MN1 to the crosspoint line F, discharge of F in precharge, keeper MP2, NAND(X1, D1) to X2, output stage to T gated by REQ (rule S5 below), and balancing networks N1 and N2 | REQ, D1, D2, F, T | none | 5 |
+| fe_pterm | product-term head with precharge PMOS on X1, foot MN1 to the crosspoint line F, discharge of F in precharge, keeper MP2, NAND(X1, D1) to X2, INV2 to T, and balancing networks N1 and N2. T = D1 & (!REQ \| F), the paper's function. | REQ, D1, D2, F, T | none | 5 |
 | fe_pterm_nb | fe_pterm without N1 and N2, for the balance study and for users who need no balance | REQ, D1, D2, F, T | none | 5 |
-| fe_oterm | OR-plane output head with precharge PMOS on the output line L, keeper and INV3 giving Y = !L. L is the complement the output latch takes. | REQ, L, Y | none | 6 |
+| fe_oterm | OR-plane output head with precharge PMOS on the output line L, keeper, and Y = NOR(L, !REQ) from a local inverse of REQ. L is the complement the output latch takes. | REQ, L, Y | none | 6 |
 | fe_dly | delay line from A (the PLA's REQ) to D1 through two inverters, D1 to D2 through the fast pair, on to Y as the matched delay | A, D1, D2, Y | sg13g2_dlygate4sd1_1, by delay per area (14.5152) | 6 |
 | fe_c2 | Muller C-element with active-low reset | A, B, RN, Y | none | 7 |
 | fe_rtzlat | return-to-zero latch fed by a PLA (the PLA paper, Figure 7c). It registers only while EN and REQ are 1, and returns Q and QN to 0 while REQ and ACK are 0. | D, DN, EN, REQ, ACK, Q, QN | none | 8 |
@@ -82,22 +82,61 @@ demonstrator at step 9.
 ## Design rules between the PLA cells
 
 The PLA's cells meet in a routed block instead of a hand-drawn array, so their timing and loads
-are not fixed by abutment. The rules below hold between them. The first seven come from
-architecture.md and the PLA paper's section 2, and the last five from the second review's cases
-S1 to S5 (doc/design_review.rst). Each is a requirement on parts not built yet.
+are not fixed by abutment. The rules below hold between them. They come from architecture.md
+(Logic of the dynamic cells, Design constraints between the PLA cells, The PLA demonstrator) and
+the PLA paper's section 2, and they take in the cases S1 to S5 and the findings C1 to C5 of
+doc/design_review.rst. Each is a requirement on parts not built yet.
 
-### From the plan
+### Functions of the head cells
+
+- **fe_pterm keeps the paper's INV2.** T = D1 & (!REQ | F). T pulses high at the start of every
+  precharge, because X1 precharges while D1 is still 1. That pulse and the OR-plane current it
+  draws are part of the power signature that N1 and N2 balance, so the cell keeps it exactly
+  (C2).
+- **fe_oterm gates its output with REQ.** Y = NOR(L, !REQ), from a local inverse of REQ. The
+  inverse reaches the NOR one gate after REQ falls, several gates before T's pulse can reach L,
+  and L is precharged again before REQ rises. So Y, and with it the checker's unlatched check,
+  stays at 0 through every precharge (S5). The cell draws the gate, so Liberty, model and
+  transistors agree (C1). The single-term bench fails if the slice's Y rises at any time in
+  precharge.
+- **fe_rtzlat holds once set.** L still dips at the start of a precharge whose evaluate left it
+  high, so fe_rtzlat keeps Q and QN once either is 1, until its return to zero, and never follows
+  D or DN after that.
+- **The head cells' models drive their line.** fe_oterm's model drives L to 1 while REQ is 0 (the
+  precharge PMOS) and holds its last value in evaluate (the keeper). fe_pterm's model drives F to
+  0 while REQ is 0 (MN3) and keeps X1 at 1, and in evaluate X1 follows F, so a discharged X1
+  stays low until REQ falls (S4). Both drive more weakly than the crosspoints' three-state
+  pull-downs (pull1 against strong0), so a pull-down always wins, a source in signoff's logic
+  check overrides the model's own drive, and no net a cell reads is ever z (C3).
+
+### Timing and loads
 
 - **Charge sharing.** When REQ rises, X1 inside fe_pterm shares its charge with F, the routed
   line that joins every crosspoint of the term. F is long and X1 short, the opposite of a
   hand-drawn array. fe_pterm holds X1 above the NAND's switching point with the largest F load
   stated below, at every corner, before the keeper MP2 acts. The routed F nets are held to that
   load from the extracted block.
-- **The D1 race.** The OR plane sees T only after X1 has settled. D1 rises after the slowest
-  term evaluates with the largest F load, and fe_dly's first pair is sized where that margin is
+- **The D1 race.** The OR plane sees T only after X1 has settled. D1 rises after the slowest term
+  evaluates with the largest F load, and fe_dly's first pair is sized where that margin is
   least.
+- **The OR plane against the matched delay.** The output latch takes Y and L when the delayed
+  request (fe_dly's Y) arrives, and before the OR plane evaluates, Y = 0 and L = 1 read as a
+  valid 0. fe_oterm's Y therefore settles before fe_dly's Y with the largest L load stated below.
+  The project's own spec row term_or_margin holds this at five corners (S3).
 - **Monotonic inputs.** Literals are 0 during precharge, and at most one of each pair rises in
   evaluate. The input latches return to zero, and the crosspoint stack puts A at the VSS side.
+  Every literal of a PLA comes from an fe_rtzlat, the checker's included, because an fe_oterm's L
+  is 1 in precharge and would discharge a checker term before the main PLA has evaluated.
+- **Literal timing.** The table below states, at each corner, the latest time after REQ at which
+  a literal can still rise and the time it takes a literal to fall back to 0, both measured on
+  fe_rtzlat driving ten crosspoints and the routed wire. The term bench raises its latest literal
+  at that time, so term_d1_margin covers the input latch (S2). The next REQ rises only after
+  every literal has fallen (S1).
+- **Both latch controllers wait for the literals to clear.** The input controller and the output
+  controller, whose request starts the checker, each pass their return to zero through a matched
+  delay that covers the fall with their largest literal load: ten crosspoints and the wire for an
+  input, and four crosspoints, fe_mux4c, fe_buf_4 and the pin wire for an output. The project's
+  own spec row lit_clear_margin holds both at five corners (S1, C5).
 - **PMOS write.** fe_cfgbit's PMOS write device passes a weak 0. The feedback inverter of the
   written node is sized so that both values write at every corner and under mismatch, and a
   stored bit survives D toggling while WN is high.
@@ -110,43 +149,28 @@ S1 to S5 (doc/design_review.rst). Each is a requirement on parts not built yet.
   and the evaluate is slowest against the delay line at sf (1.08 V, 125 C) and ff. The cfgbit and
   term rows run at five corners, and the bit's mismatch is sampled at fs.
 
-### Rules from the second review
+### The demonstrator
 
-- **S1, back-to-back vectors.** The input controller raises REQ again only after every literal
-  has returned to 0. It does so by completion detection on the literals, or by a delay in the
-  acknowledge path that is characterised at five corners. Back-to-back vectors are simulated at
-  transistor level to show it.
-- **S2, literal arrival.** The latest literal arrival after REQ rises is measured on fe_rtzlat
-  with its full routed load at each corner and stated in the table below. The term_d1_margin
-  bench applies its literals at that time, and the routed block is held to it. fe_oterm's model
-  keeps L low once pulled down until REQ falls.
-- **S3, OR plane against the matched delay.** A row of the project's own runs at five corners.
-  With the largest L load stated below, fe_oterm's Y settles before the delayed request from
-  fe_dly opens the output latch, with a positive margin.
-- **S4, the checker's start.** The checker PLA's REQ rises only after s, d and p have settled.
-  Its literals, including the complement of p, are 0 in its precharge and keep their values
-  through its evaluate. L is 1 whenever the main PLA precharges, so p's pair reaches the checker
-  from a return-to-zero source, not straight from fe_oterm. fe_pterm's Verilog model keeps X1 discharged until REQ falls. signoff's
-  logic check drives F from a source, and a cell whose F is driven back to 1 in evaluate can
-  recover X1 through MN1 and the keeper, so fe_pterm's logic stimulus keeps F from rising while
-  REQ is 1.
-- **S5, no pulse in precharge.** T must not pulse during precharge. fe_pterm gates its output so
-  that T = REQ & D1 & F, or by an equivalent gating that leaves X2, the keeper and the balancing
-  windows as they are. The gate closes before X2 can fall at the start of precharge, at every
-  corner. term_function fails if Y rises at any time in precharge.
+The demonstrator has six fe_rtzlat: three input latches with EN tied high by fe_tie (the PLA
+paper, Figure 7b) and three output latches for s, d and p (Figure 7c). The checker reads s, d and
+p and their complements from the output latches, and its REQ is the output latches' request. It
+therefore starts only after all three have settled, and every literal it sees starts at 0 (S4).
+The project's own spec row demo_vectors runs the eight vectors back to back at transistor level,
+at sf only, because about 1,400 transistors over eight handshakes cost about 9 core-minutes a
+corner and the bundling margins bind where the NMOS evaluate is slowest against the inverter
+delay line (C4). term_d1_margin, term_or_margin and lit_clear_margin hold the same races at all
+five corners on the slices.
 
 ### Figures the rules need
 
 | figure | used by | value |
 |---|---|---|
 | largest F load of fe_pterm (crosspoints per term and wire capacitance) | charge sharing, term_share_margin, term_d1_margin, the routed F nets | to be stated (step 5) |
-| largest L load of fe_oterm (crosspoints per output line and wire capacitance) | S3's row, the routed L nets | to be stated (step 6) |
-| latest literal arrival after REQ, fe_rtzlat with its full routed load, at each corner | term_d1_margin's bench, the routed block | to be measured (step 8) |
+| largest L load of fe_oterm (ten OR crosspoints and wire capacitance) | term_or_margin, the routed L nets | to be stated (step 6) |
+| latest literal rise after REQ and literal fall time, fe_rtzlat with ten crosspoints and the routed wire, at each corner | term_d1_margin's bench, lit_clear_margin, the routed block | to be measured (step 8) |
 
 ## Changes to the planned interface
 
-S5 changes fe_pterm's function. architecture.md writes it as T = D1 & (!REQ | F), with the model
-T = D1 & (!REQ | (F !== 0)). When fe_pterm is drawn at step 5, its schematic, Liberty function
-and Verilog model carry T = REQ & D1 & F instead, and its pins stay as planned. The locked
-specification's term_function row, which judges T and Y in every evaluate and precharge, will be
-checked against this gated function.
+None so far. The functions above are those of architecture.md. An earlier version of this
+document gated fe_pterm's T with REQ to meet S5, and the revised plan moved that gate into
+fe_oterm instead (C1, C2).
