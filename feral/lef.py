@@ -51,17 +51,30 @@ def site_lef():
     ])
 
 
-def macro_lef(gds_path, schematic):
-    """The MACRO of one cell from its GDS file."""
+def read_cell(gds_path, name):
+    """The cell NAME of a GDS file."""
     try:
         library = gdstk.read_gds(str(gds_path))
     except OSError as error:
         raise LefError(f"{gds_path}: cannot read GDS ({error})") from error
     cells = {cell.name: cell for cell in library.cells}
-    name = schematic.name
     if name not in cells:
         raise LefError(f"{gds_path}: no cell {name}")
-    cell = cells[name]
+    return cells[name]
+
+
+def macro_lef(gds_path, schematic):
+    """The MACRO of one cell from its GDS file."""
+    cell = read_cell(gds_path, schematic.name)
+    try:
+        return cell_macro(cell, schematic)
+    except LefError as error:
+        raise LefError(f"{gds_path}: {error}") from None
+
+
+def cell_macro(cell, schematic):
+    """The MACRO of one cell read from GDS; messages name the cell, not its file."""
+    name = schematic.name
 
     def on(layer_name):
         gds_layer, datatype = LAYERS[layer_name]
@@ -69,10 +82,10 @@ def macro_lef(gds_path, schematic):
 
     boundary = on("prBoundary")
     if len(boundary) != 1 or _rect(boundary[0].points) is None:
-        raise LefError(f"{gds_path}: {name} needs one prBoundary rectangle")
+        raise LefError(f"{name} needs one prBoundary rectangle")
     x0, y0, width, height = _rect(boundary[0].points)
     if (x0, y0) != (0, 0):
-        raise LefError(f"{gds_path}: {name} outline does not start at the origin")
+        raise LefError(f"{name} outline does not start at the origin")
 
     text_layer, text_type = LAYERS["Metal1.text"]
     labels = [label for label in cell.labels
@@ -82,15 +95,15 @@ def macro_lef(gds_path, schematic):
     for polygon in pin_shapes:
         inside = [label.text for label in labels if polygon.contain(label.origin)]
         if len(set(inside)) != 1:
-            raise LefError(f"{gds_path}: {name} pin shape at {polygon.points[0]} "
+            raise LefError(f"{name} pin shape at {polygon.points[0]} "
                            f"holds labels {sorted(set(inside))}, not one")
         pins.setdefault(inside[0], []).append(polygon)
     for port in schematic.ports:
         if port not in pins:
-            raise LefError(f"{gds_path}: {name} has no Metal1 pin for port {port}")
+            raise LefError(f"{name} has no Metal1 pin for port {port} of {schematic.source}")
     extra = sorted(set(pins) - set(schematic.ports))
     if extra:
-        raise LefError(f"{gds_path}: {name} has pins {extra} that the schematic lacks")
+        raise LefError(f"{name} has pins {extra} that {schematic.source} lacks")
 
     def outline(polygon):
         return tuple(sorted((round(x, 6), round(y, 6)) for x, y in polygon.points))

@@ -5,6 +5,8 @@ from pathlib import Path
 
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+# Sizes such as 0.70u, 700n, 1.3e-7 and 2, with one SPICE scale factor or none
+NUMBER = re.compile(r"(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(t|g|meg|k|mil|m|u|n|p|f|a)?", re.IGNORECASE)
 
 
 class SchematicError(ValueError):
@@ -12,11 +14,14 @@ class SchematicError(ValueError):
 
 
 class Schematic:
-    def __init__(self, name, ports, directions, devices):
+    """One subcircuit; source is where it begins (file:line), for messages."""
+
+    def __init__(self, name, ports, directions, devices, source=None):
         self.name = name
         self.ports = ports
         self.directions = directions
         self.devices = devices
+        self.source = source or name
 
 
 def read(path, name):
@@ -24,11 +29,18 @@ def read(path, name):
     path = Path(path)
     if not path.is_file():
         raise SchematicError(f"{path}: no such schematic")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        line = error.object[:error.start].count(b"\n") + 1
+        raise SchematicError(f"{path}:{line}: not UTF-8 text") from None
     ports = None
+    start = None
+    closed = False
     directions = {}
     devices = []
     inside = False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
@@ -36,12 +48,19 @@ def read(path, name):
         if head == ".subckt":
             if len(words) < 2:
                 raise SchematicError(f"{path}:{number}: .subckt without a name")
+            if inside:
+                raise SchematicError(f"{path}:{number}: .subckt {words[1]} begins before "
+                                     f".ends of {name}")
             inside = words[1] == name
             if inside:
                 ports = words[2:]
+                start = number
         elif not inside:
             continue
-        elif head.startswith(".ends"):
+        elif head == ".ends":
+            if len(words) > 1 and words[1] != name:
+                raise SchematicError(f"{path}:{number}: .ends {words[1]} does not close {name}")
+            closed = True
             break
         elif head == "*.pininfo":
             for item in words[1:]:
@@ -63,16 +82,21 @@ def read(path, name):
                 key, sign, value = word.partition("=")
                 if not sign:
                     raise SchematicError(f"{path}:{number}: '{word}' is not key=value")
+                if not NUMBER.fullmatch(value):
+                    raise SchematicError(f"{path}:{number}: {words[0]} {word} is not a number "
+                                         f"with an optional SPICE unit")
                 params[key.lower()] = value
             devices.append((words[0], nodes, model, params))
         else:
             raise SchematicError(f"{path}:{number}: unexpected line '{line.strip()}'")
     if ports is None:
         raise SchematicError(f"{path}: no subcircuit {name}")
+    if not closed:
+        raise SchematicError(f"{path}:{start}: .subckt {name} has no .ends")
     missing = [port for port in ports if port not in directions]
     if missing:
         raise SchematicError(f"{path}: *.PININFO gives no direction for {', '.join(missing)}")
-    return Schematic(name, ports, directions, devices)
+    return Schematic(name, ports, directions, devices, source=f"{path}:{start}")
 
 
 def to_cdl(schematic):

@@ -26,3 +26,25 @@ def test_bad_schematic_fails_naming_file(cases, name, reason):
         schematic.read(cases / name, "case_cell")
     assert name in str(failure.value)
     assert reason in str(failure.value)
+
+
+def test_sizes_in_other_forms_read(cases):
+    read = schematic.read(cases / "schematic_good_sizes.spice", "fe_inv_1")
+    assert [device[3] for device in read.devices] == [
+        {"w": "700n", "l": "1.3e-7", "ng": "1", "m": "1"},
+        {"w": "1.05U", "l": ".13u", "ng": "1", "m": "1"}]
+
+
+@pytest.mark.parametrize("name, line, reason", [
+    ("schematic_without_ends.spice", 2, ".subckt fe_inv_1 has no .ends"),
+    ("schematic_subckt_before_ends.spice", 6, ".subckt other_cell begins before .ends of fe_inv_1"),
+    ("schematic_ends_other.spice", 6, ".ends other_cell does not close fe_inv_1"),
+    ("schematic_bad_width.spice", 4, "XMN w=abc is not a number with an optional SPICE unit"),
+    ("schematic_empty_length.spice", 5, "XMP l= is not a number with an optional SPICE unit"),
+    ("schematic_bad_unit.spice", 4, "XMN w=1.0x is not a number with an optional SPICE unit"),
+    ("schematic_not_utf8.spice", 1, "not UTF-8 text"),
+])
+def test_bad_inverter_schematic_fails_naming_file_and_line(cases, name, line, reason):
+    with pytest.raises(SchematicError) as failure:
+        schematic.read(cases / name, "fe_inv_1")
+    assert f"{name}:{line}: {reason}" in str(failure.value)

@@ -1,0 +1,8 @@
+* fe_inv_1 runs into the next subcircuit without its .ends.
+.subckt fe_inv_1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+XMN Y A VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
+XMP Y A VDD VDD sg13_lv_pmos w=1.05u l=0.13u ng=1 m=1
+.subckt other_cell VDD VSS
+*.PININFO VDD:B VSS:B
+.ends other_cell
