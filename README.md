@@ -60,7 +60,9 @@ state of this library until the plan is built.
 | `make lvs` | the kit's run_lvs.py on each cell's row, in build/lvs |
 | `make test` | make cells, make chars, make block, pytest, `signoff run signoff/feral.toml` |
 
-feral-gen is in build/venv/bin, or runs as `python -m feral.gen`.
+feral-gen is in build/venv/bin, or runs as `python -m feral.gen`. It checks each schematic and
+each model (with Icarus Verilog) before it writes, and it refuses a bad input or request with the
+file, the line and the reason, writing nothing.
 
 make drc and make lvs check each cell in a row of fe_tap, fe_inv_1, the cell and fe_tap, so that
 the kit's LVS has devices to compare in the rows of the tap and the fills. A cell with a pin named
