@@ -280,8 +280,8 @@ given in its row. doc/cells.md carries the rules as requirements on those parts.
 Findings C1 to C5 of the revised plan
 -------------------------------------
 
-The plan took in S1 to S5, and a review of the revised plan (../shared/design-review.md, Review
-of the revised plan) found five faults between the changed parts and the rest. Each is fixed in
+The plan took in S1 to S5, and a review of the revised plan, the second part of the plan's
+design review, found five faults between the changed parts and the rest. Each is fixed in
 architecture.md, and doc/cells.md carries the fixes as rules on the PLA cells. None of the parts
 they concern is built yet, so each row names the step that will cover it.
 
