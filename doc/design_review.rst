@@ -381,3 +381,10 @@ time. An earlier run on commit 613e511, before the test of the pin access script
 s. In that clone, ``make block`` alone (after make chars) took 28 s of wall time, 0.94
 core-minutes of its 10, with 30 s of user and system time. The ORFS run of 320 fe_inv_1 takes
 most of it, and its detailed route finishes in two iterations.
+
+For the review repairs that followed step 3 we ran ``.ci/run`` on a clean clone of commit 5dbbe9b
+with an empty HOME, under ``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOFF OPEN) after
+4 min 32 s of wall time, which is 9.1 core-minutes of the 100 allowed, with 4 min 57 s of user
+and system time. pytest took 86 s of it. Most of the growth is tests/test_kit_checks.py, which
+runs the kit's DRC and LVS through make drc and make lvs in copies of the project, and took 74 s
+alone in the same clone.
