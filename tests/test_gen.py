@@ -241,11 +241,25 @@ def test_inverter_cdl_matches_lef(built):
 
 
 # Rows for the kit's own checks
-def test_row_places_the_cell_between_two_taps(built):
+def test_a_cell_without_devices_stands_beside_the_inverter(built):
+    gen.write_row("fe_fill_1", built)
+    netlist = (built / "rows" / "row_fe_fill_1.cdl").read_text()
+    assert "XNEIGHBOUR A Y VDD VSS fe_inv_1" in netlist
+    assert netlist.index("XLEFT") < netlist.index("XNEIGHBOUR") < netlist.index("XCELL") < netlist.index("XRIGHT")
+    row = next(cell for cell in gdstk.read_gds(str(built / "rows" / "row_fe_fill_1.gds")).cells
+               if cell.name == "row_fe_fill_1")
+    placed = sorted((reference.origin[0], reference.cell.name) for reference in row.references)
+    sites = [0, 2, 5, 6]
+    assert placed == [(pytest.approx(count * SITE_WIDTH), name) for count, name in
+                      zip(sites, ["fe_tap", "fe_inv_1", "fe_fill_1", "fe_tap"])]
+
+
+def test_the_inverter_stands_alone_because_its_pin_names_repeat(built):
     gen.write_row("fe_inv_1", built)
     netlist = (built / "rows" / "row_fe_inv_1.cdl").read_text()
     assert "XLEFT VDD VSS fe_tap" in netlist and "XRIGHT VDD VSS fe_tap" in netlist
     assert "XCELL A Y VDD VSS fe_inv_1" in netlist
+    assert "XNEIGHBOUR" not in netlist
     assert (built / "rows" / "row_fe_inv_1.gds").is_file()
 
 

@@ -6,11 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import gdstk
 import pytest
-
-from feral import gen
-from feral.rules import SITE_WIDTH
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -84,26 +80,3 @@ def test_make_lvs_fails_on_a_schematic_that_does_not_match(tmp_path, kit):
     # Both rows hold the narrowed inverter, and -k runs the second after the first fails.
     for cell in ("fe_inv_1", "fe_fill_1"):
         assert f"make lvs: row_{cell} fails the kit's LVS" in result.stderr
-
-
-# Rows
-def test_a_cell_without_devices_stands_beside_the_inverter(tmp_path):
-    gen.build_all(tmp_path)
-    gen.write_row("fe_fill_1", tmp_path)
-    netlist = (tmp_path / "rows/row_fe_fill_1.cdl").read_text()
-    assert "XNEIGHBOUR A Y VDD VSS fe_inv_1" in netlist
-    assert netlist.index("XLEFT") < netlist.index("XNEIGHBOUR") < netlist.index("XCELL") < netlist.index("XRIGHT")
-    row = next(cell for cell in gdstk.read_gds(str(tmp_path / "rows/row_fe_fill_1.gds")).cells
-               if cell.name == "row_fe_fill_1")
-    placed = sorted((reference.origin[0], reference.cell.name) for reference in row.references)
-    sites = [0, 2, 5, 6]
-    assert placed == [(pytest.approx(count * SITE_WIDTH), name) for count, name in
-                      zip(sites, ["fe_tap", "fe_inv_1", "fe_fill_1", "fe_tap"])]
-
-
-def test_the_inverter_stands_alone_because_its_pin_names_repeat(tmp_path):
-    gen.build_all(tmp_path)
-    gen.write_row("fe_inv_1", tmp_path)
-    netlist = (tmp_path / "rows/row_fe_inv_1.cdl").read_text()
-    assert "XNEIGHBOUR" not in netlist
-    assert "XCELL A Y VDD VSS fe_inv_1" in netlist
