@@ -1,7 +1,14 @@
-"""What the characteriser makes of each cell: output functions, or the kind of a cell with none."""
+"""What the characteriser makes of each cell: output functions, latches, or the kind of a cell with none."""
+
+from feral.char.logic import Latch
 
 FUNCTIONS = {
     "fe_inv_1": {"Y": "!A"},
+}
+
+# Q is the storage node: D charges it through the PMOS write device while WN is low.
+LATCHES = {
+    "fe_cfgbit": Latch(enable="!WN", data_in="D", outputs={"Q": "IQ", "QN": "IQN"}, passed=("Q",)),
 }
 
 # Cells without logic appear with area and supply pins, as the kit's fill cells do.

@@ -168,3 +168,98 @@ def timing_sense(senses):
     if not senses:
         raise FunctionError("no side state makes the output follow the input")
     return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+@dataclass(frozen=True)
+class Latch:
+    """A level-sensitive latch: its state takes data_in while enable is true.
+
+    outputs maps each output pin to "IQ" (the state) or "IQN" (its complement). passed names the
+    outputs that data_in drives through the write device, so that data_in and not VDD charges
+    their load.
+    """
+    enable: str
+    data_in: str
+    outputs: dict
+    passed: tuple = ()
+
+    @property
+    def enable_pin(self):
+        return self.enable.lstrip("!")
+
+    @property
+    def enable_level(self):
+        """The level of the enable pin that opens the latch."""
+        return not self.enable.startswith("!")
+
+    @property
+    def opening_edge(self):
+        return "rise" if self.enable_level else "fall"
+
+    @property
+    def closing_edge(self):
+        return "fall" if self.enable_level else "rise"
+
+    def check(self, inputs, outputs):
+        if not re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", self.enable):
+            raise FunctionError(f"latch enable '{self.enable}': give one pin, with ! if active low")
+        for label, pin in (("enable", self.enable_pin), ("data_in", self.data_in)):
+            if pin not in inputs:
+                raise FunctionError(f"latch {label} {pin} is not an input")
+        if self.enable_pin == self.data_in:
+            raise FunctionError(f"latch enable and data_in are both {self.data_in}")
+        if sorted(self.outputs) != sorted(outputs):
+            raise FunctionError(f"latch states {sorted(self.outputs)}, outputs are {sorted(outputs)}")
+        for pin, state in self.outputs.items():
+            if state not in ("IQ", "IQN"):
+                raise FunctionError(f"latch output {pin} is '{state}', not IQ or IQN")
+        if "IQ" not in self.outputs.values():
+            raise FunctionError("latch has no output of the state IQ")
+        unknown = set(self.passed) - set(self.outputs)
+        if unknown:
+            raise FunctionError(f"latch passes {', '.join(sorted(unknown))}, not an output")
+
+    @property
+    def stored(self):
+        """The output that carries the state IQ."""
+        return next(pin for pin, state in self.outputs.items() if state == "IQ")
+
+    def states(self, inputs):
+        """Every input state with each stored value it allows: (inputs dict, stored value)."""
+        found = []
+        for values in itertools.product((False, True), repeat=len(inputs)):
+            state = dict(zip(inputs, values))
+            if state[self.enable_pin] == self.enable_level:
+                found.append((state, state[self.data_in]))
+            else:
+                found += [(state, False), (state, True)]
+        return found
+
+
+@dataclass(frozen=True)
+class EnableArc:
+    """The output following data_in as the latch opens, from the other rail."""
+    pin: str
+    output: str
+    edge: str
+    data_in: str
+    inverted: bool
+
+    @property
+    def sense(self):
+        return "non_unate"
+
+
+def latch_arcs(latch, inputs, outputs):
+    """The data arcs (latch open) and enable arcs of a latch, per output."""
+    latch.check(inputs, outputs)
+    if sorted(inputs) != sorted({latch.enable_pin, latch.data_in}):
+        raise FunctionError(f"latch inputs are {sorted(inputs)}; only enable and data_in are known")
+    found = {}
+    for output in outputs:
+        inverted = latch.outputs[output] == "IQN"
+        found[output] = [
+            Arc(latch.data_in, output, ((latch.enable_pin, latch.enable_level),),
+                "negative_unate" if inverted else "positive_unate"),
+            EnableArc(latch.enable_pin, output, latch.opening_edge, latch.data_in, inverted)]
+    return found
