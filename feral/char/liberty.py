@@ -6,10 +6,12 @@ Units are the kit's: ns, pF, V, uA, pW, kohm; energies are in pJ (1 V x 1 pF).
 import math
 from dataclasses import dataclass, field
 
-from feral.char.tables import SLEWS
+from feral.char.tables import CONSTRAINT_SLEWS, SLEWS
 
 TEMPLATE = "delay_template"
 POWER_TEMPLATE = "energy_template"
+CONSTRAINT_TEMPLATE = "constraint_template"
+PASSIVE_TEMPLATE = "passive_energy_template"
 
 
 class LibertyError(ValueError):
@@ -25,43 +27,63 @@ def number(value):
 
 @dataclass
 class Table:
-    """Values over index_1 (input slew, ns) and index_2 (load, pF)."""
+    """Values over index_1 (input slew, ns) and index_2 (load, pF, or the related pin's slew).
+
+    A table without index_2 has one row of values over index_1.
+    """
     name: str
     index_1: tuple
     index_2: tuple
     values: list
+    constraint: bool = False  # index_2 is the related pin's slew
+
+    def where(self, row, column):
+        if self.index_2 is None:
+            return f"slew {self.index_1[column]} ns"
+        if self.constraint:
+            return f"slew {self.index_1[row]} ns, related slew {self.index_2[column]} ns"
+        return f"slew {self.index_1[row]} ns, load {self.index_2[column]} pF"
 
     def check(self):
-        for label, index in (("index_1", self.index_1), ("index_2", self.index_2)):
+        indexes = [("index_1", self.index_1)]
+        if self.index_2 is not None:
+            indexes.append(("index_2", self.index_2))
+        for label, index in indexes:
             if not index:
                 raise LibertyError(f"{self.name}: {label} is empty")
             for value in index:
                 number(value)
             if any(later <= earlier for earlier, later in zip(index, index[1:])):
                 raise LibertyError(f"{self.name}: {label} {list(index)} does not increase")
-        if len(self.values) != len(self.index_1):
-            raise LibertyError(f"{self.name}: {len(self.values)} rows for {len(self.index_1)} "
-                               f"slews")
+        if self.index_2 is None:
+            columns = self.index_1
+            if len(self.values) != 1:
+                raise LibertyError(f"{self.name}: {len(self.values)} rows in a table of one index")
+        else:
+            columns = self.index_2
+            if len(self.values) != len(self.index_1):
+                raise LibertyError(f"{self.name}: {len(self.values)} rows for {len(self.index_1)} "
+                                   f"slews")
         for row, values in enumerate(self.values):
-            if len(values) != len(self.index_2):
+            if len(values) != len(columns):
+                across = "loads" if self.index_2 is not None and not self.constraint else "slews"
                 raise LibertyError(f"{self.name}: row {row} has {len(values)} points for "
-                                   f"{len(self.index_2)} loads")
+                                   f"{len(columns)} {across}")
             for column, value in enumerate(values):
                 if value is None:
-                    raise LibertyError(f"{self.name}: no value at slew {self.index_1[row]} ns, "
-                                       f"load {self.index_2[column]} pF")
+                    raise LibertyError(f"{self.name}: no value at {self.where(row, column)}")
                 try:
                     number(value)
                 except LibertyError as error:
-                    raise LibertyError(f"{self.name}: at slew {self.index_1[row]} ns, load "
-                                       f"{self.index_2[column]} pF: {error}") from None
+                    raise LibertyError(f"{self.name}: at {self.where(row, column)}: "
+                                       f"{error}") from None
 
     @classmethod
-    def from_points(cls, name, index_1, index_2, points, scale=1.0):
+    def from_points(cls, name, index_1, index_2, points, scale=1.0, constraint=False):
         """A table from a dict (slew, load) -> value; a point left out stays None."""
         values = [[None if (slew, load) not in points else points[(slew, load)] * scale
                    for load in index_2] for slew in index_1]
-        return cls(name, tuple(index_1), tuple(index_2), values)
+        return cls(name, tuple(index_1), tuple(index_2), values, constraint)
 
     def at(self, row, column):
         return self.values[row][column]
@@ -71,9 +93,10 @@ class Table:
         pad = " " * indent
         rows = [", ".join(number(value) for value in row) for row in self.values]
         text = [f"{pad}{self.name} ({template}) {{",
-                f"{pad}  index_1 (\"{', '.join(number(v) for v in self.index_1)}\");",
-                f"{pad}  index_2 (\"{', '.join(number(v) for v in self.index_2)}\");",
-                f"{pad}  values ( \\"]
+                f"{pad}  index_1 (\"{', '.join(number(v) for v in self.index_1)}\");"]
+        if self.index_2 is not None:
+            text.append(f"{pad}  index_2 (\"{', '.join(number(v) for v in self.index_2)}\");")
+        text += [f"{pad}  values ( \\"]
         endings = [", \\"] * (len(rows) - 1) + [" \\"]
         text += [f"{pad}    \"{row}\"{ending}" for row, ending in zip(rows, endings)]
         text += [f"{pad}  );", f"{pad}}}"]
@@ -88,6 +111,25 @@ class Timing:
     rise_transition: Table
     cell_fall: Table
     fall_transition: Table
+    rise_power: Table
+    fall_power: Table
+    timing_type: str = "combinational"
+
+
+@dataclass
+class Constraint:
+    """A setup or hold of an input to an edge of related_pin: index_1 the input's slew,
+    index_2 the related pin's."""
+    related_pin: str
+    timing_type: str
+    rise_constraint: Table
+    fall_constraint: Table
+
+
+@dataclass
+class Passive:
+    """Energy of an input's edges that change no output, over the input's slew."""
+    when: str
     rise_power: Table
     fall_power: Table
 
@@ -108,6 +150,11 @@ class Input:
     fall_capacitance: float
     rise_range: tuple
     fall_range: tuple
+    clock: bool = False
+    constraints: list = field(default_factory=list)
+    passive: list = field(default_factory=list)
+    min_pulse_width_low: float = None
+    min_pulse_width_high: float = None
 
     @property
     def capacitance(self):
@@ -123,6 +170,7 @@ class Cell:
     outputs: list = field(default_factory=list)
     leakage: list = field(default_factory=list)  # (when, pW)
     attributes: dict = field(default_factory=dict)
+    latch: tuple = None  # (enable, data_in)
 
 
 def _cell_lines(cell):
@@ -138,6 +186,10 @@ def _cell_lines(cell):
         kind = "primary_power" if supply == "VDD" else "primary_ground"
         lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
                   f"      pg_type : {kind};", "    }"]
+    if cell.latch:
+        enable, data_in = cell.latch
+        lines += ['    latch ("IQ", "IQN") {', f'      enable : "{enable}";',
+                  f'      data_in : "{data_in}";', "    }"]
     for pin in cell.outputs:
         lines += [f"    pin ({pin.name}) {{", "      direction : output;",
                   f"      function : \"{pin.function}\";",
@@ -147,7 +199,7 @@ def _cell_lines(cell):
         for timing in pin.timings:
             lines += ["      timing () {", f"        related_pin : \"{timing.related_pin}\";",
                       f"        timing_sense : {timing.sense};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {timing.timing_type};"]
             for table in (timing.cell_rise, timing.rise_transition, timing.cell_fall,
                           timing.fall_transition):
                 lines += table.lines(8, TEMPLATE)
@@ -158,8 +210,10 @@ def _cell_lines(cell):
             lines.append("      }")
         lines.append("    }")
     for pin in cell.inputs:
-        lines += [f"    pin ({pin.name}) {{", "      direction : input;",
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+        lines += [f"    pin ({pin.name}) {{", "      direction : input;"]
+        if pin.clock:
+            lines.append("      clock : true;")
+        lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f"      max_transition : {number(SLEWS[-1])};",
                   f"      capacitance : {number(pin.capacitance)};",
                   f"      rise_capacitance : {number(pin.rise_capacitance)};",
@@ -167,8 +221,24 @@ def _cell_lines(cell):
                   f"{number(pin.rise_range[1])});",
                   f"      fall_capacitance : {number(pin.fall_capacitance)};",
                   f"      fall_capacitance_range ({number(pin.fall_range[0])}, "
-                  f"{number(pin.fall_range[1])});",
-                  "    }"]
+                  f"{number(pin.fall_range[1])});"]
+        for name in ("min_pulse_width_low", "min_pulse_width_high"):
+            if getattr(pin, name) is not None:
+                lines.append(f"      {name} : {number(getattr(pin, name))};")
+        for constraint in pin.constraints:
+            lines += ["      timing () {", f"        related_pin : \"{constraint.related_pin}\";",
+                      f"        timing_type : {constraint.timing_type};"]
+            lines += constraint.rise_constraint.lines(8, CONSTRAINT_TEMPLATE)
+            lines += constraint.fall_constraint.lines(8, CONSTRAINT_TEMPLATE)
+            lines.append("      }")
+        for passive in pin.passive:
+            lines.append("      internal_power () {")
+            if passive.when:
+                lines.append(f"        when : \"{passive.when}\";")
+            lines += passive.rise_power.lines(8, PASSIVE_TEMPLATE)
+            lines += passive.fall_power.lines(8, PASSIVE_TEMPLATE)
+            lines.append("      }")
+        lines.append("    }")
     lines.append("  }")
     return lines
 
@@ -178,6 +248,7 @@ def library(name, corner, cells, header):
     if not cells:
         raise LibertyError(f"{name}: no cells")
     slews = ", ".join(number(value) for value in SLEWS)
+    constraint_slews = ", ".join(number(value) for value in CONSTRAINT_SLEWS)
     lines = [f"/* {line} */" for line in header] + [
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
@@ -224,6 +295,16 @@ def library(name, corner, cells, header):
         "    variable_2 : total_output_net_capacitance;",
         f"    index_1 (\"{slews}\");",
         "    index_2 (\"0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3\");",
+        "  }",
+        f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 (\"{constraint_slews}\");",
+        f"    index_2 (\"{constraint_slews}\");",
+        "  }",
+        f"  power_lut_template ({PASSIVE_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 (\"{slews}\");",
         "  }",
     ]
     for cell in cells:

@@ -4,6 +4,8 @@ import math
 
 # Input slews of the kit's TIMING_DELAY_7x7ds1 template (ns, 20% to 80%).
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+# Slews of setup, hold and pulse width searches: four of the kit's, the second as the Verilog's.
+CONSTRAINT_SLEWS = (0.0186, 0.0966, 0.6408, 2.5074)
 # The kit's load index over its max_capacitance (0.001 to 0.3 pF for sg13g2_inv_1).
 LOAD_SHARES = (0.078, 0.13, 0.216, 0.36, 0.6, 1.0)
 LEAST_LOAD = 0.001
@@ -84,6 +86,15 @@ def least(values):
                              for value in values):
         raise TableError(f"cannot pick the least of {values}")
     return min(values)
+
+
+def greatest(values):
+    """The largest of several values, refusing an empty or non-finite set."""
+    values = list(values)
+    if not values or not all(isinstance(value, (int, float)) and math.isfinite(value)
+                             for value in values):
+        raise TableError(f"cannot pick the greatest of {values}")
+    return max(values)
 
 
 def crossing(points, level):
