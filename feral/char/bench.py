@@ -9,6 +9,8 @@ signoff's own re-simulation drives it.
 from dataclasses import dataclass
 from pathlib import Path
 
+from feral.char.tables import LEAST_LOAD
+
 LOW, HIGH = 0.2, 0.8  # slew thresholds (share of the swing)
 MIDDLE = 0.5  # delay thresholds
 START_NS = 0.1
@@ -27,6 +29,7 @@ class Bench:
     netlist: Path
     corner: object
     kit: Path
+    passed: tuple = ()  # outputs whose load an input charges through a write device
 
     @property
     def vdd(self):
@@ -40,8 +43,13 @@ class Bench:
                  f".temp {self.corner.temp}",
                  # Tighten reltol: at the default a point stopped on 'Timestep too small' at a
                  # PWL breakpoint. The printed figures agree with the default's to 6 digits.
-                 ".option reltol=1e-4",
-                 f"xdut {' '.join(port.lower() for port in self.ports)} {self.cell}",
+                 ".option reltol=1e-4"]
+        if self.passed:
+            # Loosen abstol where an input's source carries an output's load current: at the
+            # default a point stopped on 'Timestep too small' in that source's branch at a PWL
+            # breakpoint. The leakage states agree with the default's to 6 digits.
+            lines.append(".option abstol=1e-9")
+        lines += [f"xdut {' '.join(port.lower() for port in self.ports)} {self.cell}",
                  f"vvdd vdd 0 {self.vdd}",
                  "vvss vss 0 0"]
         lines += [f"vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.inputs]
@@ -61,21 +69,36 @@ def constant(pin, volts):
     return f"alter @vin_{pin.lower()}[pwl] = [ 0 {volts:.6g} 1 {volts:.6g} ]"
 
 
-def leakage_deck(bench, states):
+def leakage_deck(bench, states, held=None):
     """DC operating point in each input state; prints leak_K (W) for state K.
 
     The power is that of every source, VDD and the inputs held high: gate leakage drawn
-    through an input is the cell's too.
+    through an input is the cell's too. For a cell that stores, held gives per state the level
+    of each output ({pin: bool}); a nodeset starts each operating point there, and the deck
+    prints the output's voltage as out_K_PIN, so that a state that did not hold is seen.
     """
-    lines = bench.header(f"{bench.cell}: leakage at {bench.corner.name}") + [".control"]
+    lines = bench.header(f"{bench.cell}: leakage at {bench.corner.name}")
+    nodes = sorted(held[0]) if held else []
+    for pin in nodes:
+        lines += [f".param held_{pin.lower()}=0", f".nodeset v({pin.lower()})={{held_{pin.lower()}}}"]
+    lines.append(".control")
+    names = []
     for number, state in enumerate(states):
+        if nodes:
+            # reset re-reads the nodesets and drops earlier alters, so it comes first
+            lines += [f"alterparam held_{pin.lower()}={level(held[number], pin, bench.vdd):.6g}"
+                      for pin in nodes] + ["reset"]
         lines += [constant(pin, level(state, pin, bench.vdd)) for pin in bench.inputs]
         drawn = [f"{bench.vdd} * i(vvdd)"] + [f"{bench.vdd} * i(vin_{pin.lower()})"
                                              for pin in bench.inputs if state[pin]]
-        lines += ["op", f"let leak = -({' + '.join(drawn)})", f'echo "feral leak_{number} = $&leak"',
-                  "destroy all"]
+        lines += ["op", f"let leak = -({' + '.join(drawn)})", f'echo "feral leak_{number} = $&leak"']
+        names.append(f"leak_{number}")
+        for pin in nodes:
+            lines.append(f'echo "feral out_{number}_{pin} = $&v({pin.lower()})"')
+            names.append(f"out_{number}_{pin}")
+        lines.append("destroy all")
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", [f"leak_{number}" for number in range(len(states))]
+    return "\n".join(lines) + "\n", names
 
 
 def _edge_pair(bench, arc, slew_ns, load_pf, hold_ns):
@@ -89,7 +112,8 @@ def _edge_pair(bench, arc, slew_ns, load_pf, hold_ns):
            f"{second + ramp:.6g}n 0 ]")
     lines = [f"alter @vin_{arc.pin.lower()}[pwl] = {pwl}"]
     lines += [constant(pin, vdd if value else 0.0) for pin, value in arc.side]
-    lines += [f"alter cload_{pin.lower()} = {load_pf if pin == arc.output else 0.0:.6g}p"
+    # The other outputs carry the least load that any output has
+    lines += [f"alter cload_{pin.lower()} = {load_pf if pin == arc.output else LEAST_LOAD:.6g}p"
               for pin in bench.outputs]
     return lines, first, second, end
 
@@ -152,11 +176,12 @@ class Edge:
     capacitance: float
 
 
-def edges(bench, points, figures, hold_ns):
+def edges(bench, points, figures, hold_ns, settled=True):
     """Per point, its two edges with internal energy and input capacitance worked out.
 
     Internal energy is the energy from VDD over the window, less the leakage read at its end,
-    less the load's C V^2 where the output rises (Liberty's convention, and signoff's).
+    less the load's C V^2 where VDD charges it as the output rises (Liberty's convention, and
+    signoff's). Unless settled is False, an output must end its window at its rail.
     """
     vdd = bench.vdd
     result = []
@@ -168,13 +193,14 @@ def edges(bench, points, figures, hold_ns):
             out_edge = output_edges(arc.sense)[edge]
             final = figures[f"final_{tag}"]
             rail = vdd if out_edge == "rise" else 0.0
-            if abs(final - rail) > SETTLE_SHARE * vdd:
+            if settled and abs(final - rail) > SETTLE_SHARE * vdd:
                 raise ValueError(f"{bench.cell} {arc.pin} to {arc.output} at slew {slew} ns, load "
                                  f"{load} pF: {arc.output} ends the window at {final:.4g} V, not "
                                  f"settled at {rail} V")
             supplied = -vdd * figures[f"charge_{tag}"]
             leakage = -vdd * figures[f"leak_{tag}"] * window
-            stored = load * 1e-12 * vdd * vdd if out_edge == "rise" else 0.0
+            charged = out_edge == "rise" and arc.output not in bench.passed
+            stored = load * 1e-12 * vdd * vdd if charged else 0.0
             charge = figures[f"input_{tag}"]
             capacitance = (-charge if into == "rise" else charge) / vdd
             pair.append(Edge(into, out_edge, figures[f"delay_{tag}"], figures[f"slew_{tag}"],

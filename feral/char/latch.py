@@ -1,0 +1,377 @@
+"""ngspice decks of a latch: its enable arcs, the energy of edges that leave it unchanged, and the
+searches for setup, hold and the least enable pulse.
+
+A search bisects in ngspice's control language: each trial is one tran, and passes when the
+stored output ends on the side of VDD/2 that the written value puts it. A point prints the least
+passing value and whether the bracket's ends passed and failed as they must.
+"""
+
+import math
+from dataclasses import dataclass
+
+from feral.char import tables
+from feral.char.bench import (FIGURES, HIGH, LOW, MIDDLE, SETTLE_SHARE, START_NS, TAIL_NS,
+                              OVERRUN_NS, Edge, ramp_ns)
+
+# The set-up edges around a measured one: the fastest slew, then this long to settle.
+GAP_NS = 0.2
+# An edge that changes no output is measured over its ramp and this long after it.
+PASSIVE_NS = 0.5
+# A search trial runs this long after its last edge, for the stored output to resolve.
+RESOLVE_NS = 1.0
+# Bisection stops when the bracket is this narrow.
+RESOLUTION_NS = 0.0005
+# The bracket of a setup or hold search reaches this far beyond the ramps' overlap.
+REACH_NS = 1.0
+
+
+class LatchError(ValueError):
+    pass
+
+
+def volts(level, vdd):
+    return vdd if level else 0.0
+
+
+class Timeline:
+    """Straight-ramp drives of the inputs, built edge by edge from a starting state."""
+
+    def __init__(self, bench, levels):
+        self.vdd = bench.vdd
+        self.levels = dict(levels)
+        self.points = {pin: [(0.0, volts(level, self.vdd))] for pin, level in levels.items()}
+        self.time = START_NS
+
+    def edge(self, pin, level, ramp, after):
+        """Ramp pin to level now; returns the window from the ramp's start to after its end."""
+        if self.levels[pin] == level:
+            raise LatchError(f"{pin} is already {int(level)}")
+        start = self.time
+        self.points[pin] += [(start, volts(self.levels[pin], self.vdd)),
+                             (start + ramp, volts(level, self.vdd))]
+        self.levels[pin] = level
+        self.time = start + ramp + after
+        return start, self.time
+
+    def alters(self):
+        lines = []
+        for pin, points in self.points.items():
+            pairs = " ".join(f"{time:.6g}n {value:.6g}" if time else f"0 {value:.6g}"
+                             for time, value in points)
+            lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {pairs} ]")
+        return lines
+
+
+def loads(bench, output, load):
+    """The arc's output at its load, the others at the least load."""
+    return [f"alter cload_{pin.lower()} = {load if pin == output else tables.LEAST_LOAD:.6g}p"
+            for pin in bench.outputs]
+
+
+def window_measures(tag, pin, into, output, out_edge, window, vdd):
+    """The figures of one window: delay and slew when an output switches, energy and charges."""
+    start, stop = window
+    lines = []
+    if out_edge:
+        low, high = (LOW, HIGH) if out_edge == "rise" else (HIGH, LOW)
+        lines += [
+            f"meas tran delay_{tag} trig v({pin.lower()}) val={MIDDLE * vdd:.6g} td={start:.6g}n "
+            f"{into}=1 targ v({output.lower()}) val={MIDDLE * vdd:.6g} td={start:.6g}n {out_edge}=1",
+            f"meas tran slew_{tag} trig v({output.lower()}) val={low * vdd:.6g} td={start:.6g}n "
+            f"{out_edge}=1 targ v({output.lower()}) val={high * vdd:.6g} td={start:.6g}n "
+            f"{out_edge}=1"]
+    lines += [
+        f"meas tran charge_{tag} integ i(vvdd) from={start:.6g}n to={stop:.6g}n",
+        f"meas tran leak_{tag} find i(vvdd) at={stop - TAIL_NS:.6g}n",
+        f"meas tran input_{tag} integ i(vin_{pin.lower()}) from={start:.6g}n to={stop:.6g}n",
+        f"meas tran final_{tag} find v({output.lower()}) at={stop:.6g}n"]
+    figures = FIGURES if out_edge else ("charge", "leak", "input", "final")
+    names = [f"{figure}_{tag}" for figure in figures]
+    lines += [f'echo "feral {name} = $&{name}"' for name in names]
+    return lines, names
+
+
+def window_edge(bench, figures, tag, into, output, out_edge, final_level, window_ns, load, where,
+                settled=True):
+    """One window's Edge: internal energy and input capacitance as bench.edges works them out."""
+    vdd = bench.vdd
+    final = figures[f"final_{tag}"]
+    rail = volts(final_level, vdd)
+    if settled and abs(final - rail) > SETTLE_SHARE * vdd:
+        raise LatchError(f"{bench.cell} {where}: {output} ends the window at {final:.4g} V, not "
+                         f"settled at {rail} V")
+    supplied = -vdd * figures[f"charge_{tag}"]
+    leakage = -vdd * figures[f"leak_{tag}"] * window_ns * 1e-9
+    charged = out_edge == "rise" and output not in bench.passed
+    stored = load * 1e-12 * vdd * vdd if charged else 0.0
+    charge = figures[f"input_{tag}"]
+    capacitance = (-charge if into == "rise" else charge) / vdd
+    return Edge(into, out_edge, figures.get(f"delay_{tag}"), figures.get(f"slew_{tag}"),
+                supplied - leakage - stored, capacitance)
+
+
+def level_of(latch, output, state):
+    """The level of an output for a stored value."""
+    return state if latch.outputs[output] == "IQ" else not state
+
+
+def enable_deck(bench, latch, points, hold_ns, step_ns, title):
+    """One tran per point (enable arc, slew ns, load pF): the output rises, then falls, each as
+    the latch opens with the data at the other rail.
+
+    The latch first closes, then the data changes, both on the fastest ramp; the enable then
+    opens on the point's ramp. The windows are those of the two opening edges.
+    """
+    vdd = bench.vdd
+    lines = bench.header(f"{bench.cell}: {title} at {bench.corner.name}") + [".control"]
+    names, layout = [], []
+    fast = ramp_ns(tables.SLEWS[0])
+    open_, closed = latch.enable_level, not latch.enable_level
+    for number, (arc, slew, load) in enumerate(points):
+        rising = not arc.inverted  # the data level that makes the output rise
+        timeline = Timeline(bench, {arc.pin: open_, arc.data_in: not rising})
+        windows = []
+        for data, out_edge in ((rising, "rise"), (not rising, "fall")):
+            timeline.edge(arc.pin, closed, fast, GAP_NS)
+            timeline.edge(arc.data_in, data, fast, GAP_NS)
+            window = timeline.edge(arc.pin, open_, ramp_ns(slew), hold_ns(slew, load))
+            windows.append((window, out_edge))
+        step = step_ns(slew, load)
+        lines += timeline.alters() + loads(bench, arc.output, load)
+        lines.append(f"tran {step:.6g}n {timeline.time + OVERRUN_NS:.6g}n 0 {step:.6g}n")
+        for edge, (window, out_edge) in enumerate(windows):
+            measures, found = window_measures(f"{number}_{edge}", arc.pin, arc.edge, arc.output,
+                                              out_edge, window, vdd)
+            lines += measures
+            names += found
+        lines.append("destroy all")
+        layout.append(windows)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names, layout
+
+
+def enable_edges(bench, points, figures, layout, settled=True):
+    """Per point, the Edges of its two opening windows."""
+    result = []
+    for number, ((arc, slew, load), windows) in enumerate(zip(points, layout)):
+        pair = []
+        for edge, ((start, stop), out_edge) in enumerate(windows):
+            where = (f"{arc.pin} to {arc.output} at slew {slew} ns, load {load} pF")
+            pair.append(window_edge(bench, figures, f"{number}_{edge}", arc.edge, arc.output,
+                                    out_edge, out_edge == "rise", stop - start, load, where,
+                                    settled))
+        result.append(pair)
+    return result
+
+
+@dataclass(frozen=True)
+class Passive:
+    """An input edge that changes no output, with the latch's stored value."""
+    pin: str
+    edge: str
+    stored: bool
+    slew: float
+
+
+def passive_deck(bench, latch, slews):
+    """One tran per slew: each input edge that leaves the outputs as they are, with either value
+    stored. The enable closes and opens with the data equal to the stored value, and the data
+    changes while the latch is closed."""
+    vdd = bench.vdd
+    enable, data = latch.enable_pin, latch.data_in
+    open_, closed = latch.enable_level, not latch.enable_level
+    fast = ramp_ns(tables.SLEWS[0])
+    lines = bench.header(f"{bench.cell}: edges that change no output at {bench.corner.name}")
+    lines.append(".control")
+    names, found = [], []
+    for number, slew in enumerate(slews):
+        ramp = ramp_ns(slew)
+        timeline = Timeline(bench, {enable: open_, data: False})
+        windows = []
+        for stored in (False, True):
+            if stored:
+                timeline.edge(data, True, fast, GAP_NS)
+            windows.append((Passive(enable, latch.closing_edge, stored, slew),
+                            timeline.edge(enable, closed, ramp, PASSIVE_NS)))
+            windows.append((Passive(data, "fall" if stored else "rise", stored, slew),
+                            timeline.edge(data, not stored, ramp, PASSIVE_NS)))
+            windows.append((Passive(data, "rise" if stored else "fall", stored, slew),
+                            timeline.edge(data, stored, ramp, PASSIVE_NS)))
+            windows.append((Passive(enable, latch.opening_edge, stored, slew),
+                            timeline.edge(enable, open_, ramp, PASSIVE_NS)))
+        step = min(ramp / 25, 0.02)
+        lines += timeline.alters() + loads(bench, None, None)
+        lines.append(f"tran {step:.6g}n {timeline.time + OVERRUN_NS:.6g}n 0 {step:.6g}n")
+        for edge, (passive, window) in enumerate(windows):
+            measures, more = window_measures(f"{number}_{edge}", passive.pin, passive.edge,
+                                             latch.stored, None, window, vdd)
+            lines += measures
+            names += more
+            found.append((f"{number}_{edge}", passive, window))
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names, found
+
+
+def passive_edges(bench, latch, figures, found):
+    """(Passive, Edge) of every window; the stored output must not have moved."""
+    result = []
+    for tag, passive, (start, stop) in found:
+        where = (f"{passive.pin} {passive.edge} at slew {passive.slew} ns with "
+                 f"{int(passive.stored)} stored")
+        result.append((passive, window_edge(bench, figures, tag, passive.edge, latch.stored,
+                                            None, passive.stored, stop - start, 0.0, where)))
+    return result
+
+
+@dataclass(frozen=True)
+class Search:
+    """One constraint search: kind setup, hold or pulse; the data's edge; slews in ns."""
+    kind: str
+    data_edge: str
+    data_slew: float
+    enable_slew: float
+
+    @property
+    def bracket(self):
+        """(fails, passes) in ns: the ends that the search starts from."""
+        data, enable = ramp_ns(self.data_slew), ramp_ns(self.enable_slew)
+        if self.kind == "pulse":
+            # A pulse 0.9 of a ramp short of zero width keeps the enable within 5% of its rail.
+            return -0.9 * enable, enable + RESOLVE_NS
+        reach = (data + enable) / 2 + REACH_NS
+        return -reach, reach
+
+    @property
+    def iterations(self):
+        fails, passes = self.bracket
+        return math.ceil(math.log2((passes - fails) / RESOLUTION_NS))
+
+
+def _trial(bench, latch, search, written, step):
+    """Control lines of one trial at the control vector x (s): the drives, the tran, and ok."""
+    vdd = bench.vdd
+    data, enable = latch.data_in.lower(), latch.enable_pin.lower()
+    open_v = volts(latch.enable_level, vdd)
+    closed_v = volts(not latch.enable_level, vdd)
+    data_ramp = ramp_ns(search.data_slew) * 1e-9
+    enable_ramp = ramp_ns(search.enable_slew) * 1e-9
+    start = START_NS * 1e-9
+    lines = []
+    if search.kind == "pulse":
+        # Closed with the old value stored, the data moves to the new one, then the pulse.
+        fast = ramp_ns(tables.SLEWS[0]) * 1e-9
+        gap = GAP_NS * 1e-9
+        old_v, new_v = volts(not written, vdd), volts(written, vdd)
+        opening = start + 2 * (fast + gap) + enable_ramp / 2
+        before = (f"0 {open_v:.6g} {start:.6g} {open_v:.6g} {start + fast:.6g} {closed_v:.6g} "
+                  f"{opening - enable_ramp / 2:.6g} {closed_v:.6g}")
+        swing = open_v - closed_v
+        lines += [
+            f"alter @vin_{data}[pwl] = [ 0 {old_v:.6g} {start + fast + gap:.6g} {old_v:.6g} "
+            f"{start + 2 * fast + gap:.6g} {new_v:.6g} ]",
+            f"let a = {opening + enable_ramp / 2:.6g}",
+            f"let b = {opening - enable_ramp / 2:.6g} + x",
+            f"let c = {opening + enable_ramp / 2:.6g} + x",
+            f"if x gt {enable_ramp:.6g}",
+            f"  alter @vin_{enable}[pwl] = [ {before} $&a {open_v:.6g} $&b {open_v:.6g} "
+            f"$&c {closed_v:.6g} ]",
+            "else",
+            # Narrower than a ramp, the two ramps cross: a notch that stops short of the rail
+            f"  let a = {opening:.6g} + x / 2",
+            f"  let depth = {closed_v:.6g} + ({swing:.6g}) * (0.5 + x / {2 * enable_ramp:.6g})",
+            f"  alter @vin_{enable}[pwl] = [ {before} $&a $&depth $&c {closed_v:.6g} ]",
+            "end",
+            f"let stop = c + {RESOLVE_NS * 1e-9:.6g}"]
+    else:
+        # x is the data's lead on the closing edge (setup) or its lag behind it (hold).
+        rising = search.data_edge == "rise"
+        old_v, new_v = volts(not rising, vdd), volts(rising, vdd)
+        first, second = ("td", "te") if search.kind == "setup" else ("te", "td")
+        first_ramp, second_ramp = ((data_ramp, enable_ramp) if search.kind == "setup"
+                                   else (enable_ramp, data_ramp))
+        lines += [
+            f"let {first} = {start + first_ramp / 2:.6g}",
+            f"if {second_ramp / 2:.6g} - x gt {first_ramp / 2:.6g}",
+            f"  let {first} = {start + second_ramp / 2:.6g} - x",
+            "end",
+            f"let {second} = {first} + x",
+            f"let a = td - {data_ramp / 2:.6g}",
+            f"let b = td + {data_ramp / 2:.6g}",
+            f"let c = te - {enable_ramp / 2:.6g}",
+            f"let d = te + {enable_ramp / 2:.6g}",
+            f"alter @vin_{data}[pwl] = [ 0 {old_v:.6g} $&a {old_v:.6g} $&b {new_v:.6g} ]",
+            f"alter @vin_{enable}[pwl] = [ 0 {open_v:.6g} $&c {open_v:.6g} $&d {closed_v:.6g} ]",
+            "let stop = d",
+            "if b gt d",
+            "  let stop = b",
+            "end",
+            f"let stop = stop + {RESOLVE_NS * 1e-9:.6g}"]
+    stored = latch.stored.lower()
+    test = "gt" if written else "lt"
+    # A hold passes only if the stored output never crosses VDD/2: a glitch past it is a failure
+    if search.kind == "hold":
+        judged = f"vecmin(v({stored}))" if written else f"vecmax(v({stored}))"
+    else:
+        judged = f"v({stored})[length(v({stored})) - 1]"
+    lines += [f"tran {step:.6g} $&stop 0 {step:.6g}",
+              f"let ok = {judged} {test} {vdd / 2:.6g}",
+              "set run = $curplot",
+              "setplot const",
+              "let ok = {$run}.ok",
+              "destroy all"]
+    return lines
+
+
+def written(search):
+    """The value that a search's stored output must end at: the new data for setup and pulse,
+    the old for hold."""
+    rising = search.data_edge == "rise"
+    return not rising if search.kind == "hold" else rising
+
+
+def search_deck(bench, latch, searches, name):
+    """One run of searches, all at the least load; the deck prints NAME_K (ns), and NAME_K_fails and NAME_K_passes, the results at the
+    bracket's ends (0 and 1 when the bracket holds)."""
+    lines = bench.header(f"{bench.cell}: {name} at {bench.corner.name}") + [".control"]
+    lines += [f"alter cload_{pin.lower()} = {tables.LEAST_LOAD:.6g}p" for pin in bench.outputs]
+    names = []
+    for number, search in enumerate(searches):
+        fails, passes = search.bracket
+        ramps = [ramp_ns(search.enable_slew)]
+        if search.kind != "pulse":
+            ramps.append(ramp_ns(search.data_slew))
+        step = min(max(min(ramps) / 8, 0.002), 0.01) * 1e-9
+        trial = _trial(bench, latch, search, written(search), step)
+        tag = f"{name}_{number}"
+        lines += [f"let x = {fails * 1e-9:.6g}", *trial, "let fails = ok",
+                  f"let x = {passes * 1e-9:.6g}", *trial, "let passes = ok",
+                  f"let low = {fails * 1e-9:.6g}", f"let high = {passes * 1e-9:.6g}",
+                  "let k = 0", f"while k lt {search.iterations}",
+                  "  let x = (low + high) / 2",
+                  *["  " + line for line in trial],
+                  "  if ok", "    let high = x", "  else", "    let low = x", "  end",
+                  "  let k = k + 1", "end",
+                  "let found = high * 1e9",
+                  f'echo "feral {tag} = $&found"',
+                  f'echo "feral {tag}_fails = $&fails"',
+                  f'echo "feral {tag}_passes = $&passes"']
+        names += [tag, f"{tag}_fails", f"{tag}_passes"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def search_results(bench, searches, figures, name):
+    """The least passing value (ns) of each search; a bracket that does not hold fails."""
+    found = []
+    for number, search in enumerate(searches):
+        tag = f"{name}_{number}"
+        where = (f"{bench.cell} {search.kind} of {search.data_edge} data at data slew "
+                 f"{search.data_slew} ns, enable slew {search.enable_slew} ns")
+        fails, passes = search.bracket
+        if figures[f"{tag}_passes"] != 1:
+            raise LatchError(f"{where}: the cell fails even at {passes:.4g} ns")
+        if figures[f"{tag}_fails"] != 0:
+            raise LatchError(f"{where}: the cell works even at {fails:.4g} ns")
+        found.append(figures[tag])
+    return found
