@@ -21,16 +21,19 @@ from pathlib import Path
 from feral import schematic
 from feral.cells import CELLS
 from feral.char import bench as benches
+from feral.char import latch as latches
 from feral.char import liberty, logic, tables, verilog
-from feral.char.cells import FUNCTIONS, PHYSICAL
+from feral.char.cells import FUNCTIONS, LATCHES, PHYSICAL
 from feral.char.corners import CORNERS
 from feral.char.ngspice import SimulationError, run
 
 ROOT = Path(__file__).resolve().parents[2]
 # Sweep of the max_capacitance search (pF): doubling from 0.02 pF.
 SEARCH_LOADS = tuple(0.02 * 2 ** step for step in range(10))
-# Where the search is made: the slowest input slew of the tables.
+# Where the search is made: the slowest input slew of the tables, or the fastest for an output
+# that an input drives through a write device, whose edge follows a slow input at any load.
 SEARCH_SLEW = tables.SLEWS[-1]
+PASSED_SEARCH_SLEW = tables.SLEWS[0]
 # The table entry that input capacitances are stated at, as the Verilog delays are.
 CAPACITANCE_ENTRY = verilog.ENTRY
 
@@ -51,13 +54,16 @@ def search_step(slew, load):
     return clamp((benches.ramp_ns(slew) + 8.0 * load) / 25, 0.001, 1.0)
 
 
-def grid_timing(max_capacitance):
-    """Window and step of a table point, from the output's slew at max_capacitance."""
+def grid_timing(max_capacitance, ramps_after=2):
+    """Window and step of a table point, from the output's slew at max_capacitance.
+
+    The window runs ramps_after input ramps past the ramp's end, and more as the load grows.
+    """
     def expected(load):
         return tables.SLEWS[-1] * load / max_capacitance
 
     def hold(slew, load):
-        return 1.0 + 2 * benches.ramp_ns(slew) + 8 * expected(load)
+        return 1.0 + ramps_after * benches.ramp_ns(slew) + 8 * expected(load)
 
     def step(slew, load):
         return clamp(min(benches.ramp_ns(slew), expected(load) + 0.01) / 25, 0.001, 0.02)
@@ -100,54 +106,145 @@ class CellJob:
                             f"{' '.join(sch.ports)}")
         inputs = [port for port in ports if sch.directions[port] == "INPUT"]
         outputs = [port for port in ports if sch.directions[port] == "OUTPUT"]
-        functions = FUNCTIONS[name]
-        if sorted(functions) != sorted(outputs):
-            raise CharError(f"feral/char/cells.py: {name} has functions for {sorted(functions)}, "
-                            f"outputs {sorted(outputs)}")
-        self.functions = functions
-        self.bench = benches.Bench(name, ports, inputs, outputs, netlist.resolve(), corner, kit)
-        self.arcs = {output: logic.arcs(inputs, functions[output], output) for output in outputs}
+        self.latch = LATCHES.get(name)
+        if self.latch:
+            try:
+                self.arcs = logic.latch_arcs(self.latch, inputs, outputs)
+            except logic.FunctionError as error:
+                raise CharError(f"feral/char/cells.py: {name}: {error}") from None
+            self.functions = {pin: self.latch.outputs[pin] for pin in outputs}
+            self.states = self.latch.states(inputs)
+        else:
+            functions = FUNCTIONS[name]
+            if sorted(functions) != sorted(outputs):
+                raise CharError(f"feral/char/cells.py: {name} has functions for "
+                                f"{sorted(functions)}, outputs {sorted(outputs)}")
+            self.functions = functions
+            self.arcs = {output: logic.arcs(inputs, functions[output], output)
+                         for output in outputs}
+            self.states = [(dict(zip(inputs, values)), None)
+                           for values in itertools.product((False, True), repeat=len(inputs))]
+        passed = self.latch.passed if self.latch else ()
+        self.bench = benches.Bench(name, ports, inputs, outputs, netlist.resolve(), corner, kit,
+                                   passed)
         for pin in inputs:
             if not any(arc.pin == pin for arcs in self.arcs.values() for arc in arcs):
                 raise CharError(f"{name}: input {pin} reaches no output; no arc to characterise")
-        self.states = [dict(zip(inputs, values))
-                       for values in itertools.product((False, True), repeat=len(inputs))]
+
+    def run(self, deck, folder, names):
+        return run(deck, self.folder / folder, self.bench.kit, names)
 
     def leakage(self):
-        deck, names = benches.leakage_deck(self.bench, self.states)
-        figures = run(deck, self.folder / "leakage", self.bench.kit, names)
+        vdd = self.bench.vdd
+        held = None
+        if self.latch:
+            held = [{pin: latches.level_of(self.latch, pin, stored) for pin in self.bench.outputs}
+                    for _, stored in self.states]
+        deck, names = benches.leakage_deck(self.bench, [state for state, _ in self.states], held)
+        figures = self.run(deck, "leakage", names)
         result = []
-        for number, state in enumerate(self.states):
+        for number, (state, stored) in enumerate(self.states):
             when = "&".join(pin if value else f"!{pin}" for pin, value in state.items())
+            if stored is not None:
+                pin = self.latch.stored
+                when += f"&{pin}" if stored else f"&!{pin}"
+                for output, level in held[number].items():
+                    found = figures[f"out_{number}_{output}"]
+                    if abs(found - (vdd if level else 0.0)) > benches.SETTLE_SHARE * vdd:
+                        raise CharError(f"{self.name}: {output} is {found:.4g} V in the leakage "
+                                        f"state {when}, not {int(level)}")
             result.append((when, figures[f"leak_{number}"] * 1e12))
         return result
 
+    def transitions(self, points, hold, step, folder, title, settled=True):
+        """The Edges of points of one kind of arc, from that kind's deck."""
+        kinds = {type(arc) for arc, _, _ in points}
+        if kinds == {logic.Arc}:
+            deck, names = benches.transition_deck(self.bench, points, hold, step, title)
+            return benches.edges(self.bench, points, self.run(deck, folder, names), hold, settled)
+        if kinds == {logic.EnableArc}:
+            deck, names, layout = latches.enable_deck(self.bench, self.latch, points, hold, step,
+                                                      title)
+            return latches.enable_edges(self.bench, points, self.run(deck, folder, names), layout,
+                                        settled)
+        raise CharError(f"{self.name} {title}: points of {len(kinds)} kinds of arc in one run")
+
     def max_capacitance(self, output):
-        """The least load (pF) at which an arc's slower output slew reaches the last slew index."""
-        arcs = self.arcs[output]
-        points = [(arc, SEARCH_SLEW, load) for arc in arcs for load in SEARCH_LOADS]
-        deck, names = benches.transition_deck(self.bench, points, search_hold, search_step,
-                                              f"max_capacitance of {output}")
-        figures = run(deck, self.folder / f"max_capacitance_{output}", self.bench.kit, names)
-        found = benches.edges(self.bench, points, figures, search_hold)
+        """The least load (pF) at which an arc's slower output slew reaches the last slew index.
+
+        Each load is a run of its own, and the sweep stops at the first load past the limit: a
+        weak output would not finish its edge within the window of the largest loads.
+        """
         limits = []
-        for arc in arcs:
-            sweep = [(load, max(edge.slew for edge in pair) * 1e9)
-                     for (point_arc, _, load), pair in zip(points, found) if point_arc == arc]
-            limits.append(tables.crossing(sweep, tables.SLEWS[-1]))
+        for kind in (logic.Arc, logic.EnableArc):
+            arcs = [arc for arc in self.arcs[output] if isinstance(arc, kind)]
+            if not arcs:
+                continue
+            folder = f"max_capacitance_{output}"
+            if kind is logic.EnableArc:
+                folder += f"_{arcs[0].pin}"
+            slew = PASSED_SEARCH_SLEW if output in self.bench.passed else SEARCH_SLEW
+            sweeps = {arc: [] for arc in arcs}
+            for number, load in enumerate(SEARCH_LOADS):
+                points = [(arc, slew, load) for arc in arcs]
+                # Only slews are read here, so an output need not settle in the window
+                found = self.transitions(points, search_hold, search_step, f"{folder}_{number}",
+                                         f"max_capacitance of {output}", settled=False)
+                for (arc, _, _), pair in zip(points, found):
+                    sweeps[arc].append((load, max(edge.slew for edge in pair) * 1e9))
+                if all(sweep[-1][1] >= tables.SLEWS[-1] for sweep in sweeps.values()):
+                    break
+            limits += [tables.crossing(sweeps[arc], tables.SLEWS[-1]) for arc in arcs]
         return round(tables.least(limits), 4)
 
     def grid(self, arc, max_capacitance):
         fine = (tables.with_midpoints(tables.SLEWS),
                 tables.with_midpoints(tables.loads(max_capacitance)))
         points = [(arc, slew, load) for slew in fine[0] for load in fine[1]]
-        hold, step = grid_timing(max_capacitance)
-        side = "".join(f"_{pin}{int(value)}" for pin, value in arc.side)
-        deck, names = benches.transition_deck(self.bench, points, hold, step,
-                                              f"{arc.pin} to {arc.output}{side}")
-        figures = run(deck, self.folder / f"arc_{arc.pin}_{arc.output}{side}", self.bench.kit,
-                      names)
-        return fine, points, benches.edges(self.bench, points, figures, hold)
+        # A latch's output has finished within a ramp of the input's: one ramp after will do.
+        hold, step = grid_timing(max_capacitance, 1 if self.latch else 2)
+        if isinstance(arc, logic.EnableArc):
+            name = f"{arc.pin} {arc.edge} to {arc.output}"
+            folder = f"arc_{arc.pin}_{arc.output}_{arc.edge}"
+        else:
+            side = "".join(f"_{pin}{int(value)}" for pin, value in arc.side)
+            name = f"{arc.pin} to {arc.output}{side}"
+            folder = f"arc_{arc.pin}_{arc.output}{side}"
+        return fine, points, self.transitions(points, hold, step, folder, name)
+
+    def passive(self):
+        """Edges of the inputs that change no output, at every slew."""
+        deck, names, found = latches.passive_deck(self.bench, self.latch, tables.SLEWS)
+        return latches.passive_edges(self.bench, self.latch, self.run(deck, "passive", names), found)
+
+    def constraint(self, kind, data_edge):
+        """A setup or hold table, {(data slew, enable slew): ns}."""
+        searches = [latches.Search(kind, data_edge, data, enable)
+                    for data in tables.CONSTRAINT_SLEWS for enable in tables.CONSTRAINT_SLEWS]
+        name = f"{kind}_{data_edge}"
+        deck, names = latches.search_deck(self.bench, self.latch, searches, name)
+        found = latches.search_results(self.bench, searches, self.run(deck, name, names), name)
+        return {(search.data_slew, search.enable_slew): value
+                for search, value in zip(searches, found)}
+
+    def pulse(self):
+        """The least enable pulse that writes, {(written value, enable slew): ns}."""
+        searches = [latches.Search("pulse", edge, tables.SLEWS[0], enable)
+                    for edge in ("rise", "fall") for enable in tables.CONSTRAINT_SLEWS]
+        deck, names = latches.search_deck(self.bench, self.latch, searches, "pulse")
+        found = latches.search_results(self.bench, searches, self.run(deck, "pulse", names),
+                                       "pulse")
+        return {(search.data_edge == "rise", search.enable_slew): value
+                for search, value in zip(searches, found)}
+
+
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
+
+
+def timing_type(arc):
+    if isinstance(arc, logic.EnableArc):
+        return f"{EDGE_WORDS[arc.edge]}_edge"
+    return "combinational"
 
 
 def output_pin(job, output, max_capacitance, grids):
@@ -157,6 +254,10 @@ def output_pin(job, output, max_capacitance, grids):
         runs = [grids[arc] for arc in job.arcs[output] if arc.pin == related]
         if not runs:
             continue
+        types = {timing_type(arc) for arc in job.arcs[output] if arc.pin == related}
+        if len(types) != 1:
+            raise CharError(f"{job.name}: {related} to {output} has timings of types "
+                            f"{', '.join(sorted(types))}")
         fine = runs[0][0]
         kinds = {}
         for name, attribute, edge in (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
@@ -179,24 +280,46 @@ def output_pin(job, output, max_capacitance, grids):
             scale = 1e12 if name.endswith("power") else 1e9
             made[name] = liberty.Table.from_points(name, slews, loads, kinds[name], scale)
         senses = [arc.sense for arc in job.arcs[output] if arc.pin == related]
-        pin.timings.append(liberty.Timing(related, logic.timing_sense(senses), **made))
+        pin.timings.append(liberty.Timing(related, logic.timing_sense(senses), **made,
+                                          timing_type=types.pop()))
     return pin
 
 
-def input_pins(job, grids):
+def input_pins(job, grids, passive=()):
+    """Each input's capacitance at the entry slew, and its range over every point.
+
+    An arc's entry is at the second load. An input that charges an output's load through a
+    write device counts at the least load only, since its charge grows with every load of the
+    cell. Edges that change no output count at the entry slew.
+    """
     pins = []
+    entry_slew = tables.SLEWS[CAPACITANCE_ENTRY[0]]
     for related in job.bench.inputs:
         rise, fall, rise_at, fall_at = [], [], [], []
+
+        def take(edge, stated):
+            picofarads = edge.capacitance * 1e12
+            (rise if edge.input_edge == "rise" else fall).append(picofarads)
+            if stated:
+                (rise_at if edge.input_edge == "rise" else fall_at).append(picofarads)
+
+        # An input that charges an output through a write device is judged at the least load
+        passed = any(arc.pin == related and arc.output in job.bench.passed for arc in grids)
         for arc, (fine, points, found) in grids.items():
             if arc.pin != related:
                 continue
-            entry = (tables.SLEWS[CAPACITANCE_ENTRY[0]], fine[1][2 * CAPACITANCE_ENTRY[1]])
+            entry_load = fine[1][0] if passed else fine[1][2 * CAPACITANCE_ENTRY[1]]
             for (_, slew, load), pair in zip(points, found):
+                if passed and load != entry_load:
+                    continue
                 for edge in pair:
-                    picofarads = edge.capacitance * 1e12
-                    (rise if edge.input_edge == "rise" else fall).append(picofarads)
-                    if (slew, load) == entry:
-                        (rise_at if edge.input_edge == "rise" else fall_at).append(picofarads)
+                    take(edge, (slew, load) == (entry_slew, entry_load))
+        for found, edge in passive:
+            if found.pin == related:
+                take(edge, found.slew == entry_slew)
+        if not rise_at or not fall_at:
+            raise CharError(f"{job.name}: input {related} has no rising and falling edge at "
+                            f"the slew {entry_slew} ns")
         if min(rise + fall) <= 0:
             raise CharError(f"{job.name}: input {related} draws a charge of the wrong sign")
         pins.append(liberty.Input(related, max(rise_at), max(fall_at),
@@ -204,35 +327,83 @@ def input_pins(job, grids):
     return pins
 
 
-def characterise(corner_name, build, jobs, kit):
+def latch_extras(job, pins, passive, constraints, pulse):
+    """The latch's clock, pulse width, setup and hold, and the energy of edges that change no
+    output, on its input pins."""
+    latch = job.latch
+    by_name = {pin.name: pin for pin in pins}
+    enable, data = by_name[latch.enable_pin], by_name[latch.data_in]
+    enable.clock = True
+    widths = {}
+    for (_, slew), value in pulse.items():
+        widths.setdefault(slew, []).append(value)
+    # One number for every slew: the widest pulse that any slew up to max_transition needs
+    width = tables.greatest(tables.greatest(values) for values in widths.values())
+    setattr(enable, "min_pulse_width_low" if latch.enable_level is False else
+            "min_pulse_width_high", width)
+    slews = tables.CONSTRAINT_SLEWS
+    for kind in ("setup", "hold"):
+        made = [liberty.Table.from_points(f"{edge}_constraint", slews, slews,
+                                          constraints[(kind, edge)], constraint=True)
+                for edge in ("rise", "fall")]
+        data.constraints.append(liberty.Constraint(latch.enable_pin,
+                                                   f"{kind}_{EDGE_WORDS[latch.closing_edge]}", *made))
+    closed = latch.enable_pin if latch.enable_level is False else f"!{latch.enable_pin}"
+    for pin, when in ((enable, None), (data, closed)):
+        energies = {}
+        for found, edge in passive:
+            if found.pin == pin.name:
+                energies.setdefault((found.edge, found.slew), []).append(edge.energy * 1e12)
+        rows = []
+        for edge in ("rise", "fall"):
+            values = [tables.greatest(energies.get((edge, slew), [])) for slew in tables.SLEWS]
+            rows.append(liberty.Table(f"{edge}_power", tables.SLEWS, None, [values]))
+        pin.passive.append(liberty.Passive(when, *rows))
+
+
+def characterise(corner_name, build, jobs, kit, names=tuple(CELLS)):
     corner = CORNERS.get(corner_name)
     if corner is None:
         raise CharError(f"unknown corner '{corner_name}' (corners: {', '.join(CORNERS)})")
     target = build / "lib" / f"{corner.library}.lib"
     if target.exists():
         target.unlink()
-    undescribed = [name for name in CELLS if name not in FUNCTIONS and name not in PHYSICAL]
+    described = {**FUNCTIONS, **LATCHES}
+    twice = sorted(set(FUNCTIONS) & set(LATCHES))
+    if twice:
+        raise CharError(f"feral/char/cells.py: {', '.join(twice)} both a function and a latch")
+    undescribed = [name for name in names if name not in described and name not in PHYSICAL]
     if undescribed:
         raise CharError(f"feral/char/cells.py: no function or kind for {', '.join(undescribed)}")
-    areas = {name: lef_area(build / "lef" / f"{name}.lef") for name in CELLS}
-    logic_jobs = {name: CellJob(name, corner, build, kit) for name in CELLS if name in FUNCTIONS}
+    areas = {name: lef_area(build / "lef" / f"{name}.lef") for name in names}
+    logic_jobs = {name: CellJob(name, corner, build, kit) for name in names if name in described}
     for job in logic_jobs.values():
         if job.folder.exists():
             shutil.rmtree(job.folder)
+    latch_jobs = {name: job for name, job in logic_jobs.items() if job.latch}
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        leakage = {name: pool.submit(job.leakage) for name, job in logic_jobs.items()}
         limits = {(name, output): pool.submit(job.max_capacitance, output)
                   for name, job in logic_jobs.items() for output in job.bench.outputs}
+        leakage = {name: pool.submit(job.leakage) for name, job in logic_jobs.items()}
+        # The searches do not wait for max_capacitance, so they fill the pool meanwhile.
+        searches = {(name, kind, edge): pool.submit(job.constraint, kind, edge)
+                    for name, job in latch_jobs.items()
+                    for kind in ("setup", "hold") for edge in ("rise", "fall")}
+        pulses = {name: pool.submit(job.pulse) for name, job in latch_jobs.items()}
+        passive = {name: pool.submit(job.passive) for name, job in latch_jobs.items()}
         limits = {key: future.result() for key, future in limits.items()}
         grids = {(name, arc): pool.submit(job.grid, arc, limits[(name, output)])
                  for name, job in logic_jobs.items()
                  for output, arcs in job.arcs.items() for arc in arcs}
         grids = {key: future.result() for key, future in grids.items()}
         leakage = {name: future.result() for name, future in leakage.items()}
+        searches = {key: future.result() for key, future in searches.items()}
+        pulses = {name: future.result() for name, future in pulses.items()}
+        passive = {name: future.result() for name, future in passive.items()}
 
     cells = []
-    for name in CELLS:
+    for name in names:
         if name in PHYSICAL:
             cells.append(liberty.Cell(name, areas[name], attributes=PHYSICAL[name]))
             continue
@@ -241,8 +412,15 @@ def characterise(corner_name, build, jobs, kit):
         outputs = [output_pin(job, output, limits[(name, output)],
                               {arc: own[arc] for arc in job.arcs[output]})
                    for output in job.bench.outputs]
-        cells.append(liberty.Cell(name, areas[name], inputs=input_pins(job, own),
-                                  outputs=outputs, leakage=leakage[name]))
+        inputs = input_pins(job, own, passive.get(name, ()))
+        latch = None
+        if job.latch:
+            constraints = {(kind, edge): value for (cell, kind, edge), value in searches.items()
+                           if cell == name}
+            latch_extras(job, inputs, passive[name], constraints, pulses[name])
+            latch = (job.latch.enable, job.latch.data_in)
+        cells.append(liberty.Cell(name, areas[name], inputs=inputs, outputs=outputs,
+                                  leakage=leakage[name], latch=latch))
     header = [f"{corner.library}: FERAL cells at {corner.section}, {corner.vdd} V, {corner.temp} C.",
               "Generated by make char (feral/char) from build/extracted/*.spice; do not edit."]
     text = liberty.library(corner.library, corner, cells, header)
@@ -292,8 +470,8 @@ def main(argv=None):
             raise CharError(f"--jobs {args.jobs}: give at least one worker")
         target = characterise(args.corner, args.build, args.jobs, kit)
     except (CharError, SimulationError, schematic.SchematicError, logic.FunctionError,
-            tables.TableError, liberty.LibertyError, verilog.VerilogError, ValueError,
-            OSError) as error:
+            tables.TableError, liberty.LibertyError, verilog.VerilogError, latches.LatchError,
+            ValueError, OSError) as error:
         print(f"make char: {error}", file=sys.stderr)
         return 1
     print(f"make char: wrote {target}")
