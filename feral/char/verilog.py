@@ -22,9 +22,62 @@ def entry(table, max_capacitance):
     return table.index_1.index(slew), table.index_2.index(load)
 
 
+def constraint_entry(table):
+    """Row and column of a constraint table's stated entry: both slews at grid slew ENTRY[0]."""
+    slew = tables.SLEWS[ENTRY[0]]
+    if slew not in table.index_1 or slew not in table.index_2:
+        raise VerilogError(f"{table.name}: no entry at slews {slew} ns")
+    return table.index_1.index(slew), table.index_2.index(slew)
+
+
+EDGES = {"rising": "posedge", "falling": "negedge"}
+
+
+def paths(cell, pin, timing):
+    """The path of one output timing: a plain path, or an edge path from the latch's data."""
+    if timing.timing_type == "combinational":
+        return f"({timing.related_pin} => {pin.name})"
+    kind = timing.timing_type.removesuffix("_edge")
+    if kind not in EDGES or not cell.latch:
+        raise VerilogError(f"{cell.name} {pin.name}: no Verilog path for a {timing.timing_type} "
+                           f"timing")
+    polarity = {"IQ": "+:", "IQN": "-:"}.get(pin.function)
+    if polarity is None:
+        raise VerilogError(f"{cell.name} {pin.name}: function {pin.function} is not the latch's "
+                           f"state")
+    return f"({EDGES[kind]} {timing.related_pin} => ({pin.name} {polarity} {cell.latch[1]}))"
+
+
+def limits(cell):
+    """$setup, $hold and $width lines of a cell's inputs."""
+    lines = []
+    for pin in cell.inputs:
+        for constraint in pin.constraints:
+            check, _, edge = constraint.timing_type.partition("_")
+            if check not in ("setup", "hold") or edge not in EDGES:
+                raise VerilogError(f"{cell.name} {pin.name}: no Verilog check for a "
+                                   f"{constraint.timing_type} constraint")
+            reference = f"{EDGES[edge]} {constraint.related_pin}"
+            for table, data_edge in ((constraint.rise_constraint, "rising"),
+                                     (constraint.fall_constraint, "falling")):
+                row, column = constraint_entry(table)
+                data = f"{EDGES[data_edge]} {pin.name}"
+                events = (data, reference) if check == "setup" else (reference, data)
+                lines.append(f"    // {check} of {pin.name} {data_edge} to {constraint.related_pin} "
+                             f"{edge}: {table.name} at both slews {number(table.index_1[row])} ns")
+                lines.append(f"    ${check}({events[0]}, {events[1]}, "
+                             f"{number(table.at(row, column))});")
+        for name, edge in (("min_pulse_width_low", "negedge"), ("min_pulse_width_high", "posedge")):
+            width = getattr(pin, name)
+            if width is not None:
+                lines.append(f"    // {name} of {pin.name}")
+                lines.append(f"    $width({edge} {pin.name}, {number(width)});")
+    return lines
+
+
 def specify(cell):
     """The specify block of a Liberty cell (feral.char.liberty.Cell), or [] without arcs."""
-    paths = []
+    paths_ = []
     for pin in cell.outputs:
         for timing in pin.timings:
             rise, fall = timing.cell_rise, timing.cell_fall
@@ -32,14 +85,15 @@ def specify(cell):
             if entry(fall, pin.max_capacitance) != (row, column):
                 raise VerilogError(f"{cell.name} {pin.name}: cell_rise and cell_fall have "
                                    f"different indexes")
-            paths.append(
+            paths_.append(
                 f"    // {timing.related_pin} to {pin.name}: cell_rise and cell_fall at input slew "
                 f"{number(rise.index_1[row])} ns, load {number(rise.index_2[column])} pF")
-            paths.append(f"    ({timing.related_pin} => {pin.name}) = "
-                         f"({number(rise.at(row, column))}, {number(fall.at(row, column))});")
-    if not paths:
+            paths_.append(f"    {paths(cell, pin, timing)} = "
+                          f"({number(rise.at(row, column))}, {number(fall.at(row, column))});")
+    checks = limits(cell)
+    if not paths_ and not checks:
         return []
-    return ["  specify", *paths, "  endspecify"]
+    return ["  specify", *paths_, *checks, "  endspecify"]
 
 
 def with_delays(model, cell, source, liberty_name):
