@@ -118,6 +118,11 @@ NMOS_WIDTH_MAX = Choice(0.70, "widest NMOS of one device row; sets the NWell edg
 INV_1_SITES = Choice(3, "fe_inv_1: source, gate and drain contacts with Act.b to both sides")
 TAP_SITES = Choice(2, "fe_tap: a tie with its pSD kept pSD.b/2 inside the outline")
 FILL_SITES = (Choice(1, "fe_fill_1"), Choice(2, "fe_fill_2"), Choice(4, "fe_fill_4"))
+CFGBIT_SITES = Choice(6, "fe_cfgbit: seven diffusion columns with a 0.70 um feedback gate")
+
+# Channel lengths beyond the minimum (doc/cells.md)
+CFGBIT_FEEDBACK_LENGTH = Choice(0.70, "fe_cfgbit feedback PMOS: loses to the write device writing 0")
+CFGBIT_OUTPUT_NMOS_LENGTH = Choice(0.60, "fe_cfgbit output NMOS: keeps the trip point above the weak 0")
 
 # Layer map: name -> (GDS layer, datatype)
 LAYERS = {

@@ -1,10 +1,11 @@
 """Cell generators by name."""
 
-from feral.cells import fill, inv, tap
+from feral.cells import cfgbit, fill, inv, tap
 
 GENERATORS = {
     "fe_inv_1": inv.build,
     "fe_tap": tap.build,
+    "fe_cfgbit": cfgbit.build,
     **fill.GENERATORS,
 }
 
