@@ -40,10 +40,15 @@ xds1 ds1 toggle_in aux 0 sg13g2_inv_1
 xws1 wns1 hold_in aux 0 sg13g2_inv_1
 xs1 ds1 wns1 qs1 qns1 aux 0 fe_cfgbit
 
-* Probes of the writes that keep Q: Q itself after 0.95 ns, the far rail before it, so that each
-* crosses Q's 10% band once more after any dip, just before WN falls if Q never left the band
+* Probes that always cross Q's new band once after WN falls. A write that moves Q is met by the
+* far rail at 2.9 ns, so one that never arrives reads as 1.9 ns late. A write that keeps Q is
+* met by the far rail before WN falls, so it crosses again only after a dip.
+vlate_high late_high 0 pwl(0 0 2.9n 0 2.91n {vdd})
+vlate_low late_low 0 pwl(0 {vdd} 2.9n {vdd} 2.91n 0)
 vearly_high early_high 0 pwl(0 0 0.95n 0 0.96n {vdd})
 vearly_low early_low 0 pwl(0 {vdd} 0.95n {vdd} 0.96n 0)
+bprobe01 probe01 0 v=max(v(q01), v(late_high))
+bprobe10 probe10 0 v=min(v(q10), v(late_low))
 bprobe11 probe11 0 v=min(v(q11), v(early_high))
 bprobe00 probe00 0 v=max(v(q00), v(early_low))
 
@@ -53,8 +58,8 @@ bprobe00 probe00 0 v=max(v(q00), v(early_low))
 .tran 2p 13n
 
 * Write times, WN falling through 50% to Q within 10% of its new rail
-.meas tran write_01_s trig v(wn01) val='vdd/2' fall=1 targ v(q01) val='0.9*vdd' rise=1
-.meas tran write_10_s trig v(wn10) val='vdd/2' fall=1 targ v(q10) val='0.1*vdd' fall=1
+.meas tran write_01_s trig v(wn01) val='vdd/2' fall=1 targ v(probe01) val='0.9*vdd' rise=1
+.meas tran write_10_s trig v(wn10) val='vdd/2' fall=1 targ v(probe10) val='0.1*vdd' fall=1
 .meas tran wn11_fall when v(wn11)='vdd/2' fall=1
 .meas tran wn00_fall when v(wn00)='vdd/2' fall=1
 .meas tran back_11 when v(probe11)='0.9*vdd' rise=last

@@ -1,0 +1,8 @@
+* fe_cfgbit whose write device takes its gate from D instead of WN: a stored 1 must flip when D falls
+.subckt fe_cfgbit D WN Q QN VDD VSS
+XMPW Q D D VDD sg13_lv_pmos w=1.05u l=0.13u ng=1 m=1
+XMPF Q QN VDD VDD sg13_lv_pmos w=0.15u l=0.70u ng=1 m=1
+XMNF Q QN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMPO QN Q VDD VDD sg13_lv_pmos w=1.05u l=0.13u ng=1 m=1
+XMNO QN Q VSS VSS sg13_lv_nmos w=0.15u l=0.60u ng=1 m=1
+.ends fe_cfgbit
