@@ -37,12 +37,15 @@ def test_every_drawn_logic_cell_is_placed():
 
 
 def test_every_driven_net_is_read_or_an_output():
-    text, _ = block.netlist(block.signal_pins(CELLS), width=16, stages=20, seed=1)
+    pins = block.signal_pins(CELLS)
+    text, _ = block.netlist(pins, width=16, stages=20, seed=1)
     placed = instances(text)
-    read = {net for cell, _, pins in placed for pin, net in pins.items() if pin == "A"}
-    driven = {net for cell, _, pins in placed for pin, net in pins.items() if pin == "Y"}
+    read = {net for cell, _, nets in placed for pin, net in nets.items() if pin in pins[cell][0]}
+    driven = {net for cell, _, nets in placed for pin, net in nets.items() if pin in pins[cell][1]}
     outputs = {net for net in driven if net.startswith("y[")}
-    assert len(outputs) == 16
+    # Every net of the earlier stages is read, so the outputs are the last stage's
+    last = {net for cell, _, nets in placed[-16:] for pin, net in nets.items() if pin in pins[cell][1]}
+    assert outputs == last
     assert driven - outputs <= read
     assert {f"a[{index}]" for index in range(16)} <= read
 
@@ -390,23 +393,30 @@ FERAL_LEF = ROOT / "build" / "lef" / "feral.lef"
 INVERTER_GDS = ROOT / "build" / "cells" / "fe_inv_1.gds"
 # fe_inv_1's gate area on A by hand: L x (Wn + Wp) of cells/fe_inv_1.spice, um^2
 GATE_AREA_A = 0.13 * (0.70 + 1.05)
+# Gate area of each input pin by hand, from the schematics: fe_cfgbit's WN is the write PMOS,
+# 0.13 x 1.05, and its D reaches only diffusion
+GATE_AREAS = {("fe_inv_1", "A"): GATE_AREA_A, ("fe_cfgbit", "WN"): 0.13 * 1.05, ("fe_cfgbit", "D"): 0.0}
 
 
-def test_openroad_weighs_every_inverter_gate_of_the_routed_block(tmp_path):
+def test_openroad_weighs_every_gate_of_the_routed_block(tmp_path):
     odb, netlist = routed_block()
     out = tmp_path / "antenna.rpt"
     result = openroad_script(ANTENNA, odb, out)
     assert result.returncode == 0, result.stderr
     report = block.check_antennas(out)
-    # The netlist, a second opinion: each net's fe_inv_1 inputs times the gate area by hand
+    # The netlist, a second opinion: each net's inputs times their gate areas by hand
+    pins = block.signal_pins(CELLS)
     placed = instances(netlist.read_text())
-    inverters = Counter(pins["A"] for cell, _, pins in placed if cell == "fe_inv_1")
-    others = {net for cell, _, pins in placed if cell != "fe_inv_1" for net in pins.values()}
-    checked = [net for net in inverters if net not in others]
-    assert checked
-    for net in checked:
-        assert report.gate_areas[net] == pytest.approx(inverters[net] * GATE_AREA_A, rel=0.01)
-        assert len(report.pins[net]) == inverters[net]
+    assert {cell for cell, _, _ in placed} <= {cell for cell, _ in GATE_AREAS}
+    expected = Counter()
+    gates = Counter()
+    for cell, _, nets in placed:
+        for pin in pins[cell][0]:
+            expected[nets[pin]] += GATE_AREAS[(cell, pin)]
+            gates[nets[pin]] += GATE_AREAS[(cell, pin)] > 0
+    for net, area in expected.items():
+        assert report.gate_areas[net] == pytest.approx(area, rel=0.01, abs=1e-4), net
+        assert len(report.pins.get(net, [])) == gates[net], net
 
 
 def test_openroad_antenna_check_of_a_missing_database_fails(tmp_path):

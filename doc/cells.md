@@ -15,6 +15,7 @@ these numbers from the rules.
 | cell | function | pins besides VDD and VSS | width (sites) | area (um2) | kit counterpart | kit area (um2) |
 |---|---|---|---|---|---|---|
 | fe_inv_1 | Y = !A | A (input), Y (output) | 3 | 4.2336 | sg13g2_inv_1 | 5.4432 |
+| fe_cfgbit | Q takes D while WN is 0 and holds while WN is 1 | D, WN (inputs), Q, QN (outputs) | 6 | 8.4672 | sg13g2_dlhq_1 | 30.8448 |
 | fe_tap | NWell tie to VDD and substrate tie to VSS | none | 2 | 2.8224 | none (every kit cell carries its own ties) | none |
 | fe_fill_1 | rails and wells only | none | 1 | 1.4112 | sg13g2_fill_1 | 1.8144 |
 | fe_fill_2 | rails and wells only | none | 2 | 2.8224 | sg13g2_fill_2 | 3.6288 |
@@ -23,7 +24,8 @@ these numbers from the rules.
 Areas are width times 2.94 um, and the kit's are taken from the SIZE of each cell in
 sg13g2_stdcell.lef, where rows are 3.78 um high. fe_inv_1 uses the whole device budget, with
 Wn = 0.70 um and Wp = 1.05 um against sg13g2_inv_1's 0.74 um and 1.12 um, and takes 0.778 of
-the kit cell's area. The fills take the same share of theirs.
+the kit cell's area. The fills take the same share of theirs. fe_cfgbit takes 0.275 of
+sg13g2_dlhq_1's area, against the goal cfgbit_area_ratio of 0.30.
 
 Every drawn cell has Liberty at the three corners of the Liberty files and a Verilog model with
 the typical delays, both written by make char from the extracted netlist. doc/characterisation.md
@@ -33,6 +35,96 @@ FERAL cells carry no ties of their own. fe_tap holds both, each drawn inside its
 that a flipped neighbour row never sees its implant. Taps stand at most 39.84 um apart (83
 sites), so that no Activ is farther than LU.a and LU.b (20 um) from a tie. template.py computes
 that pitch from rules.py.
+
+## fe_cfgbit
+
+fe_cfgbit is the five-transistor memory cell of "An Asynchronous FPGA THx2 Programmable Cell for
+Mitigating Side-Channel Attacks" (Emmert, Perumalla and Concha), section III: two cross-coupled
+inverters and a PMOS write device, written while WN is low. It holds the configuration of every
+crosspoint and of the routing mux, so it is the library's densest and most repeated cell.
+
+### Circuit
+
+XMPW joins D to Q while WN is 0. Q drives the output inverter, XMPO and XMNO, whose output is QN,
+and QN drives the feedback inverter, XMPF and XMNF, which holds Q. Q therefore equals D after a
+write, and QN is its complement from the output inverter.
+
+A PMOS passes a strong 1 and a weak 0. Pulling Q down, XMPW stops conducting near its threshold,
+which the body effect raises, since its NWell stays at VDD while its source falls. A 0 is written
+only if Q falls below the output inverter's trip point before XMPF holds it up, and the trip point
+of an inverter with a weak NMOS sits about one PMOS threshold below VDD. At fs (1.32 V, -40 C) the
+PMOS thresholds are highest, so the weak 0 is highest and the margin least, and we sized the cell
+there.
+
+| device | W x L (um) | role | reason |
+|---|---|---|---|
+| XMPW | 1.05 x 0.13 | write device, D to Q, gate WN | the widest PMOS the row holds, to pull Q furthest down |
+| XMPF | 0.15 x 0.70 | feedback PMOS, holds Q at 1 | as weak as six sites allow, so that XMPW wins the write of 0 |
+| XMNF | 0.15 x 0.13 | feedback NMOS, holds Q at 0 | narrow, so that XMPW wins the write of 1 at fs, and short, so that it ends the write of 0 quickly |
+| XMPO | 1.05 x 0.13 | output PMOS, drives QN | wide, to raise the trip point |
+| XMNO | 0.15 x 0.60 | output NMOS, drives QN | weak, to hold the trip point above the weak 0 under mismatch |
+
+benches/cfgbit_sizes.py runs benches/cfgbit.sp on the schematic with other sizes, each sample with
+the kit's mismatch models and its own ngspice seed. We ran it at fs on the sizes above and on four
+changes, one at a time. A write that fails reads as 1.87 ns, when the bench's probe gives up.
+
+| sizes | runs at fs | runs with a failed write | slowest write (ns) |
+|---|---|---|---|
+| as drawn | 60, seeds 1 to 60 | 0 | 0.652 |
+| XMPF 0.40 um long | 60, seeds 1 to 60 | 25 | 1.867 |
+| XMNO 0.13 um long | 60, seeds 1 to 60 | 6 | 1.866 |
+| XMPW 0.70 um wide | 60, seeds 1 to 60 | 46 | 1.867 |
+| XMNF 0.30 um wide | 1, no mismatch | 1, the write of 1 | 1.865 |
+
+Without mismatch the schematic's slowest write takes 0.347 ns at typ, 0.677 at slow, 0.164 at
+fast, 0.496 at fs and 0.248 at sf.
+
+### Layout
+
+The cell is six sites wide (2.88 x 2.94 um). The PMOS row runs D, the write gate, Q, the feedback
+gate, VDD, the output gate and QN. The NMOS row runs Q, the feedback gate, VSS, the output gate
+and QN, with its Q contact under the PMOS one, so one Metal1 column joins both. The narrow devices
+sit on Activ 0.15 um wide that widens to 0.30 um at their contacts. Each of their gates keeps Gat.d
+(0.07 um) from the wider Activ, so such a gate lies 0.14 um from its contact instead of Cnt.f's
+0.11 um.
+
+The feedback PMOS lies on a strip along the top of the PMOS row. Its 0.70 um gate and end caps
+then leave the space below free for the QN gate contact and the QN wire on the Metal1 track at
+y = 1.68, which passes under the VDD contacts in the upper half of the row. The Q wire runs on the middle track from
+the Q column to the output gate's contact and carries Q's two access points. WN's gate contact and
+pin sit at the lower left, under D's contacts.
+
+The PMOS row needs 2.46 um of Activ and the 0.18 um margins at both sides, 2.82 um, so five sites
+(2.40 um) could hold a feedback gate of at most 0.28 um, and the study above fails 25 of 60 writes
+already at 0.40 um.
+
+### Results after extraction
+
+benches/cfgbit.sp writes four bits, each from its own stored value, 1 over 0, 1 over 1, 0 over 1
+and 0 over 0, with WN low for 1.0 ns. Each D and WN comes from its own sg13g2_inv_1, the kit's
+weakest driver. A write counts as wrong when Q is outside its new rail's 10% band 1.5 ns after WN
+rose, and its time runs from WN falling through 50% to Q entering that band for the last time. Two
+more bits hold 0 and 1 while WN stays high and D toggles ten times, one edge every nanosecond, and
+a flip is Q crossing half the supply. tests/test_cfgbit.py holds the bench's write time at typ
+against a second deck that writes one bit four times in turn, within 2%, and runs the bench on two
+broken bits, one whose write of 0 fails and one that flips under D.
+
+signoff runs benches/cfgbit.sp on the extracted cell. The figures below come from `signoff sim
+signoff/feral.toml cfgbit` on the layout of this landing, without mismatch at each corner and with
+30 samples at fs.
+
+| corner | writes that leave Q wrong | slowest write (ns) | flips under D toggling |
+|---|---|---|---|
+| typ | 0 of 4 | 0.417 | 0 |
+| slow | 0 of 4 | 0.833 | 0 |
+| fast | 0 of 4 | 0.190 | 0 |
+| fs | 0 of 4 | 0.599 | 0 |
+| sf | 0 of 4 | 0.292 | 0 |
+| fs, 30 samples | 0 of 4 in every sample | 0.773 | 0 |
+
+The rows cfgbit_write and cfgbit_disturb allow no failure, and cfgbit_write_time allows 1.0 ns.
+The slow corner binds the write time, where the weak 0 takes longest to reach the trip point. The
+extracted cell is 20% slower than the schematic at typ.
 
 ## Pin access
 
@@ -44,9 +136,13 @@ has at least two.
 |---|---|---|
 | fe_inv_1 | A | 2 |
 | fe_inv_1 | Y | 4 |
+| fe_cfgbit | D | 2 |
+| fe_cfgbit | WN | 2 |
+| fe_cfgbit | Q | 2 |
+| fe_cfgbit | QN | 4 |
 
-fe_tap and the fill cells have no signal pin. In the routed test block, OpenROAD found an access
-point for both pins of all 320 fe_inv_1.
+fe_tap and the fill cells have no signal pin. OpenROAD's own count in the routed test block is
+in doc/block.md.
 
 ## Antenna areas
 
@@ -61,6 +157,10 @@ that pin, so a device drawn at another size than the schematic's stops the build
 |---|---|---|---|---|
 | fe_inv_1 | A | 0.2275, 0.13 x (0.70 + 1.05) | none | 0.2418 |
 | fe_inv_1 | Y | none | 0.595, 0.34 x (0.70 + 1.05) | 0.6324 |
+| fe_cfgbit | D | none | 0.357, 0.34 x 1.05 | |
+| fe_cfgbit | WN | 0.1365, 0.13 x 1.05 | none | |
+| fe_cfgbit | Q | 0.2265, 0.13 x 1.05 + 0.60 x 0.15 | 0.474 | |
+| fe_cfgbit | QN | 0.1245, 0.70 x 0.15 + 0.13 x 0.15 | 0.4635 | |
 
 The drain Activ of fe_inv_1 reaches 0.34 um from the gate, Cnt.f + Cnt.a + Cnt.c, the same
 length as the kit inverter's.
@@ -75,7 +175,6 @@ design change recorded here. The step is that of architecture.md's order of work
 |---|---|---|---|---|
 | fe_buf_4 | X = A, with four times fe_inv_1's drive | A, X | sg13g2_buf_4 (14.5152) | 7 |
 | fe_tie | HI = 1 and LO = 0, with no gate on a rail | HI, LO | sg13g2_tiehi and sg13g2_tielo (14.5152 together) | 7 |
-| fe_cfgbit | five-transistor configuration bit, a latch of two inverters with a PMOS write device and active-low write ("An Asynchronous FPGA THx2 Programmable Cell for Mitigating Side-Channel Attacks", section III) | D, WN, Q, QN | sg13g2_dlhq_1 (30.8448) | 4 |
 | fe_xpt | crosspoint, a configuration bit and a series NMOS pull-down from PD to VSS that is on when A and the bit are 1. PD is a three-state output. | A, D, WN, PD | sg13g2_dlhq_1 and sg13g2_nand2_1 (38.1024 together) | 4 |
 | fe_pterm | product-term head with precharge PMOS on X1, foot MN1 to the crosspoint line F, discharge of F in precharge, keeper MP2, NAND(X1, D1) to X2, INV2 to T, and balancing networks N1 and N2. T = D1 & (!REQ \| F), the paper's function. | REQ, D1, D2, F, T | none | 5 |
 | fe_pterm_nb | fe_pterm without N1 and N2, for the balance study and for users who need no balance | REQ, D1, D2, F, T | none | 5 |
