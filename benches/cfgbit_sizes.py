@@ -1,11 +1,4 @@
-"""fe_cfgbit's sizing study: benches/cfgbit.sp on the schematic with other device sizes.
-
-    python benches/cfgbit_sizes.py --corner fs [--samples 60] [--jobs 4] [DEVICE.w=UM DEVICE.l=UM ...]
-
-Each run takes cells/fe_cfgbit.spice with the sizes given (XMPF.l=0.4, for example) and the
-bench's sg13g2_inv_1 drivers from the kit's schematic. With --samples, each run draws the kit's
-mismatch with its own ngspice seed, 1 to N. Prints the writes that failed and the slowest write.
-"""
+"""fe_cfgbit's sizing study: benches/cfgbit.sp on the schematic with other device sizes."""
 
 import argparse
 import os
@@ -73,9 +66,10 @@ def simulate(text, folder, kit):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", choices=CORNERS, required=True)
-    parser.add_argument("--samples", type=int, default=0)
+    parser.add_argument("--samples", type=int, default=0,
+                        help="mismatch samples, each with its own ngspice seed from 1")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
-    parser.add_argument("sizes", nargs="*")
+    parser.add_argument("sizes", nargs="*", help="DEVICE.w=UM or DEVICE.l=UM, such as XMPF.l=0.4")
     args = parser.parse_args(argv)
     sizes = {}
     for text in args.sizes:

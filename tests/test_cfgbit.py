@@ -1,9 +1,4 @@
-"""benches/cfgbit.sp against a second deck, and on two broken bits that it must count.
-
-We run the bench as signoff runs it at the typical corner (the kit's models, vdd = 1.2 V, 25 C,
-the extracted cells). tests/cases/cfgbit_writes.sp writes one bit four times in turn and leaves
-the measuring to Python, so it shares with the bench only the cell and its drivers.
-"""
+"""benches/cfgbit.sp against a second deck, and on two broken bits that it must count."""
 
 import math
 import re

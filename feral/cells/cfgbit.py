@@ -1,12 +1,4 @@
-"""fe_cfgbit: a PMOS write device and two cross-coupled inverters, six sites wide.
-
-The PMOS row runs D, WN, Q, the long feedback gate, VDD, the output gate and
-QN. The NMOS row runs Q, the feedback gate, VSS, the long output gate and QN
-under it. The narrow devices sit on Activ strips that widen at their contacts,
-with Gat.d between each gate and the wider Activ. The gap between the rows
-carries the WN pin and the Q wire on the middle track, and the QN wire runs
-under the feedback PMOS strip, which keeps to the top of the PMOS row.
-"""
+"""fe_cfgbit: a PMOS write device and two cross-coupled inverters, six sites wide (doc/cells.md)."""
 
 from feral import template as t
 from feral.draw import RowCell
@@ -18,7 +10,7 @@ from feral.rules import (
 
 def build():
     cell = RowCell("fe_cfgbit", CFGBIT_SITES)
-    track_d, track_q, _, track_q2, _, track_qn = cell.metal2_tracks()
+    first_track, second_track, *_, last_track = cell.metal2_tracks()
     low_track, middle_track, upper_track, high_track, top_track = t.METAL1_TRACKS[1:]
     via = V1_A / 2
     access_height = V1_A + 2 * V1_C
@@ -67,7 +59,7 @@ def build():
     for contact in (q_contact, vss_contact, nqn_contact):
         cell.diffusion(contact - CNT_C, contact + CNT_A + CNT_C, t.NMOS_BOTTOM, nmos_wide_top)
 
-    # Contacts
+    # Contacts; Q's stop below D's bar on the top track, VDD's above the QN wire
     d_contacts = cell.contact_column(d_contact, pmos_contact_low, pmos_contact_high)
     q_contacts = cell.contact_column(q_contact, pmos_contact_low, d_strip[0] - M1_B - M1_C1)
     vdd_contacts = cell.contact_column(vdd_contact, qn_wire[1] + M1_B + M1_C1, pmos_contact_high)
@@ -95,7 +87,8 @@ def build():
     pad = cell.poly_contact(qn_gate_contact, upper_track)
     cell.rect("GatPoly", feedback_gate, pad.bottom, pad.right, pad.top)
 
-    # Q gate: output NMOS, a riser to the contact pad, output PMOS above it
+    # Q gate: output NMOS, a riser to the contact pad, output PMOS above it; the pad keeps
+    # M1.e from QN's column, which is wider than 0.3 um
     qn_column_left = min(qn_contact, nqn_contact)
     q_gate_contact = qn_column_left - M1_E - M1_C1 - CNT_A
     cell.rect("GatPoly", output_nmos_gate, t.NMOS_BOTTOM - GAT_C,
@@ -111,11 +104,12 @@ def build():
     vss = cell.enclosed(nmos_contacts["VSS"], 0)
     cell.rect("Metal1", vss.left, 0, vss.right, vss.top + M1_C1)
 
-    # D: contact column, a landing on the first track and a bar along the top track
+    # D: contact column, a bar along the top track, and a landing on the first Metal2 track
+    # from the fifth Metal1 track up, clear of WN's landings on the same Metal2 track
     d_column = cell.enclosed(d_contacts, 0)
     cell.pin("D", d_column.left, d_column.bottom - M1_C1, d_column.right, d_column.top + M1_C1)
-    cell.pin("D", track_d - via - V1_C, high_track - via - V1_C1, d_column.right, d_strip[1])
-    cell.pin("D", track_d - via - V1_C, d_strip[0], track_q + via + V1_C1, d_strip[1])
+    cell.pin("D", first_track - via - V1_C, high_track - via - V1_C1, d_column.right, d_strip[1])
+    cell.pin("D", first_track - via - V1_C, d_strip[0], second_track + via + V1_C1, d_strip[1])
 
     # Q: one column over both rows' contacts, a wire on the middle track to its gate contact
     cell.pin("Q", q_column.left, q_column.bottom - M1_C1, q_column.right, q_column.top + M1_C1)
@@ -123,7 +117,7 @@ def build():
 
     # QN: one column over both rows' contacts, reaching the last track, and its gate wire
     qn_column = cell.enclosed(qn_contacts + nmos_contacts["QN"], 0)
-    cell.pin("QN", qn_column.left, qn_column.bottom - M1_C1, track_qn + via + V1_C,
+    cell.pin("QN", qn_column.left, qn_column.bottom - M1_C1, last_track + via + V1_C,
              qn_column.top + M1_C1)
     cell.pin("QN", qn_gate_contact - M1_C1, qn_wire[0], qn_column.left, qn_wire[1])
     return cell
