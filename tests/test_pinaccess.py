@@ -38,7 +38,17 @@ def test_fe_inv_1_matches_the_template_table():
     found = points(FERAL_LEF)
     assert found[("fe_inv_1", "A")] == [(0.24, 1.26), (0.72, 1.26)]
     assert found[("fe_inv_1", "Y")] == [(1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10)]
-    assert sorted(found) == [("fe_inv_1", "A"), ("fe_inv_1", "Y")]
+    assert {cell for cell, _ in found} == {"fe_inv_1", "fe_cfgbit"}
+
+
+# Hand comparison with doc/cells.md, "Pin access"
+def test_fe_cfgbit_matches_the_cells_table():
+    found = points(FERAL_LEF)
+    assert found[("fe_cfgbit", "D")] == [(0.24, 2.10), (0.72, 2.52)]
+    assert found[("fe_cfgbit", "WN")] == [(0.24, 0.84), (0.24, 1.26)]
+    assert found[("fe_cfgbit", "Q")] == [(1.20, 1.26), (1.68, 1.26)]
+    assert found[("fe_cfgbit", "QN")] == [(2.64, 0.84), (2.64, 1.26), (2.64, 1.68), (2.64, 2.10)]
+    assert sorted(pin for cell, pin in found if cell == "fe_cfgbit") == ["D", "Q", "QN", "WN"]
 
 
 def test_metal2_tracks_of_a_three_site_cell():
@@ -158,9 +168,13 @@ def test_committed_lef_report(capsys):
     assert (code, err) == (0, "")
     assert out == ("fe_inv_1 A 2 (0.24, 1.26) (0.72, 1.26)\n"
                    "fe_inv_1 Y 4 (1.20, 0.84) (1.20, 1.26) (1.20, 1.68) (1.20, 2.10)\n"
+                   "fe_cfgbit D 2 (0.24, 2.10) (0.72, 2.52)\n"
+                   "fe_cfgbit WN 2 (0.24, 0.84) (0.24, 1.26)\n"
+                   "fe_cfgbit Q 2 (1.20, 1.26) (1.68, 1.26)\n"
+                   "fe_cfgbit QN 4 (2.64, 0.84) (2.64, 1.26) (2.64, 1.68) (2.64, 2.10)\n"
                    "pins with fewer than two access points:\n"
                    "  none\n"
-                   "worst pin: fe_inv_1 A 2\n")
+                   "worst pin: fe_cfgbit D 2\n")
 
 
 def test_runs_as_a_module():

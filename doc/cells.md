@@ -132,14 +132,19 @@ feral/pinaccess.py counts the Metal2 access points of every signal pin from the 
 cells and make block print each pin with fewer than two (doc/block.md). Every pin drawn so far
 has at least two.
 
-| cell | pin | access points |
-|---|---|---|
-| fe_inv_1 | A | 2 |
-| fe_inv_1 | Y | 4 |
-| fe_cfgbit | D | 2 |
-| fe_cfgbit | WN | 2 |
-| fe_cfgbit | Q | 2 |
-| fe_cfgbit | QN | 4 |
+| cell | pin | access points | Via1 positions on tracks (x, y) |
+|---|---|---|---|
+| fe_inv_1 | A | 2 | (0.24, 1.26), (0.72, 1.26) |
+| fe_inv_1 | Y | 4 | (1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10) |
+| fe_cfgbit | D | 2 | (0.24, 2.10), (0.72, 2.52) |
+| fe_cfgbit | WN | 2 | (0.24, 0.84), (0.24, 1.26) |
+| fe_cfgbit | Q | 2 | (1.20, 1.26), (1.68, 1.26) |
+| fe_cfgbit | QN | 4 | (2.64, 0.84), (2.64, 1.26), (2.64, 1.68), (2.64, 2.10) |
+
+We planned fe_cfgbit's positions by hand before drawing it, and tests/test_pinaccess.py holds the
+count from the LEF to them. Two pins' Metal2 landings on one track must lie two Metal1 tracks
+apart, so WN keeps to the lower two tracks of the first Metal2 track and D widens over it only
+from y = 2.10 up.
 
 fe_tap and the fill cells have no signal pin. OpenROAD's own count in the routed test block is
 in doc/block.md.
