@@ -15,8 +15,11 @@ from feral.char.bench import (FIGURES, HIGH, LOW, MIDDLE, SETTLE_SHARE, START_NS
 
 # The set-up edges around a measured one: the fastest slew, then this long to settle.
 GAP_NS = 0.2
-# An edge that changes no output is measured over its ramp and this long after it.
-PASSIVE_NS = 0.5
+# A write with the latch open waits this long: QN's weak pull-down ends it at the slow corner.
+WRITE_NS = 2.0
+# An edge that changes no output is measured over its ramp and this long after it, for the
+# weak feedback to pull back the kick that the closing edge gives a stored 1 at the slow corner.
+PASSIVE_NS = 1.0
 # A search trial runs this long after its last edge, for the stored output to resolve.
 RESOLVE_NS = 1.0
 # Bisection stops when the bracket is this narrow.
@@ -76,7 +79,8 @@ def window_measures(tag, pin, into, output, out_edge, window, vdd):
         low, high = (LOW, HIGH) if out_edge == "rise" else (HIGH, LOW)
         lines += [
             f"meas tran delay_{tag} trig v({pin.lower()}) val={MIDDLE * vdd:.6g} td={start:.6g}n "
-            f"{into}=1 targ v({output.lower()}) val={MIDDLE * vdd:.6g} td={start:.6g}n {out_edge}=1",
+            f"{into}=1 targ v({output.lower()}) val={MIDDLE * vdd:.6g} td={start:.6g}n "
+            f"{out_edge}=1",
             f"meas tran slew_{tag} trig v({output.lower()}) val={low * vdd:.6g} td={start:.6g}n "
             f"{out_edge}=1 targ v({output.lower()}) val={high * vdd:.6g} td={start:.6g}n "
             f"{out_edge}=1"]
@@ -190,7 +194,7 @@ def passive_deck(bench, latch, slews):
         windows = []
         for stored in (False, True):
             if stored:
-                timeline.edge(data, True, fast, GAP_NS)
+                timeline.edge(data, True, fast, WRITE_NS)
             windows.append((Passive(enable, latch.closing_edge, stored, slew),
                             timeline.edge(enable, closed, ramp, PASSIVE_NS)))
             windows.append((Passive(data, "fall" if stored else "rise", stored, slew),
@@ -331,8 +335,8 @@ def written(search):
 
 
 def search_deck(bench, latch, searches, name):
-    """One run of searches, all at the least load; the deck prints NAME_K (ns), and NAME_K_fails and NAME_K_passes, the results at the
-    bracket's ends (0 and 1 when the bracket holds)."""
+    """One run of searches, all at the least load. The deck prints NAME_K (ns), and NAME_K_fails
+    and NAME_K_passes, the results at the bracket's ends (0 and 1 when the bracket holds)."""
     lines = bench.header(f"{bench.cell}: {name} at {bench.corner.name}") + [".control"]
     lines += [f"alter cload_{pin.lower()} = {tables.LEAST_LOAD:.6g}p" for pin in bench.outputs]
     names = []
