@@ -80,7 +80,8 @@ def leakage_deck(bench, states, held=None):
     lines = bench.header(f"{bench.cell}: leakage at {bench.corner.name}")
     nodes = sorted(held[0]) if held else []
     for pin in nodes:
-        lines += [f".param held_{pin.lower()}=0", f".nodeset v({pin.lower()})={{held_{pin.lower()}}}"]
+        name = f"held_{pin.lower()}"
+        lines += [f".param {name}=0", f".nodeset v({pin.lower()})={{{name}}}"]
     lines.append(".control")
     names = []
     for number, state in enumerate(states):
@@ -91,7 +92,8 @@ def leakage_deck(bench, states, held=None):
         lines += [constant(pin, level(state, pin, bench.vdd)) for pin in bench.inputs]
         drawn = [f"{bench.vdd} * i(vvdd)"] + [f"{bench.vdd} * i(vin_{pin.lower()})"
                                              for pin in bench.inputs if state[pin]]
-        lines += ["op", f"let leak = -({' + '.join(drawn)})", f'echo "feral leak_{number} = $&leak"']
+        lines += ["op", f"let leak = -({' + '.join(drawn)})",
+                  f'echo "feral leak_{number} = $&leak"']
         names.append(f"leak_{number}")
         for pin in nodes:
             lines.append(f'echo "feral out_{number}_{pin} = $&v({pin.lower()})"')

@@ -1,4 +1,4 @@
-"""What the characteriser makes of each cell: output functions, latches, or the kind of a cell with none."""
+"""What the characteriser makes of each cell: output functions, a latch, or a kind without logic."""
 
 from feral.char.logic import Latch
 

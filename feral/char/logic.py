@@ -209,7 +209,8 @@ class Latch:
         if self.enable_pin == self.data_in:
             raise FunctionError(f"latch enable and data_in are both {self.data_in}")
         if sorted(self.outputs) != sorted(outputs):
-            raise FunctionError(f"latch states {sorted(self.outputs)}, outputs are {sorted(outputs)}")
+            raise FunctionError(f"latch states {sorted(self.outputs)}, outputs are "
+                                f"{sorted(outputs)}")
         for pin, state in self.outputs.items():
             if state not in ("IQ", "IQN"):
                 raise FunctionError(f"latch output {pin} is '{state}', not IQ or IQN")

@@ -215,7 +215,8 @@ class CellJob:
     def passive(self):
         """Edges of the inputs that change no output, at every slew."""
         deck, names, found = latches.passive_deck(self.bench, self.latch, tables.SLEWS)
-        return latches.passive_edges(self.bench, self.latch, self.run(deck, "passive", names), found)
+        figures = self.run(deck, "passive", names)
+        return latches.passive_edges(self.bench, self.latch, figures, found)
 
     def constraint(self, kind, data_edge):
         """A setup or hold table, {(data slew, enable slew): ns}."""
@@ -334,21 +335,17 @@ def latch_extras(job, pins, passive, constraints, pulse):
     by_name = {pin.name: pin for pin in pins}
     enable, data = by_name[latch.enable_pin], by_name[latch.data_in]
     enable.clock = True
-    widths = {}
-    for (_, slew), value in pulse.items():
-        widths.setdefault(slew, []).append(value)
     # One number for every slew: the widest pulse that any slew up to max_transition needs
-    width = tables.greatest(tables.greatest(values) for values in widths.values())
-    setattr(enable, "min_pulse_width_low" if latch.enable_level is False else
-            "min_pulse_width_high", width)
+    width = tables.greatest(pulse.values())
+    setattr(enable, "min_pulse_width_high" if latch.enable_level else "min_pulse_width_low", width)
     slews = tables.CONSTRAINT_SLEWS
+    edge_word = EDGE_WORDS[latch.closing_edge]
     for kind in ("setup", "hold"):
         made = [liberty.Table.from_points(f"{edge}_constraint", slews, slews,
                                           constraints[(kind, edge)], constraint=True)
                 for edge in ("rise", "fall")]
-        data.constraints.append(liberty.Constraint(latch.enable_pin,
-                                                   f"{kind}_{EDGE_WORDS[latch.closing_edge]}", *made))
-    closed = latch.enable_pin if latch.enable_level is False else f"!{latch.enable_pin}"
+        data.constraints.append(liberty.Constraint(latch.enable_pin, f"{kind}_{edge_word}", *made))
+    closed = f"!{latch.enable_pin}" if latch.enable_level else latch.enable_pin
     for pin, when in ((enable, None), (data, closed)):
         energies = {}
         for found, edge in passive:

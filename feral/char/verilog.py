@@ -63,8 +63,9 @@ def limits(cell):
                 row, column = constraint_entry(table)
                 data = f"{EDGES[data_edge]} {pin.name}"
                 events = (data, reference) if check == "setup" else (reference, data)
-                lines.append(f"    // {check} of {pin.name} {data_edge} to {constraint.related_pin} "
-                             f"{edge}: {table.name} at both slews {number(table.index_1[row])} ns")
+                lines.append(f"    // {check} of {pin.name} {data_edge} to "
+                             f"{constraint.related_pin} {edge}: {table.name} at both slews "
+                             f"{number(table.index_1[row])} ns")
                 lines.append(f"    ${check}({events[0]}, {events[1]}, "
                              f"{number(table.at(row, column))});")
         for name, edge in (("min_pulse_width_low", "negedge"), ("min_pulse_width_high", "posedge")):
