@@ -146,6 +146,17 @@ def test_least_of_nothing_or_garbage_fails(values):
         tables.least(values)
 
 
+@pytest.mark.parametrize("values", [[0.4, 0.3], [0.3, 0.4]])
+def test_greatest_picks_the_larger_value_in_either_order(values):
+    assert tables.greatest(values) == 0.4
+
+
+@pytest.mark.parametrize("values", [[], [0.3, math.inf], [0.3, "0.4"]])
+def test_greatest_of_nothing_or_garbage_fails(values):
+    with pytest.raises(tables.TableError):
+        tables.greatest(values)
+
+
 @pytest.mark.parametrize("points", [[(1.0, 1.0), (2.0, 3.0), (4.0, 7.0)],
                                     [(4.0, 7.0), (2.0, 3.0), (1.0, 1.0)]])
 def test_crossing_interpolates_between_the_samples_around_it(points):

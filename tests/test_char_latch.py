@@ -1,0 +1,401 @@
+"""The characteriser's latch: description and arcs, the decks' results, Liberty and Verilog."""
+
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from feral.char import latch as latches
+from feral.char import liberty, logic, tables, verilog
+from feral.char.bench import Bench, leakage_deck
+from feral.char.cells import LATCHES
+from feral.char.corners import CORNERS
+from feral.char.run import CellJob, CharError, input_pins, latch_extras
+
+ROOT = Path(__file__).resolve().parents[1]
+CFGBIT = LATCHES["fe_cfgbit"]
+
+
+# The latch's description
+def test_cfgbit_has_a_data_and_an_enable_arc_per_output():
+    found = logic.latch_arcs(CFGBIT, ["D", "WN"], ["Q", "QN"])
+    assert found["Q"] == [logic.Arc("D", "Q", (("WN", False),), "positive_unate"),
+                          logic.EnableArc("WN", "Q", "fall", "D", False)]
+    assert found["QN"] == [logic.Arc("D", "QN", (("WN", False),), "negative_unate"),
+                           logic.EnableArc("WN", "QN", "fall", "D", True)]
+    assert found["Q"][0].when == "!WN"
+
+
+def test_an_active_high_enable_opens_on_its_rise():
+    latch = logic.Latch("G", "D", {"Q": "IQ"})
+    assert (latch.opening_edge, latch.closing_edge, latch.enable_level) == ("rise", "fall", True)
+    assert (CFGBIT.opening_edge, CFGBIT.closing_edge) == ("fall", "rise")
+    assert CFGBIT.enable_level is False
+
+
+def test_an_open_latch_stores_its_data_and_a_closed_one_either_value():
+    states = CFGBIT.states(["D", "WN"])
+    assert len(states) == 6
+    assert ({"D": True, "WN": False}, True) in states
+    assert ({"D": True, "WN": False}, False) not in states
+    assert ({"D": True, "WN": True}, False) in states
+
+
+@pytest.mark.parametrize("latch, message", [
+    (logic.Latch("WN&D", "D", {"Q": "IQ"}), "give one pin"),
+    (logic.Latch("!!WN", "D", {"Q": "IQ"}), "give one pin"),
+    (logic.Latch("!EN", "D", {"Q": "IQ"}), "EN is not an input"),
+    (logic.Latch("!WN", "A", {"Q": "IQ"}), "A is not an input"),
+    (logic.Latch("!D", "D", {"Q": "IQ"}), "both D"),
+    (logic.Latch("!WN", "D", {"Q": "IQ"}), "outputs are"),
+    (logic.Latch("!WN", "D", {"Q": "IQ", "QN": "!IQ"}), "not IQ or IQN"),
+    (logic.Latch("!WN", "D", {"Q": "IQN", "QN": "IQN"}), "no output of the state"),
+    (logic.Latch("!WN", "D", {"Q": "IQ", "QN": "IQN"}, passed=("X",)), "X, not an output"),
+])
+def test_garbled_latch_fails(latch, message):
+    with pytest.raises(logic.FunctionError, match=message):
+        logic.latch_arcs(latch, ["D", "WN"], ["Q", "QN"])
+
+
+def test_latch_with_an_input_it_does_not_know_fails():
+    with pytest.raises(logic.FunctionError, match="only enable and data_in"):
+        logic.latch_arcs(CFGBIT, ["D", "WN", "RN"], ["Q", "QN"])
+
+
+# Searches and windows
+def test_bracket_reaches_past_both_ramps():
+    search = latches.Search("setup", "fall", 0.0186, 0.6408)
+    fails, passes = search.bracket
+    reach = (0.0186 + 0.6408) / 0.6 / 2 + latches.REACH_NS
+    assert (fails, passes) == (pytest.approx(-reach), pytest.approx(reach))
+    assert search.iterations == math.ceil(math.log2(2 * reach / latches.RESOLUTION_NS))
+
+
+def test_a_pulse_bracket_starts_short_of_any_pulse():
+    fails, passes = latches.Search("pulse", "fall", 0.0186, 0.0966).bracket
+    assert fails == pytest.approx(-0.9 * 0.0966 / 0.6)
+    assert passes == pytest.approx(0.0966 / 0.6 + latches.RESOLVE_NS)
+
+
+@pytest.mark.parametrize("kind, edge, value", [("setup", "rise", True), ("setup", "fall", False),
+                                               ("hold", "rise", False), ("hold", "fall", True),
+                                               ("pulse", "rise", True), ("pulse", "fall", False)])
+def test_the_written_value_is_the_new_data_but_for_hold(kind, edge, value):
+    assert latches.written(latches.Search(kind, edge, 0.0186, 0.0186)) is value
+
+
+def searches():
+    return [latches.Search("hold", "rise", 0.0186, 0.0186),
+            latches.Search("hold", "rise", 0.0966, 0.0186)]
+
+
+def test_search_results_read_the_least_passing_value():
+    figures = {"hold_0": -0.03, "hold_0_fails": 0.0, "hold_0_passes": 1.0,
+               "hold_1": -0.09, "hold_1_fails": 0.0, "hold_1_passes": 1.0}
+    bench = SimpleNamespace(cell="fe_cfgbit")
+    assert latches.search_results(bench, searches(), figures, "hold") == [-0.03, -0.09]
+
+
+@pytest.mark.parametrize("ends, message", [((0.0, 0.0), "fails even at"),
+                                           ((1.0, 1.0), "works even at")])
+def test_a_bracket_that_does_not_hold_fails(ends, message):
+    figures = {"hold_0": -0.03, "hold_0_fails": ends[0], "hold_0_passes": ends[1]}
+    bench = SimpleNamespace(cell="fe_cfgbit")
+    with pytest.raises(latches.LatchError, match=f"hold of rise data .* {message}"):
+        latches.search_results(bench, searches()[:1], figures, "hold")
+
+
+def test_search_deck_prints_every_point_and_its_ends():
+    deck, names = latches.search_deck(cfgbit_bench(), CFGBIT, searches(), "hold")
+    assert names == ["hold_0", "hold_0_fails", "hold_0_passes",
+                     "hold_1", "hold_1_fails", "hold_1_passes"]
+    assert deck.count("while k lt 13") == 2
+    # A hold passes only if Q never crossed VDD/2
+    assert "let ok = vecmax(v(q)) lt 0.6" in deck
+
+
+def cfgbit_bench(corner="typ"):
+    return Bench("fe_cfgbit", ["D", "WN", "Q", "QN", "VDD", "VSS"], ["D", "WN"], ["Q", "QN"],
+                 Path("fe_cfgbit.spice"), CORNERS[corner], Path("kit"), ("Q",))
+
+
+def window_figures(final):
+    return {"delay_0_0": 1e-10, "slew_0_0": 2e-10, "charge_0_0": -5e-15, "leak_0_0": -1e-10,
+            "input_0_0": 1e-15, "final_0_0": final}
+
+
+@pytest.mark.parametrize("final", [1.2 - 0.025, 0.025])
+def test_an_output_just_past_the_settling_limit_fails(final):
+    level = final > 0.6
+    with pytest.raises(latches.LatchError, match="not settled"):
+        latches.window_edge(cfgbit_bench(), window_figures(final), "0_0", "fall", "Q", "rise",
+                            level, 2.0, 0.01, "WN to Q")
+
+
+@pytest.mark.parametrize("final", [1.2 - 0.023, 0.023])
+def test_an_output_just_inside_the_settling_limit_passes(final):
+    latches.window_edge(cfgbit_bench(), window_figures(final), "0_0", "fall", "Q", "rise",
+                        final > 0.6, 2.0, 0.01, "WN to Q")
+
+
+def test_the_load_that_data_charges_is_not_taken_from_the_energy():
+    figures = window_figures(1.2)
+    passed = latches.window_edge(cfgbit_bench(), figures, "0_0", "fall", "Q", "rise", True, 2.0,
+                                 0.01, "WN to Q")
+    driven = latches.window_edge(cfgbit_bench(), figures, "0_0", "fall", "QN", "rise", True, 2.0,
+                                 0.01, "WN to QN")
+    supplied = 1.2 * 5e-15 - 1.2 * 1e-10 * 2e-9
+    assert passed.energy == pytest.approx(supplied)
+    assert driven.energy == pytest.approx(supplied - 0.01e-12 * 1.44)
+    # WN falls and its source takes the charge: capacitance 1 fF / 1.2 V
+    assert passed.capacitance == pytest.approx(1e-15 / 1.2)
+
+
+def test_timeline_refuses_an_edge_to_the_level_it_has():
+    timeline = latches.Timeline(cfgbit_bench(), {"WN": False, "D": True})
+    timeline.edge("WN", True, 0.031, 0.2)
+    assert timeline.alters()[0] == "alter @vin_wn[pwl] = [ 0 0 0.1n 0 0.131n 1.2 ]"
+    with pytest.raises(latches.LatchError, match="WN is already 1"):
+        timeline.edge("WN", True, 0.031, 0.2)
+
+
+def test_leakage_deck_starts_each_state_at_its_stored_value():
+    deck, names = leakage_deck(cfgbit_bench(), [{"D": True, "WN": True}],
+                               [{"Q": False, "QN": True}])
+    assert ".nodeset v(q)={held_q}" in deck
+    assert deck.index("alterparam held_q=0") < deck.index("\nreset\n") < deck.index("\nop\n")
+    assert names == ["leak_0", "out_0_Q", "out_0_QN"]
+
+
+# Picks over written and stored values
+def passive_edges(energies):
+    """(Passive, Edge) of the enable's rise at every slew, one per stored value."""
+    found = []
+    for stored, energy in zip((False, True), energies):
+        for slew in tables.SLEWS:
+            for pin, edge in (("WN", "rise"), ("WN", "fall"), ("D", "rise"), ("D", "fall")):
+                found.append((latches.Passive(pin, edge, stored, slew),
+                              SimpleNamespace(energy=energy * 1e-15)))
+    return found
+
+
+def pins():
+    return [liberty.Input("D", 0.01, 0.005, (0.001, 0.02), (0.001, 0.02)),
+            liberty.Input("WN", 0.001, 0.0015, (0.001, 0.002), (0.001, 0.002))]
+
+
+def constraints():
+    grid = {(data, enable): 0.1 for data in tables.CONSTRAINT_SLEWS
+            for enable in tables.CONSTRAINT_SLEWS}
+    return {(kind, edge): grid for kind in ("setup", "hold") for edge in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pulse_width_is_the_greatest_over_written_values_and_slews(order):
+    values = [{(True, slew): 0.1 for slew in tables.CONSTRAINT_SLEWS},
+              {(False, slew): 0.2 for slew in tables.CONSTRAINT_SLEWS}]
+    values[1][(False, tables.CONSTRAINT_SLEWS[-1])] = 3.5
+    pulse = {**values[order[0]], **values[order[1]]}
+    made = pins()
+    latch_extras(SimpleNamespace(latch=CFGBIT), made, passive_edges([1.0, 1.0]), constraints(),
+                 pulse)
+    assert made[1].min_pulse_width_low == 3.5 and made[1].clock
+    assert made[0].min_pulse_width_low is None
+
+
+@pytest.mark.parametrize("energies", [(1.0, 2.0), (2.0, 1.0)])
+def test_energy_of_an_edge_that_changes_nothing_is_the_greater_over_stored_values(energies):
+    made = pins()
+    pulse = {(True, slew): 0.1 for slew in tables.CONSTRAINT_SLEWS}
+    latch_extras(SimpleNamespace(latch=CFGBIT), made, passive_edges(energies), constraints(),
+                 pulse)
+    data, enable = made
+    assert enable.passive[0].when is None and data.passive[0].when == "WN"
+    assert enable.passive[0].rise_power.values == [[2e-3] * len(tables.SLEWS)]
+    assert [c.timing_type for c in data.constraints] == ["setup_rising", "hold_rising"]
+
+
+def test_energy_of_a_slew_left_out_fails():
+    found = [item for item in passive_edges([1.0, 1.0]) if item[0].slew != tables.SLEWS[3]]
+    pulse = {(True, slew): 0.1 for slew in tables.CONSTRAINT_SLEWS}
+    with pytest.raises(tables.TableError, match="greatest"):
+        latch_extras(SimpleNamespace(latch=CFGBIT), pins(), found, constraints(), pulse)
+
+
+def test_data_capacitance_is_taken_at_the_least_load():
+    arc = logic.Arc("D", "Q", (("WN", False),), "positive_unate")
+    fine = ((tables.SLEWS[1],), (0.001, 0.002, 0.004))
+    points = [(arc, tables.SLEWS[1], load) for load in fine[1]]
+
+    def edges(farads):
+        return [SimpleNamespace(input_edge="rise", capacitance=farads),
+                SimpleNamespace(input_edge="fall", capacitance=farads / 2)]
+
+    # The charge grows with the load on Q, which D charges through the write device
+    found = [edges(2e-15), edges(5e-15), edges(9e-15)]
+    job = SimpleNamespace(name="fe_cfgbit", bench=SimpleNamespace(inputs=["D"], passed=("Q",)))
+    (data,) = input_pins(job, {arc: (fine, points, found)})
+    assert (data.rise_capacitance, data.fall_capacitance) == (pytest.approx(0.002),
+                                                              pytest.approx(0.001))
+    assert data.rise_range == (pytest.approx(0.002), pytest.approx(0.002))
+
+
+def test_a_leakage_state_that_did_not_hold_fails(kit):
+    netlist = ROOT / "build" / "extracted" / "fe_cfgbit.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist}: no extracted netlist; run make extract")
+    job = CellJob("fe_cfgbit", CORNERS["typ"], ROOT / "build", kit)
+    figures = {f"leak_{number}": 1e-10 for number in range(6)}
+    for number, (_, stored) in enumerate(job.states):
+        figures[f"out_{number}_Q"] = 1.2 if stored else 0.0
+        figures[f"out_{number}_QN"] = 0.0 if stored else 1.2
+    job.run = lambda deck, folder, names: figures
+    assert [when for when, _ in job.leakage()][:2] == ["!D&!WN&!Q", "!D&WN&!Q"]
+    figures["out_1_Q"] = 0.03
+    with pytest.raises(CharError, match="Q is 0.03 V in the leakage state !D&WN&!Q, not 0"):
+        job.leakage()
+
+
+# The Liberty writer
+def constraint_table(name, values):
+    slews = tables.CONSTRAINT_SLEWS
+    return liberty.Table(name, slews, slews, values, constraint=True)
+
+
+def square(value):
+    return [[value] * 4 for _ in range(4)]
+
+
+def latch_cell():
+    made = {name: liberty.Table(name, (0.0186, 0.0966), (0.001, 0.004), [[1, 2], [3, 4]])
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                         "rise_power", "fall_power")}
+    q = liberty.Output("Q", "IQ", 0.05, 0.001,
+                       [liberty.Timing("WN", "non_unate", **made, timing_type="falling_edge")])
+    data = liberty.Input("D", 0.01, 0.005, (0.001, 0.02), (0.001, 0.02))
+    rise = constraint_table("rise_constraint", [[0.1, 0.2, 0.3, 0.4]] * 4)
+    fall = constraint_table("fall_constraint", [[-0.1, -0.2, -0.3, -0.4]] * 4)
+    data.constraints.append(liberty.Constraint("WN", "setup_rising", rise, fall))
+    row = liberty.Table("rise_power", tables.SLEWS, None, [[0.001] * 7])
+    data.passive.append(liberty.Passive("WN", row, row))
+    enable = liberty.Input("WN", 0.001, 0.0015, (0.001, 0.002), (0.001, 0.002), clock=True,
+                           min_pulse_width_low=0.4)
+    return liberty.Cell("fe_cfgbit", 8.4672, inputs=[data, enable], outputs=[q],
+                        latch=("!WN", "D"))
+
+
+def test_latch_cell_text():
+    text = liberty.library("feral_typ_1p20V_25C", CORNERS["typ"], [latch_cell()], ["a test"])
+    for line in ('    latch ("IQ", "IQN") {', '      enable : "!WN";', '      data_in : "D";',
+                 "        timing_type : falling_edge;", "        timing_type : setup_rising;",
+                 "        rise_constraint (constraint_template) {",
+                 '          index_2 ("0.0186, 0.0966, 0.6408, 2.5074");',
+                 '            "-0.1, -0.2, -0.3, -0.4", \\', "      clock : true;",
+                 "      min_pulse_width_low : 0.4;", '        when : "WN";',
+                 "        rise_power (passive_energy_template) {",
+                 "  lu_table_template (constraint_template) {",
+                 "    variable_1 : constrained_pin_transition;",
+                 "  power_lut_template (passive_energy_template) {"):
+        assert line in text, line
+    assert text.index("latch (") < text.index("pin (Q)")
+
+
+@pytest.mark.parametrize("values, message", [
+    ([[0.1, 0.2, None, 0.4]] + square(0.1)[1:],
+     "no value at slew 0.0186 ns, related slew 0.6408 ns"),
+    (square(0.1)[:3], "3 rows for 4 slews"),
+    ([[0.1] * 3] + square(0.1)[1:], "row 0 has 3 points for 4 slews"),
+])
+def test_constraint_table_with_a_missing_point_fails(values, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        constraint_table("rise_constraint", values).check()
+
+
+@pytest.mark.parametrize("values, message", [
+    ([[0.001] * 6], "row 0 has 6 points for 7 slews"),
+    ([[0.001] * 7, [0.001] * 7], "2 rows in a table of one index"),
+    ([[0.001] * 6 + [math.inf]], "at slew 2.5074 ns: 'inf' is not a finite number"),
+])
+def test_one_row_table_with_a_bad_row_fails(values, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.Table("rise_power", tables.SLEWS, None, values).check()
+
+
+def test_one_row_table_has_no_index_2():
+    text = "\n".join(liberty.Table("rise_power", (0.1, 0.2), None, [[1, 2]]).lines(0, "t"))
+    assert 'index_1 ("0.1, 0.2");' in text and "index_2" not in text and '"1, 2" \\' in text
+
+
+# The Verilog with specify delays and checks
+MODEL = (ROOT / "models" / "fe_cfgbit.v").read_text()
+
+
+def verilog_cell():
+    """A latch cell whose tables hold distinct values at the stated entries."""
+    loads = tables.loads(0.05)[:3]
+    slews = tables.SLEWS[:3]
+
+    def made(base):
+        return {name: liberty.Table(name, slews, loads,
+                                    [[base + 10 * row + column for column in range(3)]
+                                     for row in range(3)])
+                for name in ("cell_rise", "rise_transition", "rise_power")} | {
+            name: liberty.Table(name, slews, loads,
+                                [[base + 100 + 10 * row + column for column in range(3)]
+                                 for row in range(3)])
+            for name in ("cell_fall", "fall_transition", "fall_power")}
+
+    outputs = []
+    for pin, function, sense in (("Q", "IQ", "positive_unate"), ("QN", "IQN", "negative_unate")):
+        outputs.append(liberty.Output(pin, function, 0.05, 0.001, [
+            liberty.Timing("D", sense, **made(0)),
+            liberty.Timing("WN", "non_unate", **made(1000), timing_type="falling_edge")]))
+    grid = [[10 * row + column for column in range(4)] for row in range(4)]
+    data = liberty.Input("D", 0.01, 0.005, (0.001, 0.02), (0.001, 0.02))
+    data.constraints = [
+        liberty.Constraint("WN", "setup_rising", constraint_table("rise_constraint", grid),
+                           constraint_table("fall_constraint", [[-v for v in r] for r in grid])),
+        liberty.Constraint("WN", "hold_rising", constraint_table("rise_constraint", grid),
+                           constraint_table("fall_constraint", grid))]
+    enable = liberty.Input("WN", 0.001, 0.0015, (0.001, 0.002), (0.001, 0.002), clock=True,
+                           min_pulse_width_low=0.4)
+    return liberty.Cell("fe_cfgbit", 8.4672, inputs=[data, enable], outputs=outputs,
+                        latch=("!WN", "D"))
+
+
+def test_specify_of_a_latch():
+    text = verilog.with_delays(MODEL, verilog_cell(), "models/fe_cfgbit.v", "lib/x.lib")
+    # Row and column 1 are slew 0.0966 ns and load 0.0039 pF (0.078 of 0.05 pF)
+    for line in ("(D => Q) = (11, 111);", "(negedge WN => (Q +: D)) = (1011, 1111);",
+                 "(D => QN) = (11, 111);", "(negedge WN => (QN -: D)) = (1011, 1111);",
+                 # The constraint entry is row 1 and column 1: slews 0.0966 ns
+                 "$setup(posedge D, posedge WN, 11);", "$setup(negedge D, posedge WN, -11);",
+                 "$hold(posedge WN, posedge D, 11);", "$hold(posedge WN, negedge D, 11);",
+                 "$width(negedge WN, 0.4);",
+                 "// setup of D falling to WN rising: fall_constraint at both slews 0.0966 ns"):
+        assert line in text, line
+    assert text.index("endspecify") < text.index("endmodule")
+
+
+def test_constraint_without_the_stated_entry_fails():
+    cell = verilog_cell()
+    table = cell.inputs[0].constraints[0].rise_constraint
+    table.index_1 = (0.0186, 0.174, 0.6408, 2.5074)
+    with pytest.raises(verilog.VerilogError, match="no entry at slews 0.0966 ns"):
+        verilog.with_delays(MODEL, cell, "models/fe_cfgbit.v", "lib/x.lib")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: setattr(cell, "latch", None), "no Verilog path for a falling_edge"),
+    (lambda cell: setattr(cell.outputs[0], "function", "D"), "function D is not the latch's"),
+    (lambda cell: setattr(cell.outputs[0].timings[1], "timing_type", "three_state_enable"),
+     "no Verilog path for a three_state_enable"),
+    (lambda cell: setattr(cell.inputs[0].constraints[0], "timing_type", "recovery_rising"),
+     "no Verilog check for a recovery_rising"),
+])
+def test_latch_timing_that_verilog_cannot_state_fails(change, message):
+    cell = verilog_cell()
+    change(cell)
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.with_delays(MODEL, cell, "models/fe_cfgbit.v", "lib/x.lib")
