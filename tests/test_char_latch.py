@@ -11,7 +11,7 @@ from feral.char import liberty, logic, tables, verilog
 from feral.char.bench import Bench, leakage_deck
 from feral.char.cells import LATCHES
 from feral.char.corners import CORNERS
-from feral.char.run import CellJob, CharError, input_pins, latch_extras
+from feral.char.run import CellJob, CharError, characterise, input_pins, latch_extras
 
 ROOT = Path(__file__).resolve().parents[1]
 CFGBIT = LATCHES["fe_cfgbit"]
@@ -399,3 +399,9 @@ def test_latch_timing_that_verilog_cannot_state_fails(change, message):
     change(cell)
     with pytest.raises(verilog.VerilogError, match=message):
         verilog.with_delays(MODEL, cell, "models/fe_cfgbit.v", "lib/x.lib")
+
+
+def test_cell_described_as_a_function_and_a_latch_fails(monkeypatch, tmp_path, kit):
+    monkeypatch.setattr("feral.char.run.FUNCTIONS", {"fe_cfgbit": {"Q": "D", "QN": "!D"}})
+    with pytest.raises(CharError, match="fe_cfgbit both a function and a latch"):
+        characterise("typ", tmp_path, 1, kit)
