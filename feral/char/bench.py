@@ -9,7 +9,6 @@ signoff's own re-simulation drives it.
 from dataclasses import dataclass
 from pathlib import Path
 
-from feral.char.tables import LEAST_LOAD
 
 LOW, HIGH = 0.2, 0.8  # slew thresholds (share of the swing)
 MIDDLE = 0.5  # delay thresholds
@@ -114,9 +113,8 @@ def _edge_pair(bench, arc, slew_ns, load_pf, hold_ns):
            f"{second + ramp:.6g}n 0 ]")
     lines = [f"alter @vin_{arc.pin.lower()}[pwl] = {pwl}"]
     lines += [constant(pin, vdd if value else 0.0) for pin, value in arc.side]
-    # The other outputs carry the least load that any output has
-    lines += [f"alter cload_{pin.lower()} = {load_pf if pin == arc.output else LEAST_LOAD:.6g}p"
-              for pin in bench.outputs]
+    # The other outputs carry the same load, as signoff's re-simulation loads them
+    lines += [f"alter cload_{pin.lower()} = {load_pf:.6g}p" for pin in bench.outputs]
     return lines, first, second, end
 
 
@@ -162,9 +160,51 @@ def transition_deck(bench, points, hold_ns, step_ns, title):
             for figure in FIGURES:
                 lines.append(f'echo "feral {figure}_{tag} = $&{figure}_{tag}"')
                 names.append(f"{figure}_{tag}")
+            others, more = other_ends(bench, arc.output, tag, stop)
+            lines += others
+            names += more
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
+
+
+def other_ends(bench, output, tag, stop_ns):
+    """Measures of the other outputs' levels at a window's end, as end_PIN_TAG."""
+    lines, names = [], []
+    for pin in bench.outputs:
+        if pin != output:
+            name = f"end_{pin}_{tag}"
+            lines += [f"meas tran {name} find v({pin.lower()}) at={stop_ns:.6g}n",
+                      f'echo "feral {name} = $&{name}"']
+            names.append(name)
+    return lines, names
+
+
+def charged_loads(bench, output, out_edge, load, figures, tags, where):
+    """The energy (J) that VDD stores in the loads of one cycle's windows, tags in order.
+
+    An output counts where it rises and VDD, not an input through a write device, charges it.
+    The other outputs end each window settled at a rail, and the cycle ends where it began.
+    """
+    vdd = bench.vdd
+    rises = {tag: 0 for tag in tags}
+    for tag, edge in zip(tags, out_edge):
+        if edge == "rise" and output not in bench.passed:
+            rises[tag] += 1
+    for pin in bench.outputs:
+        if pin == output:
+            continue
+        ends = []
+        for tag in tags:
+            level = figures[f"end_{pin}_{tag}"]
+            if min(level, vdd - level) > SETTLE_SHARE * vdd:
+                raise ValueError(f"{bench.cell} {where}: {pin} ends a window at {level:.4g} V, "
+                                 f"not settled at a rail")
+            ends.append(level > vdd / 2)
+        for number, tag in enumerate(tags):
+            if ends[number] and not ends[number - 1] and pin not in bench.passed:
+                rises[tag] += 1
+    return {tag: count * load * 1e-12 * vdd * vdd for tag, count in rises.items()}
 
 
 @dataclass
@@ -182,13 +222,17 @@ def edges(bench, points, figures, hold_ns, settled=True):
     """Per point, its two edges with internal energy and input capacitance worked out.
 
     Internal energy is the energy from VDD over the window, less the leakage read at its end,
-    less the load's C V^2 where VDD charges it as the output rises (Liberty's convention, and
+    less C V^2 of each load that VDD charges as its output rises (Liberty's convention, and
     signoff's). Unless settled is False, an output must end its window at its rail.
     """
     vdd = bench.vdd
     result = []
     for number, (arc, slew, load) in enumerate(points):
         window = (ramp_ns(slew) + hold_ns(slew, load)) * 1e-9
+        where = f"{arc.pin} to {arc.output} at slew {slew} ns, load {load} pF"
+        tags = [f"{number}_0", f"{number}_1"]
+        stored = (charged_loads(bench, arc.output, output_edges(arc.sense), load, figures, tags,
+                                where) if settled else dict.fromkeys(tags, 0.0))
         pair = []
         for edge, into in enumerate(("rise", "fall")):
             tag = f"{number}_{edge}"
@@ -201,11 +245,9 @@ def edges(bench, points, figures, hold_ns, settled=True):
                                  f"settled at {rail} V")
             supplied = -vdd * figures[f"charge_{tag}"]
             leakage = -vdd * figures[f"leak_{tag}"] * window
-            charged = out_edge == "rise" and arc.output not in bench.passed
-            stored = load * 1e-12 * vdd * vdd if charged else 0.0
             charge = figures[f"input_{tag}"]
             capacitance = (-charge if into == "rise" else charge) / vdd
             pair.append(Edge(into, out_edge, figures[f"delay_{tag}"], figures[f"slew_{tag}"],
-                             supplied - leakage - stored, capacitance))
+                             supplied - leakage - stored[tag], capacitance))
         result.append(pair)
     return result

@@ -10,8 +10,8 @@ import math
 from dataclasses import dataclass
 
 from feral.char import tables
-from feral.char.bench import (FIGURES, HIGH, LOW, MIDDLE, SETTLE_SHARE, START_NS, TAIL_NS,
-                              OVERRUN_NS, Edge, ramp_ns)
+from feral.char.bench import (FIGURES, HIGH, LOW, MIDDLE, OVERRUN_NS, SETTLE_SHARE, START_NS,
+                              TAIL_NS, Edge, charged_loads, other_ends, ramp_ns)
 
 # The set-up edges around a measured one: the fastest slew, then this long to settle.
 GAP_NS = 0.2
@@ -65,10 +65,9 @@ class Timeline:
         return lines
 
 
-def loads(bench, output, load):
-    """The arc's output at its load, the others at the least load."""
-    return [f"alter cload_{pin.lower()} = {load if pin == output else tables.LEAST_LOAD:.6g}p"
-            for pin in bench.outputs]
+def loads(bench, load):
+    """Every output at the point's load, as signoff's re-simulation loads them."""
+    return [f"alter cload_{pin.lower()} = {load:.6g}p" for pin in bench.outputs]
 
 
 def window_measures(tag, pin, into, output, out_edge, window, vdd):
@@ -95,9 +94,10 @@ def window_measures(tag, pin, into, output, out_edge, window, vdd):
     return lines, names
 
 
-def window_edge(bench, figures, tag, into, output, out_edge, final_level, window_ns, load, where,
-                settled=True):
-    """One window's Edge: internal energy and input capacitance as bench.edges works them out."""
+def window_edge(bench, figures, tag, into, output, out_edge, final_level, window_ns, stored,
+                where, settled=True):
+    """One window's Edge: internal energy and input capacitance as bench.edges works them out,
+    less stored, the energy (J) that VDD leaves in the loads."""
     vdd = bench.vdd
     final = figures[f"final_{tag}"]
     rail = volts(final_level, vdd)
@@ -106,8 +106,6 @@ def window_edge(bench, figures, tag, into, output, out_edge, final_level, window
                          f"settled at {rail} V")
     supplied = -vdd * figures[f"charge_{tag}"]
     leakage = -vdd * figures[f"leak_{tag}"] * window_ns * 1e-9
-    charged = out_edge == "rise" and output not in bench.passed
-    stored = load * 1e-12 * vdd * vdd if charged else 0.0
     charge = figures[f"input_{tag}"]
     capacitance = (-charge if into == "rise" else charge) / vdd
     return Edge(into, out_edge, figures.get(f"delay_{tag}"), figures.get(f"slew_{tag}"),
@@ -141,13 +139,14 @@ def enable_deck(bench, latch, points, hold_ns, step_ns, title):
             window = timeline.edge(arc.pin, open_, ramp_ns(slew), hold_ns(slew, load))
             windows.append((window, out_edge))
         step = step_ns(slew, load)
-        lines += timeline.alters() + loads(bench, arc.output, load)
+        lines += timeline.alters() + loads(bench, load)
         lines.append(f"tran {step:.6g}n {timeline.time + OVERRUN_NS:.6g}n 0 {step:.6g}n")
         for edge, (window, out_edge) in enumerate(windows):
             measures, found = window_measures(f"{number}_{edge}", arc.pin, arc.edge, arc.output,
                                               out_edge, window, vdd)
-            lines += measures
-            names += found
+            others, more = other_ends(bench, arc.output, f"{number}_{edge}", window[1])
+            lines += measures + others
+            names += found + more
         lines.append("destroy all")
         layout.append(windows)
     lines += [".endc", ".end"]
@@ -158,11 +157,15 @@ def enable_edges(bench, points, figures, layout, settled=True):
     """Per point, the Edges of its two opening windows."""
     result = []
     for number, ((arc, slew, load), windows) in enumerate(zip(points, layout)):
+        where = f"{arc.pin} to {arc.output} at slew {slew} ns, load {load} pF"
+        tags = [f"{number}_{edge}" for edge in range(len(windows))]
+        edges = [out_edge for _, out_edge in windows]
+        stored = (charged_loads(bench, arc.output, edges, load, figures, tags, where) if settled
+                  else dict.fromkeys(tags, 0.0))
         pair = []
-        for edge, ((start, stop), out_edge) in enumerate(windows):
-            where = (f"{arc.pin} to {arc.output} at slew {slew} ns, load {load} pF")
-            pair.append(window_edge(bench, figures, f"{number}_{edge}", arc.edge, arc.output,
-                                    out_edge, out_edge == "rise", stop - start, load, where,
+        for tag, ((start, stop), out_edge) in zip(tags, windows):
+            pair.append(window_edge(bench, figures, tag, arc.edge, arc.output, out_edge,
+                                    out_edge == "rise", stop - start, stored[tag], where,
                                     settled))
         result.append(pair)
     return result
@@ -204,7 +207,7 @@ def passive_deck(bench, latch, slews):
             windows.append((Passive(enable, latch.opening_edge, stored, slew),
                             timeline.edge(enable, open_, ramp, PASSIVE_NS)))
         step = min(ramp / 25, 0.02)
-        lines += timeline.alters() + loads(bench, None, None)
+        lines += timeline.alters() + loads(bench, tables.LEAST_LOAD)
         lines.append(f"tran {step:.6g}n {timeline.time + OVERRUN_NS:.6g}n 0 {step:.6g}n")
         for edge, (passive, window) in enumerate(windows):
             measures, more = window_measures(f"{number}_{edge}", passive.pin, passive.edge,
