@@ -66,15 +66,22 @@ def test_loads_scale_with_max_capacitance():
     assert list(index) == sorted(set(index))
 
 
-@pytest.mark.parametrize("max_capacitance", [0.0128, 0.01])
-def test_loads_refuse_a_max_capacitance_below_the_least_load(max_capacitance):
-    # 0.0128 x 0.078 is just under 0.001 pF
-    with pytest.raises(tables.TableError):
+@pytest.mark.parametrize("max_capacitance", [0.0027, 0.001])
+def test_loads_refuse_a_max_capacitance_that_leaves_too_few_loads(max_capacitance):
+    # 0.0027 x 0.36 is just under 0.001 pF, which leaves the least load and three more
+    with pytest.raises(tables.TableError, match="too small"):
         tables.loads(max_capacitance)
+
+
+def test_loads_of_a_small_output_drop_the_shares_below_the_least_load():
+    # 0.0128 x 0.078 is just under 0.001 pF; 0.0028 x 0.36 is just over it
+    assert tables.loads(0.0128) == (0.001, 0.001664, 0.002765, 0.004608, 0.00768, 0.0128)
+    assert tables.loads(0.0028) == (0.001, 0.001008, 0.00168, 0.0028)
 
 
 def test_loads_just_above_the_least_load():
     assert tables.loads(0.013)[1] > tables.LEAST_LOAD
+    assert len(tables.loads(0.013)) == 7
 
 
 def test_midpoints_interleave():

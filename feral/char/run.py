@@ -28,8 +28,8 @@ from feral.char.corners import CORNERS
 from feral.char.ngspice import SimulationError, run
 
 ROOT = Path(__file__).resolve().parents[2]
-# Sweep of the max_capacitance search (pF): doubling from 0.02 pF.
-SEARCH_LOADS = tuple(0.02 * 2 ** step for step in range(10))
+# Sweep of the max_capacitance search (pF): doubling from 0.0025 pF.
+SEARCH_LOADS = tuple(0.02 * 2 ** step for step in range(-3, 10))
 # Where the search is made: the slowest input slew of the tables, or the fastest for an output
 # that an input drives through a write device, whose edge follows a slow input at any load.
 SEARCH_SLEW = tables.SLEWS[-1]
@@ -48,6 +48,11 @@ def clamp(value, low, high):
 
 def search_hold(slew, load):
     return 2.0 + 2 * benches.ramp_ns(slew) + 60.0 * load
+
+
+def passed_search_hold(slew, load):
+    """A write device's output ends its edge through the feedback, far slower than a driven one."""
+    return 2.0 + 2 * benches.ramp_ns(slew) + 300.0 * load
 
 
 def search_step(slew, load):
@@ -183,12 +188,14 @@ class CellJob:
             folder = f"max_capacitance_{output}"
             if kind is logic.EnableArc:
                 folder += f"_{arcs[0].pin}"
-            slew = PASSED_SEARCH_SLEW if output in self.bench.passed else SEARCH_SLEW
+            passed = output in self.bench.passed
+            slew = PASSED_SEARCH_SLEW if passed else SEARCH_SLEW
+            hold = passed_search_hold if passed else search_hold
             sweeps = {arc: [] for arc in arcs}
             for number, load in enumerate(SEARCH_LOADS):
                 points = [(arc, slew, load) for arc in arcs]
                 # Only slews are read here, so an output need not settle in the window
-                found = self.transitions(points, search_hold, search_step, f"{folder}_{number}",
+                found = self.transitions(points, hold, search_step, f"{folder}_{number}",
                                          f"max_capacitance of {output}", settled=False)
                 for (arc, _, _), pair in zip(points, found):
                     sweeps[arc].append((load, max(edge.slew for edge in pair) * 1e9))

@@ -19,9 +19,14 @@ class TableError(ValueError):
 
 
 def loads(max_capacitance):
-    """The load index for an output of this max_capacitance (pF)."""
-    index = [LEAST_LOAD] + [round(max_capacitance * share, 6) for share in LOAD_SHARES]
-    if any(later <= earlier for earlier, later in zip(index, index[1:])):
+    """The load index for an output of this max_capacitance (pF).
+
+    A small output's shares that fall at or below the least load drop out; fewer than four
+    loads in all is too few for a table.
+    """
+    shares = [round(max_capacitance * share, 6) for share in LOAD_SHARES]
+    index = [LEAST_LOAD] + [load for load in shares if load > LEAST_LOAD]
+    if len(index) < 4 or any(later <= earlier for earlier, later in zip(index, index[1:])):
         raise TableError(f"max_capacitance {max_capacitance} pF is too small for the load index")
     return tuple(index)
 
