@@ -100,3 +100,33 @@ def test_pulse_width_writes_both_values_at_every_slew_and_no_less_does(tmp_path,
     for (pulse, slew, old), end in zip(cases_[:-1], ends):
         assert abs(end - (1.2 - old)) < 0.12, f"a {pulse} ns pulse at {slew} ns left Q at {end} V"
     assert ends[-1] > 0.6, f"a {cases_[-1][0]:.4g} ns pulse wrote 0, so {width} ns is too long"
+
+
+def energy_table(name):
+    """index_1, index_2 and rows of QN's energy table from D."""
+    text = cell_text("typ", "fe_cfgbit")
+    pin = text[text.index("pin (QN)"):]
+    group = pin[pin.index('internal_power () {\n        related_pin : "D";'):]
+    match = re.search(name + r" \(\w+\) \{\s*index_1 \(\"([^\"]+)\"\);\s*index_2 \(\"([^\"]+)\"\);"
+                      r"\s*values \((.*?)\);", group, re.S)
+    if not match:
+        pytest.fail(f"typ: fe_cfgbit's QN has no {name} from D")
+    rows = [numbers(row) for row in re.findall(r"\"([^\"]+)\"", match.group(3))]
+    return numbers(match.group(1)), numbers(match.group(2)), rows
+
+
+def test_energy_of_qn_from_d_at_its_largest_load_against_a_second_deck(tmp_path, cases, kit):
+    # signoff takes Q's load off this energy too, although D charges it: this test stands in
+    slews, loads, rise = energy_table("rise_power")
+    _, _, fall = energy_table("fall_power")
+    load = loads[-1]
+    stated = (rise[0][-1] + fall[0][-1]) * 1e-12
+    half, stop = 20.0, 40.0
+    deck = (cases / "cfgbit_energy.sp").read_text().format(
+        **header(kit), load=load, half=half, fall=half + 0.031, stop=stop)
+    figures = run(deck, tmp_path, kit, ["vdd_charge", "d_charge", "leak", "q_end", "qn_end"])
+    assert figures["q_end"] < 0.024 and figures["qn_end"] > 1.176, "the outputs did not settle"
+    supplied = -1.2 * figures["vdd_charge"] - (-1.2 * figures["leak"]) * (stop - 0.1) * 1e-9
+    # VDD charges QN's load once a cycle; D charges Q's, and delivers at least that charge
+    assert -figures["d_charge"] > load * 1e-12 * 1.2
+    assert stated == pytest.approx(supplied - load * 1e-12 * 1.44, rel=0.03)

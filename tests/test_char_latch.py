@@ -8,7 +8,7 @@ import pytest
 
 from feral.char import latch as latches
 from feral.char import liberty, logic, tables, verilog
-from feral.char.bench import Bench, leakage_deck
+from feral.char.bench import Bench, charged_loads, leakage_deck
 from feral.char.cells import LATCHES
 from feral.char.corners import CORNERS
 from feral.char.run import CellJob, CharError, characterise, input_pins, latch_extras
@@ -130,26 +130,52 @@ def test_an_output_just_past_the_settling_limit_fails(final):
     level = final > 0.6
     with pytest.raises(latches.LatchError, match="not settled"):
         latches.window_edge(cfgbit_bench(), window_figures(final), "0_0", "fall", "Q", "rise",
-                            level, 2.0, 0.01, "WN to Q")
+                            level, 2.0, 0.0, "WN to Q")
 
 
 @pytest.mark.parametrize("final", [1.2 - 0.023, 0.023])
 def test_an_output_just_inside_the_settling_limit_passes(final):
     latches.window_edge(cfgbit_bench(), window_figures(final), "0_0", "fall", "Q", "rise",
-                        final > 0.6, 2.0, 0.01, "WN to Q")
+                        final > 0.6, 2.0, 0.0, "WN to Q")
 
 
-def test_the_load_that_data_charges_is_not_taken_from_the_energy():
+def test_window_energy_takes_off_what_the_loads_keep():
     figures = window_figures(1.2)
-    passed = latches.window_edge(cfgbit_bench(), figures, "0_0", "fall", "Q", "rise", True, 2.0,
-                                 0.01, "WN to Q")
-    driven = latches.window_edge(cfgbit_bench(), figures, "0_0", "fall", "QN", "rise", True, 2.0,
-                                 0.01, "WN to QN")
-    supplied = 1.2 * 5e-15 - 1.2 * 1e-10 * 2e-9
-    assert passed.energy == pytest.approx(supplied)
-    assert driven.energy == pytest.approx(supplied - 0.01e-12 * 1.44)
+    edge = latches.window_edge(cfgbit_bench(), figures, "0_0", "fall", "Q", "rise", True, 2.0,
+                               2e-15, "WN to Q")
+    assert edge.energy == pytest.approx(1.2 * 5e-15 - 1.2 * 1e-10 * 2e-9 - 2e-15)
     # WN falls and its source takes the charge: capacitance 1 fF / 1.2 V
-    assert passed.capacitance == pytest.approx(1e-15 / 1.2)
+    assert edge.capacitance == pytest.approx(1e-15 / 1.2)
+
+
+def ends(qn_levels):
+    return {f"end_QN_{number}": level for number, level in enumerate(qn_levels)}
+
+
+@pytest.mark.parametrize("qn_levels, stored", [((0.0, 1.2), (0, 1)), ((1.2, 0.0), (1, 0))])
+def test_vdd_charges_the_other_output_where_it_rises_and_not_the_passed_one(qn_levels, stored):
+    # Q rises then falls in windows 0 and 1; D charges Q, VDD charges QN. Window 0 starts where
+    # window 1 ends.
+    found = charged_loads(cfgbit_bench(), "Q", ["rise", "fall"], 0.01, ends(qn_levels),
+                          ["0", "1"], "D to Q")
+    assert [found["0"], found["1"]] == [pytest.approx(count * 0.01e-12 * 1.44) for count in stored]
+
+
+def test_vdd_charges_an_output_that_is_not_passed():
+    figures = {"end_Q_0": 0.0, "end_Q_1": 1.2}
+    found = charged_loads(cfgbit_bench(), "QN", ["rise", "fall"], 0.01, figures, ["0", "1"],
+                          "D to QN")
+    assert (found["0"], found["1"]) == (pytest.approx(0.01e-12 * 1.44), 0.0)
+
+
+@pytest.mark.parametrize("level, fails", [(0.025, True), (0.023, False), (1.2 - 0.025, True)])
+def test_other_output_just_past_the_settling_limit_fails(level, fails):
+    figures = ends((level, 1.2 if level < 0.6 else 0.0))
+    if fails:
+        with pytest.raises(ValueError, match="QN ends a window at"):
+            charged_loads(cfgbit_bench(), "Q", ["rise", "fall"], 0.01, figures, ["0", "1"], "x")
+    else:
+        charged_loads(cfgbit_bench(), "Q", ["rise", "fall"], 0.01, figures, ["0", "1"], "x")
 
 
 def test_timeline_refuses_an_edge_to_the_level_it_has():
