@@ -38,14 +38,14 @@ module fe_cfgbit (D, WN, Q, QN);
   assign Q = state;
   assign QN = ~state;
   specify
-    // D to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.008362 pF
-    (D => Q) = (0.102931, 0.438941);
-    // WN to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.008362 pF
-    (negedge WN => (Q +: D)) = (0.0993506, 0.508816);
-    // D to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.006388 pF
-    (D => QN) = (0.591684, 0.355586);
-    // WN to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.006388 pF
-    (negedge WN => (QN -: D)) = (0.657515, 0.350596);
+    // D to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.002278 pF
+    (D => Q) = (0.0805834, 0.350234);
+    // WN to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.002278 pF
+    (negedge WN => (Q +: D)) = (0.0768427, 0.416909);
+    // D to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.004703 pF
+    (D => QN) = (0.586004, 0.336006);
+    // WN to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.004703 pF
+    (negedge WN => (QN -: D)) = (0.654584, 0.331747);
     // setup of D rising to WN rising: rise_constraint at both slews 0.0966 ns
     $setup(posedge D, posedge WN, 0.186225);
     // setup of D falling to WN rising: fall_constraint at both slews 0.0966 ns
