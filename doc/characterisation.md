@@ -4,7 +4,8 @@ make char turns each cell's extracted netlist into timing, power and capacitance
 corner, and writes them as one Liberty file. We characterise build/extracted/CELL.spice, the
 netlist that `signoff extract` writes and that signoff's arcs check simulates again, with the
 kit's own ngspice models of the corner. At the typical corner make char also writes the Verilog
-models with specify delays. Every cell drawn so far is characterised, but only fe_inv_1 has logic.
+models with specify delays. Every cell drawn so far is characterised. fe_inv_1 has logic, and
+fe_cfgbit is a latch.
 
     make char CORNER=typ      # or slow, fast; JOBS workers, one ngspice thread each
     make chars                # the three corners, as make test and make all run them
@@ -20,10 +21,11 @@ models with specify delays. Every cell drawn so far is characterised, but only f
 
 ## How a cell is measured
 
-feral/char/cells.py gives each output's Liberty function. From it feral/char/logic.py finds every
-arc, an input with the other inputs held in a state where the output follows it, and the arc's
-sense. Cells without logic (fe_tap and the fills) appear with their area and supply pins only,
-marked dont_use as the kit marks its fill cells.
+feral/char/cells.py gives each output's Liberty function, or describes a latch (see Latches
+below). From a function feral/char/logic.py finds every arc, an input with the other inputs held
+in a state where the output follows it, and the arc's sense. Cells without logic (fe_tap and the
+fills) appear with their area and supply pins only, marked dont_use as the kit marks its fill
+cells.
 
 Each ngspice run has its own folder under build/char/CORNER/CELL/, a .spiceinit that loads the
 kit's OSDI models on one thread, and one .control block that sweeps all its points. The runs of a
@@ -32,18 +34,23 @@ corner share a pool of JOBS workers.
 1. The leakage run holds the inputs in every state and takes the operating point. A state's
    leakage is the power of all sources, VDD and every input held high, since gate leakage drawn
    through an input is dissipated in the cell.
-2. The max_capacitance run drives each arc with the table's slowest input slew, 2.5074 ns, into
-   loads doubling from 0.02 pF. max_capacitance is the load at which the slower output edge of
-   the worst arc takes 2.5074 ns from 20% to 80%, interpolated between the two loads around it.
-   An output within that limit therefore never drives an input beyond the tables.
+2. The max_capacitance runs drive each arc with the table's slowest input slew, 2.5074 ns, into
+   loads doubling from 0.0025 pF, one run per load, and stop at the first load past the limit.
+   max_capacitance is the load at which the slower output edge of the worst arc takes 2.5074 ns
+   from 20% to 80%, interpolated between the two loads around it. An output within that limit
+   therefore never drives an input beyond the tables. These runs read only slews, so an output
+   need not settle in them.
 3. The table run sweeps each arc over the kit's seven slews and seven loads, and over every
    midpoint between them. The loads are the kit's own pattern scaled to the output's
-   max_capacitance (0.001 pF, then 0.078, 0.13, 0.216, 0.36, 0.6 and 1.0 times it). A midpoint
+   max_capacitance (0.001 pF, then 0.078, 0.13, 0.216, 0.36, 0.6 and 1.0 times it). A share
+   that falls at or below 0.001 pF drops out, and make char stops when fewer than four loads
+   remain. A midpoint
    joins the table wherever linear interpolation between its neighbours misses the simulated
    delay or slew by more than 2.5% and 1 ps, half of what signoff's arcs check allows.
 
 Each point of a table run drives the input with one rise and one fall, straight ramps whose 20% to
-80% part takes the table's slew, as signoff's own re-simulation does. Delays run from 50% to 50%,
+80% part takes the table's slew, as signoff's own re-simulation does. Every output carries the
+point's load. Delays run from 50% to 50%,
 slews from 20% to 80%. Where several side states give an arc, the table takes the slowest at each
 point. Each window lasts until the output has settled within 2% of its rail, and make char stops
 with the cell, arc and point when one has not.
@@ -51,14 +58,96 @@ with the cell, arc and point when one has not.
 ## Energy and capacitance
 
 The internal energy of an edge is the energy drawn from VDD over its window, less the leakage read
-at the end of the window, less the load's C V^2 where the output rises. This is Liberty's
-convention and the one signoff's arcs check uses. When the input rises, the PMOS gate returns
+at the end of the window, less C V^2 of each load that VDD charges as its output rises. This is
+Liberty's convention and the one signoff's arcs check uses. A cell with several outputs loads
+them all with the point's load, as signoff's re-simulation does, and each output's tables carry
+the whole cell's energy, as signoff compares it. A power tool that adds the internal power of
+both outputs for one input edge therefore counts that energy twice. When the input rises, the PMOS gate returns
 charge to VDD, so fall_power is slightly negative at most points. Only the sum of rise_power and
 fall_power is physical for a whole cycle, and signoff compares that sum.
 
 An input's capacitance is the charge its source delivers over the edge's window, divided by VDD.
 Liberty states it at the second slew and the second load of the grid, with its range over every
-point of the table.
+point of the table. An input that charges an output through a write device, as D does Q, counts
+at the least load only, since its charge grows with the load it drives.
+
+## Latches
+
+A latch in cells.py names its enable, with ! when it is active low, its data input, and the state
+that each output carries. fe_cfgbit's enable is !WN and its data input D, Q carries the state IQ
+and QN its complement IQN. Q is also listed as passed, because D charges it through the write
+device, so D and not VDD supplies the energy of Q's load. Liberty gets the kit's latch group,
+`latch ("IQ", "IQN") { enable : "!WN"; data_in : "D"; }`, and WN is marked as a clock.
+
+### Arcs
+
+While the latch is open, D drives both outputs as a combinational input does. We measure D to Q
+and D to QN with WN held at 0, as for fe_inv_1, and Liberty states them as combinational arcs. The
+enable arcs run from WN's opening edge, with each output starting at the other rail from D, as
+signoff's arcs check starts them. In each point the latch closes, D moves to the other rail, and
+WN falls on the table's slew, once for each edge of the output. The closing edge and D's move take
+the fastest slew and 0.2 ns each to settle. Liberty states these arcs as falling_edge and
+non_unate, as the kit states its latches' enable arcs.
+
+Q follows a slow D through the write device whatever its load, so with the slowest D its edge
+can pass the last slew index at the smallest load. The max_capacitance search of an output that
+an input drives through a write device therefore uses the fastest slew, and measures the cell's
+own drive. Such an edge ends through the feedback, so the search gives it a window of 300 ns per
+pF of load instead of 60. The table windows of a latch run one input ramp past the ramp's end,
+not two.
+
+A further run for each slew measures the edges that change no output, with either value stored.
+WN closes, D moves while it is closed, and WN opens onto equal data. They give WN's rise
+capacitance, and internal_power on WN (no when) and on D (when WN), each the greater of the two
+stored values. A write of 1 with the latch open waits 2 ns before the latch closes, since QN's weak
+pull-down ends that write, and each window lasts 1 ns past its ramp, for the feedback to pull back
+the kick that the closing edge gives a stored 1.
+
+A latch's leakage states name the stored value, as the kit's latches do. fe_cfgbit has six: both
+values of Q with WN high, and Q equal to D with WN low. A nodeset starts each operating point at
+its stored value, and make char stops if an output is then off its rail.
+
+### Setup, hold and pulse width
+
+Setup and hold are those of D to WN's closing (rising) edge, over a grid of four of the kit's
+slews for D and for WN, 0.0186, 0.0966, 0.6408 and 2.5074 ns. Each is found by a search, not by a
+guess. A trial is one tran with both outputs at the least load, D and WN on straight ramps, and
+times taken between 50% points. Each trial passes or fails as below.
+
+| constraint | the trial | passes when |
+|---|---|---|
+| setup_rising | D moves x before WN rises | Q ends on the new value's side of VDD/2 |
+| hold_rising | D moves x after WN rises, with the old value written | Q never crosses VDD/2 |
+| min_pulse_width_low | WN is low for x, with D at the new value and the old one stored | Q ends on the new value's side of VDD/2 |
+
+A search first runs the two ends of its bracket, one that must fail and one that must pass, and
+stops make char if either does not. It then bisects in ngspice's control language until the
+bracket is 0.5 ps wide, and states the least x that passes. The bracket reaches 1 ns past the
+overlap of the two ramps each way (for a pulse, from a notch that stays within 5% of VDD to 1 ns
+past a whole ramp). One run holds all 16 points of a table, and each trial steps by at most
+10 ps. A pulse narrower than WN's ramp is a notch, the two ramps crossing short of 0 V.
+
+signoff's arcs check simulates one grid point of each setup and hold table again. It runs the cell
+at the stated value plus 5% of its size or 3 ps, whichever is more, where the cell must work, and
+at the stated value less 30% of its size or 5% of the longer ramp, whichever is more, where it
+must be disturbed. A negative value moves the same way, towards later data for the first trial
+and earlier data for the second, and zero moves by 3 ps and by 5% of the ramp. For a hold,
+working means that the output that should stand moves by at most half its swing. That is why a
+hold trial fails when Q crosses VDD/2 at any time, not only when it ends there. Judged by Q's end
+alone, fe_cfgbit's hold would be almost exactly its setup negated, and Q would cross VDD/2 and
+come back at such a value, which signoff counts as a failure. We state each bound as the search
+finds it, negative where it is negative. signoff then finds the cell working 5% after it and
+failing 30% before it, and so accepts it without the value being pushed pessimistic.
+
+The tables hold at the least load on both outputs, where signoff simulates them. A load on Q or
+QN slows the write, and Liberty indexes a setup by slews only, so a larger load lengthens the
+setup beyond the table (see fe_cfgbit below).
+
+Liberty's min_pulse_width_low is one number for every slew. We state the greatest over WN's four
+slews and both written values, which is the write of 0 on the slowest WN. signoff does not
+simulate a pulse width, so tests/test_char_cfgbit.py holds it against a second deck whose pulses
+are built from the two ramps: the stated width writes both values at all four slews, and 3% less
+leaves a 1 where the width was found.
 
 ## Verilog delays
 
@@ -67,12 +156,20 @@ typical Liberty's cell_rise and cell_fall at the grid's second slew (0.0966 ns) 
 (0.078 of max_capacitance), and a comment beside it names that entry. Cells without arcs get no
 specify block.
 
+A latch's enable arcs become edge paths, such as `(negedge WN => (Q +: D))`, with -: for QN. Its
+setup and hold become $setup and $hold checks, each the constraint table's entry at 0.0966 ns for
+both D and WN, and its pulse width a $width check of min_pulse_width_low. fe_cfgbit's holds are
+negative. Icarus Verilog ignores timing checks, and a simulator that refuses a negative $hold
+limit would need a $setuphold check instead.
+
 ## Errors
 
 A run fails when ngspice exits non-zero, prints an error, stops on a too small timestep, does not
 find an operating point, or leaves out a figure the deck should print. A table with a missing
 point, a function that reads a pin that is no input, or a missing LEF or extracted netlist also
-stops make char. A failed run writes no Liberty file and removes the one an earlier run left.
+stops make char, and so does a latch description that names a pin that is no input, a search whose
+bracket does not hold, or a latch state that does not hold in the leakage run. A failed run writes
+no Liberty file and removes the one an earlier run left.
 
 ## fe_inv_1
 
@@ -99,6 +196,70 @@ moves through 60% of VDD in 2.5074 ns. The hand calculation assumes a step input
 above. A second deck that lets the input fall once gives the output-rise energy at the fastest
 slew and least load as 3.612 fJ, against 3.612 fJ in the table. At the largest load the energy of a
 rise is C V^2 of the load and of the extracted capacitors on Y, within 2%.
+
+## fe_cfgbit
+
+These figures are those of lib/ as committed in e4a8bd4. make chars on a clean clone of commit
+197a7e3 built the same files byte for byte. Delays are at the Verilog entry, a slew of 0.0966 ns
+and the second load of each output's index, and the setup and hold at 0.0966 ns for D and for WN.
+
+| corner | max_capacitance Q / QN (pF) | capacitance D / WN (fF) | leakage, six states (pW) | min_pulse_width_low (ns) |
+|---|---|---|---|---|
+| typ | 0.0292 / 0.0603 | 11.14 / 1.48 | 63.2 to 203.0 | 3.841 |
+| slow | 0.0114 / 0.0271 | 10.96 / 1.42 | 489.9 to 931.9 | 4.172 |
+| fast | 0.0758 / 0.1274 | 11.31 / 1.53 | 82.0 to 440.2 | 3.244 |
+
+| corner | D to Q rise / fall (ps) | WN to Q rise / fall (ps) | WN to QN rise / fall (ps) | setup, D rise / fall (ps) | hold, D rise / fall (ps) |
+|---|---|---|---|---|---|
+| typ | 80.6 / 350.2 | 76.8 / 416.9 | 654.6 / 331.7 | 186.2 / 386.3 | -133.5 / -386.1 |
+| slow | 88.0 / 695.7 | 85.5 / 769.5 | 966.2 / 403.9 | 256.8 / 758.8 | -144.3 / -738.9 |
+| fast | 77.9 / 163.9 | 72.2 / 226.2 | 428.7 / 320.2 | 144.3 / 182.8 | -121.0 / -182.5 |
+
+The write of 0 is the slow one throughout. The write device passes a weak 0, and the feedback
+NMOS finishes it only once QN has risen, so Q's fall, QN's rise and the setup of a falling D are
+two to four times their counterparts. A hold is negative because Q reacts so slowly that D may
+move well before WN closes. For a falling D the hold is nearly the setup negated: Q crosses VDD/2
+only when the write succeeds. D's capacitance is large because a rising D charges Q through the
+write device against the feedback NMOS until QN falls. At slow the 0.078 share of Q's
+max_capacitance falls below 0.001 pF, so Q's tables there have six loads.
+
+Q and QN load each other. A heavier QN slows QN's rise and so the end of the write of 0, and a
+heavier Q slows that write directly. The tables assume both outputs carry the same load, as
+signoff's re-simulation does, and the setup and hold assume the least load on both. A setup
+search as make char runs it at commit 182e5ac, at typ with both slews 0.0966 ns and one output's
+load raised, gave these setups of a falling D:
+
+| load raised | 1 fF | 5 fF | 20 fF | 50 fF |
+|---|---|---|---|---|
+| on Q | 386 ps | 418 ps | 568 ps | 910 ps |
+| on QN | 386 ps | 530 ps | 1013 ps | no write within the search's bracket |
+
+Liberty indexes a setup by slews only, so a design must keep both outputs near the least load,
+or add the growth above to its setup margin.
+
+In that clone's signoff run (signoff 1.6c, `--only logic,liberty,arcs,rebuilt`) the arcs check
+simulated 48 delay and slew entries of fe_cfgbit again, which agreed within 1.12%. At every
+corner the setup and hold worked 5% after the stated value and were disturbed 30% before it, and
+the logic, liberty and rebuilt checks passed. The arcs check does not simulate min_pulse_width.
+
+signoff's energy figures for the two outputs differ from ours by the C V^2 of the other output's
+load. For Q, whose load D charges, it takes no load off, though VDD charges QN's. For QN it takes
+both loads off, though D charges Q's. The energy items therefore pass at small loads and fail
+where that term outgrows the check's rough bound. In that run energy/QN at typ failed, at QN's
+largest load of 60.3 fF: 41.23 fJ in the table against signoff's -45.96 fJ, which is 128 fJ from
+VDD less twice 86.8 fJ. tests/test_char_cfgbit.py holds that entry against a second deck that
+writes D once each way with both outputs at 60.3 fF: 41.22 fJ, and D delivers 172 fC, more than
+the 72 fC of Q's load.
+
+tests/test_char_cfgbit.py also holds the setup of a falling D at 0.0966 ns against a sweep of D's
+lead in 101 even steps of 3.9 ps, which first writes at 390.2 ps against the table's 386.3 ps. It
+drives the stated pulse width at all four slews for both values, and 3% less on the slowest WN,
+which leaves the 1 that the width was found for.
+
+In the clean clone above, under `taskset -c 0,1` with JOBS=2, make char took 155, 134 and 112 s
+at typ, slow and fast, and 283, 246 and 207 s of CPU. fe_inv_1 takes about 21 s of that at each
+corner, so fe_cfgbit took 4.4, 3.7 and 3.1 core-minutes. Cells and extraction took 19 s more, so
+make chars took 12.7 core-minutes in all.
 
 ## Against the kit
 
