@@ -9,7 +9,7 @@ SUPPLY = ("POWER", "GROUND")
 
 
 def gate_area(mterm):
-    """A pin's gate area as the checker takes it: the largest of its areas by layer."""
+    """An input pin's gate area as the checker takes it: the largest of its areas by layer."""
     if not mterm.hasDefaultAntennaModel():
         return 0.0
     return max((area for area, _ in mterm.getDefaultAntennaModel().getGateArea()), default=0.0)
@@ -33,10 +33,11 @@ def main(odb, out):
     text = detail.read_text()
     detail.unlink()
 
-    lines = [f"# Written by block/antenna.py from {Path(odb).name}: gate area of each signal net (um^2), "
+    lines = [f"# Written by block/antenna.py from {Path(odb).name}: gate area of each signal net's inputs (um^2), "
              "then check_antennas -verbose"]
+    # Count input pins only, as the checker does: an output's own drain protects the gates behind it
     for net in nets:
-        area = sum(gate_area(term.getMTerm()) for term in net.getITerms())
+        area = sum(gate_area(term.getMTerm()) for term in net.getITerms() if term.getIoType() == "INPUT")
         lines.append(f"Gate area: {net.getName()} {area:.6f}")
     out.write_text("\n".join(lines) + "\n" + text + f"check_antennas: {count} net violations\n")
 
