@@ -87,8 +87,11 @@ of the other findings belong to parts that are not built yet.
      - The locked file adds the skewed corners fs_1p32V_m40C and sf_1p08V_125C. The cfgbit
        and term rows run at five corners, the bit's mismatch is sampled at fs, and fe_dly's
        first pair is sized where the D1 margin is least.
-     - The spec rows cfgbit_* (bench at step 4) and term_* (fe_pterm at step 5, the slice
-       bench at step 6) at five corners. Not built yet. The rows stand in signoff/pending.
+     - The spec rows cfgbit_* through benches/cfgbit.sp, built at step 4 and met at five
+       corners and over 30 samples at fs (doc/cells.md). Sizing fe_cfgbit at fs found the
+       output NMOS's length as the lever that holds the write of 0 under mismatch. The rows
+       term_* (fe_pterm at step 5, the slice bench at step 6) are not built yet and stand in
+       signoff/pending.
    * - R7
      - high
      - CI must end within 60 minutes. make char and make block at 10 minutes each on 8 cores

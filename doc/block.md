@@ -43,7 +43,7 @@ template.tcl, so no number of the template is written twice.
 
 feral/block.py writes the netlist, build/block/feral_test_block.v. It has 16 inputs a and 20
 stages of 16 cells. The logic cells drawn so far take the places of each stage in turn, so today
-every place holds an fe_inv_1. Every input pin of a stage reads an output of the stage before, each
+fe_inv_1 and fe_cfgbit alternate, 160 of each. Every input pin of a stage reads an output of the stage before, each
 output at least once and the rest drawn with seed 1, so that nets cross the block. The outputs that
 nothing reads become the block's outputs y. ORFS reads the netlist through SYNTH_NETLIST_FILES, so
 nothing is synthesised. block/config.mk sets the rest.
@@ -102,10 +102,14 @@ Metal1 enclosure inside the pin and its Metal2 landing at Mn.b from every other 
 
 | cell | pin | access points | at (x, y), um | instances without access in OpenROAD's run |
 |---|---|---|---|---|
-| fe_inv_1 | A | 2 | (0.24, 1.26), (0.72, 1.26) | 0 of 320 |
-| fe_inv_1 | Y | 4 | (1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10) | 0 of 320 |
+| fe_inv_1 | A | 2 | (0.24, 1.26), (0.72, 1.26) | 0 of 160 |
+| fe_inv_1 | Y | 4 | (1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10) | 0 of 160 |
+| fe_cfgbit | D | 2 | (0.24, 2.10), (0.72, 2.52) | 0 of 160 |
+| fe_cfgbit | WN | 2 | (0.24, 0.84), (0.24, 1.26) | 0 of 160 |
+| fe_cfgbit | Q | 2 | (1.20, 1.26), (1.68, 1.26) | 0 of 160 |
+| fe_cfgbit | QN | 4 | (2.64, 0.84), (2.64, 1.26), (2.64, 1.68), (2.64, 2.10) | 0 of 160 |
 
-The points agree with those worked out from the shapes in doc/template.md. OpenROAD also uses
+The points agree with those worked out from the shapes in doc/template.md and doc/cells.md. OpenROAD also uses
 (1.20, 0.42) and (1.20, 2.52) on Y, because it lets a via's own Metal1 reach past the end of the
 pin (by 0.005 um at the bottom and 0.04 um at the top), which our count does not.
 
