@@ -126,6 +126,16 @@ The rows cfgbit_write and cfgbit_disturb allow no failure, and cfgbit_write_time
 The slow corner binds the write time, where the weak 0 takes longest to reach the trip point. The
 extracted cell is 20% slower than the schematic at typ.
 
+### Liberty
+
+make char gives fe_cfgbit a latch Liberty at the three corners, with enable !WN and data D, and
+doc/characterisation.md gives its figures. Q and QN are weak outputs: Q's max_capacitance is
+29 fF at typ and 11 fF at slow, and a load on either output lengthens the write, which Liberty's
+setup tables, indexed by slews only, do not show. The tables hold at the least load on both
+outputs, so the bit is meant to drive the gates next to it, as in fe_xpt and fe_mux4c. Its
+min_pulse_width_low is the write of 0 on the slowest WN, 3.84 ns at typ, against the 1.0 ns that
+benches/cfgbit.sp writes with a WN from sg13g2_inv_1.
+
 ## Pin access
 
 feral/pinaccess.py counts the Metal2 access points of every signal pin from the LEF, and make
