@@ -8,10 +8,9 @@ kit's rule values (feral/rules.py), and the flagship will be a configurable dyna
 This landing holds the row template, the first cells (fe_inv_1, the configuration bit fe_cfgbit,
 fe_tap, fe_fill_1, fe_fill_2 and fe_fill_4), the characteriser, which gives them Liberty at three
 corners and Verilog models with delays, and a routed test block of every cell on an ORFS platform
-of our own. doc/template.md works
-the template out rule by rule, doc/cells.md lists the cells, doc/characterisation.md explains make
-char and its results, doc/block.md the platform and the routed block, and signoff/pending lists
-everything of the plan that is not built or not met yet.
+of our own. doc/template.md works the template out rule by rule, doc/cells.md lists the cells,
+doc/characterisation.md explains make char and its results, doc/block.md the platform and the
+routed block, and signoff/pending lists everything of the plan that is not built or not met yet.
 
 ## Set-up
 

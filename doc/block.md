@@ -119,7 +119,10 @@ While a wire is etched it collects charge, and if it reaches a gate and no diffu
 can break the gate oxide. The kit therefore limits the ratio of the metal on a net to the gate area
 it reaches. We check the routed block twice. OpenROAD's checker takes its limits from the kit's
 technology LEF and its gate and diffusion areas from FERAL's LEF, where fe_inv_1's A has a gate
-area of 0.2275 um^2 (0.13 um x (0.70 + 1.05) um) and its Y a diffusion area of 0.595 um^2. The kit's
+area of 0.2275 um^2 (0.13 um x (0.70 + 1.05) um) and its Y a diffusion area of 0.595 um^2
+(doc/cells.md gives fe_cfgbit's). The checker weighs the gates behind input pins only, since an
+output's own drain protects the gates behind it, and block/antenna.py sums a net's gate area the
+same way. The kit's
 KLayout deck measures the drawn shapes of the GDS instead, so a wrong area in our LEF cannot hide a
 violation from both.
 
@@ -129,9 +132,9 @@ violation from both.
 | the same on a net with diffusion | rises with the diffusion area, 11900 on a net that one fe_inv_1 drives | Ant.e, 20000 |
 | via area over gate area | 20 on each via layer | Ant.d, 20 for the vias together |
 
-Every net inside the test block is driven by an fe_inv_1, so its limit in OpenROAD is 11900. The
-block's inputs a have no driver inside the block, so they are held to 200, and the ratio nearest
-its limit lies on one of them.
+A net's limit in OpenROAD rises with the diffusion that the wires etched so far already reach.
+Where a gate's piece of Metal2 meets its driver only through Metal3, that Metal2 is held to 200,
+as are the block's inputs a, which have no driver inside the block.
 
 To see both checks fail on a true violation, tests/test_block.py joins the input of one fe_inv_1
 to a Metal2 wire 0.20 um wide and 600 um long, 2.6 times the limit of 200. OpenROAD reads it as a
@@ -146,7 +149,8 @@ calculation gives.
 
 The DEF wire reaches half its width past each end, hence 600.2 um. With the Metal1 of the pin,
 the deck's cumulative ratio is 528.38. A second test compares the gate area of every net of the
-routed block with the fe_inv_1 inputs on that net in the netlist, times 0.2275 um^2.
+routed block with the inputs on that net in the netlist, each times its gate area by hand: 0.2275
+um^2 for fe_inv_1's A, 0.1365 um^2 for fe_cfgbit's WN and none for its D.
 
 ORFS would repair antennas after global route and after detailed route by placing diodes, but
 FERAL has no diode cell yet. repair_antennas then only warns (GRT-0246, no diode with LEF class
@@ -159,19 +163,20 @@ When a diode cell exists, the repair can return.
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 613e511 with an empty HOME, under
+These figures come from `.ci/run` on a clean clone of commit 1cadd30 with an empty HOME, under
 `taskset -c 0,1` with JOBS=2, from its logs in build/block/orfs and from the signoff run it ended
-with.
+with. make block alone took 53 s of wall time with JOBS=2 on two other CPUs of the machine
+(`taskset -c 2,3`, after make chars in /work/main at the same commit), 1.8 core-minutes of its 10,
+with 57 s of user and system time.
 
 | figure | value |
 |---|---|
-| instances | 320 fe_inv_1, 17 fe_tap, 82 fe_fill_4, 49 fe_fill_2, 50 fe_fill_1 |
-| die | 55.515 x 55.515 um |
-| core | 15 rows of 98 sites, 47.04 x 44.10 um |
-| utilisation | 65% of the core in fe_inv_1 after rounding to whole rows, 68% with the taps |
-| detailed route | 0 violations (5 after the first iteration), 671 um of wire on Metal2 and Metal3, 707 vias |
-| signoff routed | PASS, 7 of 7 items: every cell as drawn, DRC without violation, LVS with 640 devices matched |
-| make block | 28 s of wall time with JOBS=2 on two CPUs, 0.94 core-minutes of its 10 |
+| instances | 160 fe_inv_1, 160 fe_cfgbit, 21 fe_tap, 133 fe_fill_4, 88 fe_fill_2, 90 fe_fill_1 |
+| die | 66.195 x 66.195 um |
+| core | 19 rows of 120 sites, 57.60 x 55.86 um |
+| utilisation | 63% of the core in fe_inv_1 and fe_cfgbit, 65% with the taps |
+| detailed route | 0 violations (40 after the first iteration), 2660 um of wire on Metal2 to Metal4, 1337 vias |
+| signoff routed | PASS, 8 of 8 items: every cell as drawn, DRC without violation, LVS with 1120 devices matched |
 
 The taps stand in a checkerboard. Each inner row holds one fe_tap, 19.68 um or 39.36 um from the
 row's start in turn, and the bottom and top rows hold two each. A row whose tap is far from one end
@@ -179,13 +184,10 @@ relies on the tap of the row that shares its well, and the kit's latch-up rule L
 signoff's run of the maximal deck. The deck has no check of LU.b, the substrate ties, which stand
 at the same places.
 
-The antenna figures come from `taskset -c 0,1 make block JOBS=2` in a clone at commit e0c48e4,
-from build/block/antenna.rpt and build/block/antenna/, and the times from each check run again
-alone on the same two CPUs.
+The antenna figures come from build/block/antenna.rpt and build/block/antenna/ of the same run.
 
 | figure | value |
 |---|---|
-| nets in OpenROAD's antenna check | 336 signal nets, 320 of them reaching a gate, each one fe_inv_1 input |
+| nets in OpenROAD's antenna check | 496 signal nets, 316 of them reaching a gate, 320 gates in all (each fe_inv_1's A and each fe_cfgbit's WN) |
 | antenna violations | 0 in OpenROAD's check, 0 items of the kit's deck, whose 31 rules all ran |
-| ratio nearest its limit | 12.30 of 200, cumulative area on Metal2 of the input a[7], also the largest area ratio of any net |
-| time | 0.8 to 0.9 s for OpenROAD's check and 0.2 s for its reader, 3.8 to 4.8 s for the kit's deck |
+| ratio nearest its limit | 45.00 of 200, cumulative area on Metal2 of net s3_c11_q at the WN of u_s4_c11 |

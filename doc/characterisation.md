@@ -44,15 +44,14 @@ corner share a pool of JOBS workers.
    midpoint between them. The loads are the kit's own pattern scaled to the output's
    max_capacitance (0.001 pF, then 0.078, 0.13, 0.216, 0.36, 0.6 and 1.0 times it). A share
    that falls at or below 0.001 pF drops out, and make char stops when fewer than four loads
-   remain. A midpoint
-   joins the table wherever linear interpolation between its neighbours misses the simulated
-   delay or slew by more than 2.5% and 1 ps, half of what signoff's arcs check allows.
+   remain. A midpoint joins the table wherever linear interpolation between its neighbours
+   misses the simulated delay or slew by more than 2.5% and 1 ps, half of what signoff's arcs
+   check allows.
 
 Each point of a table run drives the input with one rise and one fall, straight ramps whose 20% to
 80% part takes the table's slew, as signoff's own re-simulation does. Every output carries the
-point's load. Delays run from 50% to 50%,
-slews from 20% to 80%. Where several side states give an arc, the table takes the slowest at each
-point. Each window lasts until the output has settled within 2% of its rail, and make char stops
+point's load. Delays run from 50% to 50%, slews from 20% to 80%. Where several side states give
+an arc, the table takes the slowest at each point. Each window lasts until the output has settled within 2% of its rail, and make char stops
 with the cell, arc and point when one has not.
 
 ## Energy and capacitance
@@ -62,8 +61,8 @@ at the end of the window, less C V^2 of each load that VDD charges as its output
 Liberty's convention and the one signoff's arcs check uses. A cell with several outputs loads
 them all with the point's load, as signoff's re-simulation does, and each output's tables carry
 the whole cell's energy, as signoff compares it. A power tool that adds the internal power of
-both outputs for one input edge therefore counts that energy twice. When the input rises, the PMOS gate returns
-charge to VDD, so fall_power is slightly negative at most points. Only the sum of rise_power and
+both outputs for one input edge therefore counts that energy twice. When the input rises, the
+PMOS gate returns charge to VDD, so fall_power is slightly negative at most points. Only the sum of rise_power and
 fall_power is physical for a whole cycle, and signoff compares that sum.
 
 An input's capacitance is the charge its source delivers over the edge's window, divided by VDD.
