@@ -1,10 +1,4 @@
-"""ngspice decks of a latch: its enable arcs, the energy of edges that leave it unchanged, and the
-searches for setup, hold and the least enable pulse.
-
-A search bisects in ngspice's control language: each trial is one tran, and passes when the
-stored output ends on the side of VDD/2 that the written value puts it. A point prints the least
-passing value and whether the bracket's ends passed and failed as they must.
-"""
+"""ngspice decks of a latch: enable arcs, unchanged edges, and setup, hold and pulse searches."""
 
 import math
 from dataclasses import dataclass

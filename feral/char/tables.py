@@ -84,22 +84,22 @@ def slowest(tables):
     return {point: max(table[point] for table in tables) for point in tables[0]}
 
 
-def least(values):
-    """The smallest of several values, refusing an empty or non-finite set."""
+def _finite(values, pick):
     values = list(values)
     if not values or not all(isinstance(value, (int, float)) and math.isfinite(value)
                              for value in values):
-        raise TableError(f"cannot pick the least of {values}")
-    return min(values)
+        raise TableError(f"cannot pick the {pick} of {values}")
+    return values
+
+
+def least(values):
+    """The smallest of several values, refusing an empty or non-finite set."""
+    return min(_finite(values, "least"))
 
 
 def greatest(values):
     """The largest of several values, refusing an empty or non-finite set."""
-    values = list(values)
-    if not values or not all(isinstance(value, (int, float)) and math.isfinite(value)
-                             for value in values):
-        raise TableError(f"cannot pick the greatest of {values}")
-    return max(values)
+    return max(_finite(values, "greatest"))
 
 
 def crossing(points, level):
