@@ -399,3 +399,12 @@ with an empty HOME, under ``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOF
 and system time. pytest's 342 tests took 76 s of it. Run alone on the same two CPUs in a clone
 of commit e0c48e4 (doc/block.md), the two antenna checks of make block took about 1 s (OpenROAD)
 and 4 to 5 s (the kit's deck).
+
+For fe_cfgbit (step 4, its bit without fe_xpt) we ran ``.ci/run`` on a clean clone of commit
+1cadd30 with an empty HOME, under ``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOFF OPEN)
+after 11 min 44 s of wall time, which is 23.5 core-minutes of the 100 allowed, with 18 min 54 s of
+user and system time. make test took 703 s of it and pytest's 417 tests 124 s. The latch's
+characterisation is most of the growth: make chars took 12.7 core-minutes in a clean clone of
+commit 197a7e3 (doc/characterisation.md), of make char's 35. In signoff's run the spec rows took
+94 s, most of it the 30 samples of cfgbit_write_mismatch at fs, and the arcs check 57 s. make
+block alone, run again on two other CPUs, took 53 s, 1.8 core-minutes of its 10.
