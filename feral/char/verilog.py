@@ -33,7 +33,7 @@ def constraint_entry(table):
 EDGES = {"rising": "posedge", "falling": "negedge"}
 
 
-def paths(cell, pin, timing):
+def path(cell, pin, timing):
     """The path of one output timing: a plain path, or an edge path from the latch's data."""
     if timing.timing_type == "combinational":
         return f"({timing.related_pin} => {pin.name})"
@@ -78,7 +78,7 @@ def limits(cell):
 
 def specify(cell):
     """The specify block of a Liberty cell (feral.char.liberty.Cell), or [] without arcs."""
-    paths_ = []
+    paths = []
     for pin in cell.outputs:
         for timing in pin.timings:
             rise, fall = timing.cell_rise, timing.cell_fall
@@ -86,15 +86,15 @@ def specify(cell):
             if entry(fall, pin.max_capacitance) != (row, column):
                 raise VerilogError(f"{cell.name} {pin.name}: cell_rise and cell_fall have "
                                    f"different indexes")
-            paths_.append(
+            paths.append(
                 f"    // {timing.related_pin} to {pin.name}: cell_rise and cell_fall at input slew "
                 f"{number(rise.index_1[row])} ns, load {number(rise.index_2[column])} pF")
-            paths_.append(f"    {paths(cell, pin, timing)} = "
+            paths.append(f"    {path(cell, pin, timing)} = "
                           f"({number(rise.at(row, column))}, {number(fall.at(row, column))});")
     checks = limits(cell)
-    if not paths_ and not checks:
+    if not paths and not checks:
         return []
-    return ["  specify", *paths_, *checks, "  endspecify"]
+    return ["  specify", *paths, *checks, "  endspecify"]
 
 
 def with_delays(model, cell, source, liberty_name):
