@@ -29,12 +29,15 @@ class Bench:
     corner: object
     kit: Path
     passed: tuple = ()  # outputs whose load an input charges through a write device
+    floating: tuple = ()  # three-state outputs, each with a pull to VDD that a deck switches on
 
     @property
     def vdd(self):
         return self.corner.vdd
 
-    def header(self, title):
+    def header(self, title, driven=()):
+        """The deck's first lines; a source drives each output that driven names, instead of
+        its load and pull."""
         models = self.kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
         lines = [f"* {title}",
                  f".lib {models} {self.corner.section}",
@@ -43,7 +46,13 @@ class Bench:
                  # Tighten reltol: at the default a point stopped on 'Timestep too small' at a
                  # PWL breakpoint. The printed figures agree with the default's to 6 digits.
                  ".option reltol=1e-4"]
-        if self.passed:
+        if self.floating:
+            # Loosen abstol further beside a three-state output: at 1e-9 a point stopped on
+            # 'Timestep too small' at the end of A's ramp, in the branch of D's source, which
+            # holds the bit through the write device. The leakage states agree with 1e-9's to 6
+            # digits, and signoff's own runs take about 1e-7.
+            lines.append(".option abstol=1e-8")
+        elif self.passed:
             # Loosen abstol where an input's source carries an output's load current: at the
             # default a point stopped on 'Timestep too small' in that source's branch at a PWL
             # breakpoint. The leakage states agree with the default's to 6 digits.
@@ -52,7 +61,16 @@ class Bench:
                  f"vvdd vdd 0 {self.vdd}",
                  "vvss vss 0 0"]
         lines += [f"vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.inputs]
-        lines += [f"cload_{pin.lower()} {pin.lower()} 0 1f" for pin in self.outputs]
+        for pin in self.outputs:
+            net = pin.lower()
+            if pin in driven:
+                lines.append(f"vdrive_{net} {net} 0 pwl(0 0 1 0)")
+                continue
+            lines.append(f"cload_{net} {net} 0 1f")
+            if pin in self.floating:
+                # vpull_NET gives the pull's conductance (S) over time
+                lines += [f"vpull_{net} pull_{net} 0 pwl(0 0 1 0)",
+                          f"bpull_{net} {net} 0 i=v(pull_{net})*(v({net})-{self.vdd})"]
         return lines
 
 
@@ -68,25 +86,29 @@ def constant(pin, volts):
     return f"alter @vin_{pin.lower()}[pwl] = [ 0 {volts:.6g} 1 {volts:.6g} ]"
 
 
+def held_name(node):
+    return "held_" + node.lower().replace(".", "_")
+
+
 def leakage_deck(bench, states, held=None):
     """DC operating point in each input state; prints leak_K (W) for state K.
 
     The power is that of every source, VDD and the inputs held high: gate leakage drawn
     through an input is the cell's too. For a cell that stores, held gives per state the level
-    of each output ({pin: bool}); a nodeset starts each operating point there, and the deck
-    prints the output's voltage as out_K_PIN, so that a state that did not hold is seen.
+    of each output or internal node ({node: bool}, xdut.NET for a net inside the cell); a nodeset
+    starts each operating point there, and the deck prints the node's voltage as out_K_NODE, so
+    that a state that did not hold is seen.
     """
     lines = bench.header(f"{bench.cell}: leakage at {bench.corner.name}")
     nodes = sorted(held[0]) if held else []
     for pin in nodes:
-        name = f"held_{pin.lower()}"
-        lines += [f".param {name}=0", f".nodeset v({pin.lower()})={{{name}}}"]
+        lines += [f".param {held_name(pin)}=0", f".nodeset v({pin.lower()})={{{held_name(pin)}}}"]
     lines.append(".control")
     names = []
     for number, state in enumerate(states):
         if nodes:
             # reset re-reads the nodesets and drops earlier alters, so it comes first
-            lines += [f"alterparam held_{pin.lower()}={level(held[number], pin, bench.vdd):.6g}"
+            lines += [f"alterparam {held_name(pin)}={level(held[number], pin, bench.vdd):.6g}"
                       for pin in nodes] + ["reset"]
         lines += [constant(pin, level(state, pin, bench.vdd)) for pin in bench.inputs]
         drawn = [f"{bench.vdd} * i(vvdd)"] + [f"{bench.vdd} * i(vin_{pin.lower()})"

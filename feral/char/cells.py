@@ -1,14 +1,19 @@
 """What the characteriser makes of each cell: output functions, a latch, or a kind without logic."""
 
-from feral.char.logic import Latch
+from feral.char.logic import Latch, ThreeState
 
 FUNCTIONS = {
     "fe_inv_1": {"Y": "!A"},
 }
 
 # Q is the storage node: D charges it through the PMOS write device while WN is low.
+# fe_xpt's bit is fe_cfgbit's, with Q and QN inside; its latch figures are taken with A at 1,
+# where XMNB's gate, which Q drives, has its channel.
 LATCHES = {
     "fe_cfgbit": Latch(enable="!WN", data_in="D", outputs={"Q": "IQ", "QN": "IQN"}, passed=("Q",)),
+    "fe_xpt": Latch(enable="!WN", data_in="D", outputs={}, nodes={"Q": "IQ", "QN": "IQN"},
+                    three_state={"PD": ThreeState(function="0", off="!(IQ & A)")},
+                    held={"A": True}),
 }
 
 # Cells without logic appear with area and supply pins, as the kit's fill cells do.

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from feral.char import tables
 from feral.char.bench import (FIGURES, HIGH, LOW, MIDDLE, OVERRUN_NS, SETTLE_SHARE, START_NS,
-                              TAIL_NS, Edge, charged_loads, other_ends, ramp_ns)
+                              TAIL_NS, Edge, charged_loads, constant, other_ends, ramp_ns)
 
 # The set-up edges around a measured one: the fastest slew, then this long to settle.
 GAP_NS = 0.2
@@ -174,10 +174,20 @@ class Passive:
     slew: float
 
 
+def quiet_stored(latch, pin, levels):
+    """The stored value with which neither level of pin turns a three-state output on, or None."""
+    for stored in (False, True):
+        if all(latch.floats(output, {**levels, pin: level}, stored)
+               for output in latch.three_state for level in (False, True)):
+            return stored
+    return None
+
+
 def passive_deck(bench, latch, slews):
     """One tran per slew: each input edge that leaves the outputs as they are, with either value
     stored. The enable closes and opens with the data equal to the stored value, and the data
-    changes while the latch is closed."""
+    changes while the latch is closed. Each input that held names then falls and rises with the
+    latch open and a value stored that keeps every three-state output off."""
     vdd = bench.vdd
     enable, data = latch.enable_pin, latch.data_in
     open_, closed = latch.enable_level, not latch.enable_level
@@ -187,7 +197,7 @@ def passive_deck(bench, latch, slews):
     names, found = [], []
     for number, slew in enumerate(slews):
         ramp = ramp_ns(slew)
-        timeline = Timeline(bench, {enable: open_, data: False})
+        timeline = Timeline(bench, {enable: open_, data: False, **latch.held})
         windows = []
         for stored in (False, True):
             if stored:
@@ -200,12 +210,23 @@ def passive_deck(bench, latch, slews):
                             timeline.edge(data, stored, ramp, PASSIVE_NS)))
             windows.append((Passive(enable, latch.opening_edge, stored, slew),
                             timeline.edge(enable, open_, ramp, PASSIVE_NS)))
+        for pin, level in latch.held.items():
+            stored = quiet_stored(latch, pin, timeline.levels)
+            if stored is None:
+                raise LatchError(f"{bench.cell}: no stored value keeps the three-state outputs "
+                                 f"off while {pin} moves")
+            if timeline.levels[data] != stored:
+                timeline.edge(data, stored, fast, WRITE_NS)
+            for edge, to in (("fall", False), ("rise", True)) if level else (("rise", True),
+                                                                           ("fall", False)):
+                windows.append((Passive(pin, edge, stored, slew),
+                                timeline.edge(pin, to, ramp, PASSIVE_NS)))
         step = min(ramp / 25, 0.02)
         lines += timeline.alters() + loads(bench, tables.LEAST_LOAD)
         lines.append(f"tran {step:.6g}n {timeline.time + OVERRUN_NS:.6g}n 0 {step:.6g}n")
         for edge, (passive, window) in enumerate(windows):
             measures, more = window_measures(f"{number}_{edge}", passive.pin, passive.edge,
-                                             latch.stored, None, window, vdd)
+                                             latch.probe(latch.stored), None, window, vdd)
             lines += measures
             names += more
             found.append((f"{number}_{edge}", passive, window))
@@ -308,7 +329,7 @@ def _trial(bench, latch, search, written, step):
             "  let stop = b",
             "end",
             f"let stop = stop + {RESOLVE_NS * 1e-9:.6g}"]
-    stored = latch.stored.lower()
+    stored = latch.probe(latch.stored)
     test = "gt" if written else "lt"
     # A hold passes only if the stored output never crosses VDD/2: a glitch past it is a failure
     if search.kind == "hold":
@@ -336,6 +357,7 @@ def search_deck(bench, latch, searches, name):
     and NAME_K_passes, the results at the bracket's ends (0 and 1 when the bracket holds)."""
     lines = bench.header(f"{bench.cell}: {name} at {bench.corner.name}") + [".control"]
     lines += [f"alter cload_{pin.lower()} = {tables.LEAST_LOAD:.6g}p" for pin in bench.outputs]
+    lines += [constant(pin, volts(level, bench.vdd)) for pin, level in latch.held.items()]
     names = []
     for number, search in enumerate(searches):
         fails, passes = search.bracket

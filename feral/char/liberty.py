@@ -105,14 +105,16 @@ class Table:
 
 @dataclass
 class Timing:
+    """A timing group and the internal power of its related pin. A three-state arc has the tables
+    of one output edge only, and a disable arc no power."""
     related_pin: str
     sense: str
-    cell_rise: Table
-    rise_transition: Table
-    cell_fall: Table
-    fall_transition: Table
-    rise_power: Table
-    fall_power: Table
+    cell_rise: Table = None
+    rise_transition: Table = None
+    cell_fall: Table = None
+    fall_transition: Table = None
+    rise_power: Table = None
+    fall_power: Table = None
     timing_type: str = "combinational"
 
 
@@ -135,12 +137,38 @@ class Passive:
 
 
 @dataclass
+class Capacitance:
+    """A pin's capacitance (pF) for each edge, with its range over the points measured."""
+    rise: float
+    fall: float
+    rise_range: tuple
+    fall_range: tuple
+
+    @property
+    def mean(self):
+        return (self.rise + self.fall) / 2
+
+    def lines(self, pad):
+        return [f"{pad}capacitance : {number(self.mean)};",
+                f"{pad}rise_capacitance : {number(self.rise)};",
+                f"{pad}rise_capacitance_range ({number(self.rise_range[0])}, "
+                f"{number(self.rise_range[1])});",
+                f"{pad}fall_capacitance : {number(self.fall)};",
+                f"{pad}fall_capacitance_range ({number(self.fall_range[0])}, "
+                f"{number(self.fall_range[1])});"]
+
+
+@dataclass
 class Output:
+    """An output pin; a three-state one floats while three_state is true and has the
+    capacitance that it shows to its net then."""
     name: str
     function: str
     max_capacitance: float
     min_capacitance: float
     timings: list = field(default_factory=list)
+    three_state: str = None
+    capacitance: Capacitance = None
 
 
 @dataclass
@@ -192,22 +220,33 @@ def _cell_lines(cell):
                   f'      data_in : "{data_in}";', "    }"]
     for pin in cell.outputs:
         lines += [f"    pin ({pin.name}) {{", "      direction : output;",
-                  f"      function : \"{pin.function}\";",
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  f"      min_capacitance : {number(pin.min_capacitance)};",
+                  f"      function : \"{pin.function}\";"]
+        if pin.three_state:
+            lines.append(f"      three_state : \"{pin.three_state}\";")
+        lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        if pin.capacitance:
+            lines += pin.capacitance.lines(" " * 6)
+        lines += [f"      min_capacitance : {number(pin.min_capacitance)};",
                   f"      max_capacitance : {number(pin.max_capacitance)};"]
         for timing in pin.timings:
             lines += ["      timing () {", f"        related_pin : \"{timing.related_pin}\";",
                       f"        timing_sense : {timing.sense};",
                       f"        timing_type : {timing.timing_type};"]
-            for table in (timing.cell_rise, timing.rise_transition, timing.cell_fall,
-                          timing.fall_transition):
+            delays = [table for table in (timing.cell_rise, timing.rise_transition,
+                                          timing.cell_fall, timing.fall_transition) if table]
+            if not delays:
+                raise LibertyError(f"{cell.name} {pin.name}: the timing from "
+                                   f"{timing.related_pin} has no table")
+            for table in delays:
                 lines += table.lines(8, TEMPLATE)
-            lines += ["      }", "      internal_power () {",
-                      f"        related_pin : \"{timing.related_pin}\";"]
-            lines += timing.rise_power.lines(8, POWER_TEMPLATE)
-            lines += timing.fall_power.lines(8, POWER_TEMPLATE)
             lines.append("      }")
+            powers = [table for table in (timing.rise_power, timing.fall_power) if table]
+            if powers:
+                lines += ["      internal_power () {",
+                          f"        related_pin : \"{timing.related_pin}\";"]
+                for table in powers:
+                    lines += table.lines(8, POWER_TEMPLATE)
+                lines.append("      }")
         lines.append("    }")
     for pin in cell.inputs:
         lines += [f"    pin ({pin.name}) {{", "      direction : input;"]

@@ -6,7 +6,7 @@ A function uses the Liberty operators ! (also a trailing '), & (also * or a spac
 
 import itertools
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
@@ -171,17 +171,30 @@ def timing_sense(senses):
 
 
 @dataclass(frozen=True)
+class ThreeState:
+    """An output that drives function while off is false, and floats while it is true."""
+    function: str
+    off: str
+
+
+@dataclass(frozen=True)
 class Latch:
     """A level-sensitive latch: its state takes data_in while enable is true.
 
-    outputs maps each output pin to "IQ" (the state) or "IQN" (its complement). passed names the
-    outputs that data_in drives through the write device, so that data_in and not VDD charges
-    their load.
+    outputs maps each output pin that carries the state to "IQ" (the state) or "IQN" (its
+    complement), and nodes does the same for internal nets. passed names the outputs that data_in
+    drives through the write device, so that data_in and not VDD charges their load. three_state
+    maps each three-state output to its ThreeState, whose off condition may read the state and
+    inputs besides enable and data_in. held gives those other inputs' levels while the latch's
+    own figures are measured: setup, hold, pulse width and the edges that change no output.
     """
     enable: str
     data_in: str
     outputs: dict
     passed: tuple = ()
+    nodes: dict = field(default_factory=dict)
+    three_state: dict = field(default_factory=dict)
+    held: dict = field(default_factory=dict)
 
     @property
     def enable_pin(self):
@@ -200,6 +213,11 @@ class Latch:
     def closing_edge(self):
         return "fall" if self.enable_level else "rise"
 
+    @property
+    def others(self):
+        """The inputs besides enable and data_in, those that held names."""
+        return tuple(self.held)
+
     def check(self, inputs, outputs):
         if not re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", self.enable):
             raise FunctionError(f"latch enable '{self.enable}': give one pin, with ! if active low")
@@ -208,22 +226,48 @@ class Latch:
                 raise FunctionError(f"latch {label} {pin} is not an input")
         if self.enable_pin == self.data_in:
             raise FunctionError(f"latch enable and data_in are both {self.data_in}")
-        if sorted(self.outputs) != sorted(outputs):
-            raise FunctionError(f"latch states {sorted(self.outputs)}, outputs are "
-                                f"{sorted(outputs)}")
-        for pin, state in self.outputs.items():
+        if sorted([*self.outputs, *self.three_state]) != sorted(outputs):
+            raise FunctionError(f"latch states {sorted(self.outputs)} and three-state outputs "
+                                f"{sorted(self.three_state)}, outputs are {sorted(outputs)}")
+        for pin, state in [*self.outputs.items(), *self.nodes.items()]:
             if state not in ("IQ", "IQN"):
                 raise FunctionError(f"latch output {pin} is '{state}', not IQ or IQN")
-        if "IQ" not in self.outputs.values():
-            raise FunctionError("latch has no output of the state IQ")
+        shared = set(self.nodes) & set(inputs + outputs)
+        if shared:
+            raise FunctionError(f"latch nodes {', '.join(sorted(shared))} are pins")
+        if "IQ" not in [*self.outputs.values(), *self.nodes.values()]:
+            raise FunctionError("latch has no output or node of the state IQ")
         unknown = set(self.passed) - set(self.outputs)
         if unknown:
             raise FunctionError(f"latch passes {', '.join(sorted(unknown))}, not an output")
+        for pin in self.held:
+            if pin not in inputs or pin in (self.enable_pin, self.data_in):
+                raise FunctionError(f"latch holds {pin}, which is no other input")
+        for pin, three_state in self.three_state.items():
+            read = pins(parse(three_state.function)) | pins(parse(three_state.off))
+            unknown = read - set(self.held) - {"IQ", "IQN"}
+            if unknown:
+                raise FunctionError(f"three-state output {pin} reads {', '.join(sorted(unknown))}"
+                                    f", not the state or an input that held names")
+            if pins(parse(three_state.function)):
+                raise FunctionError(f"three-state output {pin} drives '{three_state.function}'; "
+                                    f"only a constant is characterised")
 
     @property
     def stored(self):
-        """The output that carries the state IQ."""
-        return next(pin for pin, state in self.outputs.items() if state == "IQ")
+        """The output, or else the internal net, that carries the state IQ."""
+        return next(pin for pin, state in [*self.outputs.items(), *self.nodes.items()]
+                    if state == "IQ")
+
+    @property
+    def state_name(self):
+        """The name that a leakage state's when gives the stored value: the output that carries
+        it, or the state variable IQ."""
+        return self.stored if self.stored in self.outputs else "IQ"
+
+    def probe(self, net):
+        """The ngspice node of an output or an internal net of the cell, instance xdut."""
+        return f"xdut.{net.lower()}" if net in self.nodes else net.lower()
 
     def states(self, inputs):
         """Every input state with each stored value it allows: (inputs dict, stored value)."""
@@ -235,6 +279,16 @@ class Latch:
             else:
                 found += [(state, False), (state, True)]
         return found
+
+    def level(self, net, stored):
+        """The level of an output or node that carries the state, for a stored value."""
+        kind = {**self.outputs, **self.nodes}[net]
+        return stored if kind == "IQ" else not stored
+
+    def floats(self, output, levels, stored):
+        """Whether a three-state output is off with these input levels and stored value."""
+        return evaluate(parse(self.three_state[output].off),
+                        {**levels, "IQ": stored, "IQN": not stored})
 
 
 @dataclass(frozen=True)
@@ -251,13 +305,119 @@ class EnableArc:
         return "non_unate"
 
 
+@dataclass(frozen=True)
+class Event:
+    """An input edge from a state: the levels of every input before it, and the stored value."""
+    pin: str
+    edge: str
+    levels: tuple
+    stored: bool
+
+    @property
+    def before(self):
+        return dict(self.levels)
+
+
+@dataclass(frozen=True)
+class ThreeStateArc:
+    """An input's edge that turns a three-state output on, and the edge that turns it off again.
+
+    A plain input turns it off by its other edge from the same state. The latch's enable turns it
+    off by the same edge, writing the other value.
+    """
+    pin: str
+    output: str
+    enable: Event
+    disable: Event
+
+    @property
+    def sense(self):
+        return "positive_unate" if self.enable.edge == "rise" else "negative_unate"
+
+    @property
+    def disable_sense(self):
+        return "positive_unate" if self.disable.edge == "rise" else "negative_unate"
+
+    @property
+    def side(self):
+        """The other inputs' levels before the enabling edge."""
+        return tuple((pin, level) for pin, level in self.enable.levels if pin != self.pin)
+
+
+def _event(pin, edge, levels, stored):
+    return Event(pin, edge, tuple(sorted(levels.items())), stored)
+
+
+def _turn(pin, output, low, high, low_off, high_off, low_stored, high_stored):
+    """The arc of an input whose two levels, low and high, differ in turning the output off."""
+    if low_off == high_off:
+        return None
+    if low_off:
+        return ThreeStateArc(pin, output, _event(pin, "rise", low, low_stored),
+                             _event(pin, "fall", high, high_stored))
+    return ThreeStateArc(pin, output, _event(pin, "fall", high, high_stored),
+                         _event(pin, "rise", low, low_stored))
+
+
+def _three_state_arcs(latch, inputs, output):
+    """Every input edge that turns the output on, with its way back off."""
+    enable, data = latch.enable_pin, latch.data_in
+    opened = latch.enable_level
+
+    def off(levels, stored):
+        return latch.floats(output, levels, stored)
+
+    found = []
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for values in itertools.product((False, True), repeat=len(others)):
+            levels = dict(zip(others, values))
+            is_open = levels.get(enable) == opened
+            if pin == enable:
+                # The opening edge writes data_in over the other value
+                stored = not levels[data]
+                shut = {**levels, enable: not opened}
+                if off(levels, stored) and not off(levels, not stored):
+                    back = {**shut, data: stored}
+                    found.append(ThreeStateArc(
+                        pin, output, _event(pin, latch.opening_edge, shut, stored),
+                        _event(pin, latch.opening_edge, back, not stored)))
+                continue
+            if pin == data:
+                if not is_open:
+                    continue
+                low, high = {**levels, pin: False}, {**levels, pin: True}
+                arc = _turn(pin, output, low, high, off(low, False), off(high, True), False, True)
+                found += [arc] if arc else []
+                continue
+            for stored in (False, True):
+                # With the latch open the bit is the data. With it closed, data reaches the bit
+                # only through the write device, which is off, so the data at the stored value
+                # stands for both of its levels.
+                if levels[data] != stored:
+                    continue
+                low, high = {**levels, pin: False}, {**levels, pin: True}
+                arc = _turn(pin, output, low, high, off(low, stored), off(high, stored), stored,
+                            stored)
+                found += [arc] if arc else []
+    return found
+
+
 def latch_arcs(latch, inputs, outputs):
-    """The data arcs (latch open) and enable arcs of a latch, per output."""
+    """The data arcs (latch open) and enable arcs of a latch's state outputs, and the arcs that
+    turn each three-state output on and off, per output."""
     latch.check(inputs, outputs)
-    if sorted(inputs) != sorted({latch.enable_pin, latch.data_in}):
-        raise FunctionError(f"latch inputs are {sorted(inputs)}; only enable and data_in are known")
+    known = {latch.enable_pin, latch.data_in, *latch.held}
+    if sorted(inputs) != sorted(known):
+        raise FunctionError(f"latch inputs are {sorted(inputs)}; only enable, data_in and the "
+                            f"inputs that held names are known")
     found = {}
     for output in outputs:
+        if output in latch.three_state:
+            found[output] = _three_state_arcs(latch, inputs, output)
+            if not found[output]:
+                raise FunctionError(f"no input turns the three-state output {output} on")
+            continue
         inverted = latch.outputs[output] == "IQN"
         found[output] = [
             Arc(latch.data_in, output, ((latch.enable_pin, latch.enable_level),),

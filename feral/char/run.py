@@ -23,6 +23,7 @@ from feral.cells import CELLS
 from feral.char import bench as benches
 from feral.char import latch as latches
 from feral.char import liberty, logic, tables, verilog
+from feral.char import tristate
 from feral.char.cells import FUNCTIONS, LATCHES, PHYSICAL
 from feral.char.corners import CORNERS
 from feral.char.ngspice import SimulationError, run
@@ -117,7 +118,8 @@ class CellJob:
                 self.arcs = logic.latch_arcs(self.latch, inputs, outputs)
             except logic.FunctionError as error:
                 raise CharError(f"feral/char/cells.py: {name}: {error}") from None
-            self.functions = {pin: self.latch.outputs[pin] for pin in outputs}
+            self.functions = {pin: self.latch.outputs[pin] if pin in self.latch.outputs
+                              else self.latch.three_state[pin].function for pin in outputs}
             self.states = self.latch.states(inputs)
         else:
             functions = FUNCTIONS[name]
@@ -130,8 +132,9 @@ class CellJob:
             self.states = [(dict(zip(inputs, values)), None)
                            for values in itertools.product((False, True), repeat=len(inputs))]
         passed = self.latch.passed if self.latch else ()
+        self.three_state = self.latch.three_state if self.latch else {}
         self.bench = benches.Bench(name, ports, inputs, outputs, netlist.resolve(), corner, kit,
-                                   passed)
+                                   passed, tuple(self.three_state))
         for pin in inputs:
             if not any(arc.pin == pin for arcs in self.arcs.values() for arc in arcs):
                 raise CharError(f"{name}: input {pin} reaches no output; no arc to characterise")
@@ -143,7 +146,8 @@ class CellJob:
         vdd = self.bench.vdd
         held = None
         if self.latch:
-            held = [{pin: latches.level_of(self.latch, pin, stored) for pin in self.bench.outputs}
+            nets = [*self.latch.outputs, *self.latch.nodes]
+            held = [{self.node(net): self.latch.level(net, stored) for net in nets}
                     for _, stored in self.states]
         deck, names = benches.leakage_deck(self.bench, [state for state, _ in self.states], held)
         figures = self.run(deck, "leakage", names)
@@ -151,15 +155,20 @@ class CellJob:
         for number, (state, stored) in enumerate(self.states):
             when = "&".join(pin if value else f"!{pin}" for pin, value in state.items())
             if stored is not None:
-                pin = self.latch.stored
-                when += f"&{pin}" if stored else f"&!{pin}"
-                for output, level in held[number].items():
-                    found = figures[f"out_{number}_{output}"]
+                name = self.latch.state_name
+                when += f"&{name}" if stored else f"&!{name}"
+                for node, level in held[number].items():
+                    found = figures[f"out_{number}_{node}"]
                     if abs(found - (vdd if level else 0.0)) > benches.SETTLE_SHARE * vdd:
-                        raise CharError(f"{self.name}: {output} is {found:.4g} V in the leakage "
-                                        f"state {when}, not {int(level)}")
+                        raise CharError(f"{self.name}: {node.removeprefix('xdut.')} is "
+                                        f"{found:.4g} V in the leakage state {when}, not "
+                                        f"{int(level)}")
             result.append((when, figures[f"leak_{number}"] * 1e12))
         return result
+
+    def node(self, net):
+        """The bench's name of an output, or of a net inside the cell."""
+        return f"xdut.{net}" if net in self.latch.nodes else net
 
     def transitions(self, points, hold, step, folder, title, settled=True):
         """The Edges of points of one kind of arc, from that kind's deck."""
@@ -172,6 +181,11 @@ class CellJob:
                                                       title)
             return latches.enable_edges(self.bench, points, self.run(deck, folder, names), layout,
                                         settled)
+        if kinds == {logic.ThreeStateArc}:
+            deck, names, layout = tristate.arc_deck(self.bench, self.latch, points, hold, step,
+                                                    title)
+            return tristate.arc_edges(self.bench, self.latch, points,
+                                      self.run(deck, folder, names), layout, settled)
         raise CharError(f"{self.name} {title}: points of {len(kinds)} kinds of arc in one run")
 
     def max_capacitance(self, output):
@@ -181,13 +195,13 @@ class CellJob:
         weak output would not finish its edge within the window of the largest loads.
         """
         limits = []
-        for kind in (logic.Arc, logic.EnableArc):
+        for kind in (logic.Arc, logic.EnableArc, logic.ThreeStateArc):
             arcs = [arc for arc in self.arcs[output] if isinstance(arc, kind)]
             if not arcs:
                 continue
             folder = f"max_capacitance_{output}"
-            if kind is logic.EnableArc:
-                folder += f"_{arcs[0].pin}"
+            if kind is not logic.Arc:
+                folder += f"_{arcs[0].pin}" if kind is logic.EnableArc else "_three_state"
             passed = output in self.bench.passed
             slew = PASSED_SEARCH_SLEW if passed else SEARCH_SLEW
             hold = passed_search_hold if passed else search_hold
@@ -198,7 +212,8 @@ class CellJob:
                 found = self.transitions(points, hold, search_step, f"{folder}_{number}",
                                          f"max_capacitance of {output}", settled=False)
                 for (arc, _, _), pair in zip(points, found):
-                    sweeps[arc].append((load, max(edge.slew for edge in pair) * 1e9))
+                    slews = [edge.slew for edge in pair if edge.slew is not None]
+                    sweeps[arc].append((load, max(slews) * 1e9))
                 if all(sweep[-1][1] >= tables.SLEWS[-1] for sweep in sweeps.values()):
                     break
             limits += [tables.crossing(sweeps[arc], tables.SLEWS[-1]) for arc in arcs]
@@ -213,6 +228,10 @@ class CellJob:
         if isinstance(arc, logic.EnableArc):
             name = f"{arc.pin} {arc.edge} to {arc.output}"
             folder = f"arc_{arc.pin}_{arc.output}_{arc.edge}"
+        elif isinstance(arc, logic.ThreeStateArc):
+            side = "".join(f"_{pin}{int(value)}" for pin, value in arc.side)
+            name = f"{arc.pin} {arc.enable.edge} turning {arc.output} on{side.replace('_', ' ')}"
+            folder = f"arc_{arc.pin}_{arc.output}{side}_{int(arc.enable.stored)}"
         else:
             side = "".join(f"_{pin}{int(value)}" for pin, value in arc.side)
             name = f"{arc.pin} to {arc.output}{side}"
@@ -234,6 +253,27 @@ class CellJob:
         found = latches.search_results(self.bench, searches, self.run(deck, name, names), name)
         return {(search.data_slew, search.enable_slew): value
                 for search, value in zip(searches, found)}
+
+    def disables(self, output):
+        """{arc: {slew: Disable}} of each arc that turns a three-state output on and off."""
+        arcs = [arc for arc in self.arcs[output] if isinstance(arc, logic.ThreeStateArc)]
+        slews = tables.with_midpoints(tables.SLEWS)
+        points = [(arc, slew) for arc in arcs for slew in slews]
+        deck, names = tristate.disable_deck(self.bench, self.latch, points)
+        found = tristate.disables(self.bench, points,
+                                  self.run(deck, f"disable_{output}", names))
+        result = {arc: {} for arc in arcs}
+        for (arc, slew), disable in zip(points, found):
+            result[arc][slew] = disable
+        return result
+
+    def output_capacitance(self, output):
+        """The Charges of a three-state output driven in every state that keeps it off."""
+        states = tristate.off_states(self.latch, output)
+        deck, names, found = tristate.capacitance_deck(self.bench, self.latch, output, states,
+                                                       tables.SLEWS)
+        figures = self.run(deck, f"capacitance_{output}", names)
+        return tristate.charges(self.bench, self.latch, output, figures, found)
 
     def pulse(self):
         """The least enable pulse that writes, {(written value, enable slew): ns}."""
@@ -291,6 +331,69 @@ def output_pin(job, output, max_capacitance, grids):
         pin.timings.append(liberty.Timing(related, logic.timing_sense(senses), **made,
                                           timing_type=types.pop()))
     return pin
+
+
+def three_state_pin(job, output, max_capacitance, grids, disables, charges):
+    """The Liberty pin of a three-state output: for each input that turns it on, an enable timing
+    (the fall from z) and a disable timing (to z), worst side state at each point, and the
+    capacitance it shows while off."""
+    three_state = job.three_state[output]
+    pin = liberty.Output(output, three_state.function, max_capacitance, tables.LEAST_LOAD,
+                         three_state=three_state.off,
+                         capacitance=output_capacitance(charges))
+    for related in job.bench.inputs:
+        arcs = [arc for arc in job.arcs[output] if arc.pin == related]
+        if not arcs:
+            continue
+        fine = grids[arcs[0]][0]
+        kinds = {}
+        for name, attribute, window in (("cell_fall", "delay", 0), ("fall_transition", "slew", 0),
+                                        ("fall_power", "energy", 0), ("rise_power", "energy", 1)):
+            per_state = []
+            for arc in arcs:
+                _, points, found = grids[arc]
+                per_state.append({(slew, load): getattr(pair[window], attribute)
+                                  for (_, slew, load), pair in zip(points, found)})
+            kinds[name] = tables.slowest(per_state)
+        # A disable does not depend on the load: each slew's figure stands at every load
+        for name, attribute in (("cell_rise", "delay"), ("rise_transition", "transition")):
+            kinds[name] = tables.slowest(
+                {(slew, load): getattr(disables[arc][slew], attribute)
+                 for slew in fine[0] for load in fine[1]} for arc in arcs)
+        timing_tables = [{point: value * 1e9 for point, value in kinds[name].items()}
+                         for name in ("cell_fall", "fall_transition", "cell_rise",
+                                      "rise_transition")]
+        slews, loads = tables.refine(fine, timing_tables)
+        made = {}
+        for name in kinds:
+            scale = 1e12 if name.endswith("power") else 1e9
+            made[name] = liberty.Table.from_points(name, slews, loads, kinds[name], scale)
+        enable_senses = {arc.sense for arc in arcs}
+        disable_senses = {arc.disable_sense for arc in arcs}
+        pin.timings.append(liberty.Timing(
+            related, logic.timing_sense(enable_senses), cell_fall=made["cell_fall"],
+            fall_transition=made["fall_transition"], rise_power=made["rise_power"],
+            fall_power=made["fall_power"], timing_type="three_state_enable"))
+        pin.timings.append(liberty.Timing(
+            related, logic.timing_sense(disable_senses), cell_rise=made["cell_rise"],
+            rise_transition=made["rise_transition"], timing_type="three_state_disable"))
+    return pin
+
+
+def output_capacitance(charges):
+    """A three-state output's capacitance at the entry slew, the greatest over the states that
+    keep it off, with its range over every state and slew."""
+    entry_slew = tables.SLEWS[CAPACITANCE_ENTRY[0]]
+    found = {}
+    for edge in ("rise", "fall"):
+        every = [charge.capacitance * 1e12 for charge in charges if charge.edge == edge]
+        stated = [charge.capacitance * 1e12 for charge in charges
+                  if charge.edge == edge and charge.slew == entry_slew]
+        if not stated:
+            raise CharError(f"no {edge} of the three-state output at the slew {entry_slew} ns")
+        found[edge] = (tables.greatest(stated), (tables.least(every), tables.greatest(every)))
+    return liberty.Capacitance(found["rise"][0], found["fall"][0], found["rise"][1],
+                               found["fall"][1])
 
 
 def input_pins(job, grids, passive=()):
@@ -353,7 +456,8 @@ def latch_extras(job, pins, passive, constraints, pulse):
                 for edge in ("rise", "fall")]
         data.constraints.append(liberty.Constraint(latch.enable_pin, f"{kind}_{edge_word}", *made))
     closed = f"!{latch.enable_pin}" if latch.enable_level else latch.enable_pin
-    for pin, when in ((enable, None), (data, closed)):
+    others = [(by_name[pin], None) for pin in latch.held]
+    for pin, when in ((enable, None), (data, closed), *others):
         energies = {}
         for found, edge in passive:
             if found.pin == pin.name:
@@ -395,6 +499,10 @@ def characterise(corner_name, build, jobs, kit, names=tuple(CELLS)):
                     for name, job in latch_jobs.items()
                     for kind in ("setup", "hold") for edge in ("rise", "fall")}
         pulses = {name: pool.submit(job.pulse) for name, job in latch_jobs.items()}
+        disables = {(name, output): pool.submit(job.disables, output)
+                    for name, job in logic_jobs.items() for output in job.three_state}
+        charges = {(name, output): pool.submit(job.output_capacitance, output)
+                   for name, job in logic_jobs.items() for output in job.three_state}
         passive = {name: pool.submit(job.passive) for name, job in latch_jobs.items()}
         limits = {key: future.result() for key, future in limits.items()}
         grids = {(name, arc): pool.submit(job.grid, arc, limits[(name, output)])
@@ -405,6 +513,8 @@ def characterise(corner_name, build, jobs, kit, names=tuple(CELLS)):
         searches = {key: future.result() for key, future in searches.items()}
         pulses = {name: future.result() for name, future in pulses.items()}
         passive = {name: future.result() for name, future in passive.items()}
+        disables = {key: future.result() for key, future in disables.items()}
+        charges = {key: future.result() for key, future in charges.items()}
 
     cells = []
     for name in names:
@@ -413,7 +523,11 @@ def characterise(corner_name, build, jobs, kit, names=tuple(CELLS)):
             continue
         job = logic_jobs[name]
         own = {arc: grid for (cell, arc), grid in grids.items() if cell == name}
-        outputs = [output_pin(job, output, limits[(name, output)],
+        outputs = [three_state_pin(job, output, limits[(name, output)],
+                                   {arc: own[arc] for arc in job.arcs[output]},
+                                   disables[(name, output)], charges[(name, output)])
+                   if output in job.three_state else
+                   output_pin(job, output, limits[(name, output)],
                               {arc: own[arc] for arc in job.arcs[output]})
                    for output in job.bench.outputs]
         inputs = input_pins(job, own, passive.get(name, ()))

@@ -76,10 +76,52 @@ def limits(cell):
     return lines
 
 
+def three_state_path(cell, pin, related):
+    """The path into a three-state output: an edge path from the latch's enable, else a plain
+    one. The output falls as data_in rises."""
+    if cell.latch and related == cell.latch[0].lstrip("!"):
+        edge = "negedge" if cell.latch[0].startswith("!") else "posedge"
+        return f"({edge} {related} => ({pin.name} -: {cell.latch[1]}))"
+    return f"({related} => {pin.name})"
+
+
+def three_state_paths(cell, pin):
+    """One path of six delays for each input that turns a three-state output on and off: 0 to z
+    from the disable timing's cell_rise, z to 0 from the enable timing's cell_fall, and 0 for the
+    four transitions that the output never makes."""
+    lines = []
+    kinds = ("three_state_enable", "three_state_disable")
+    related = list(dict.fromkeys(timing.related_pin for timing in pin.timings))
+    for name in related:
+        found = {timing.timing_type: timing for timing in pin.timings if timing.related_pin == name}
+        if sorted(found) != sorted(kinds) or len([t for t in pin.timings
+                                                  if t.related_pin == name]) != 2:
+            raise VerilogError(f"{cell.name} {pin.name}: {name} needs one three_state_enable and "
+                               f"one three_state_disable timing")
+        on, off = found["three_state_enable"].cell_fall, found["three_state_disable"].cell_rise
+        if not on or not off:
+            raise VerilogError(f"{cell.name} {pin.name}: {name}'s three-state timings have no "
+                               f"cell_fall and cell_rise")
+        row, column = entry(on, pin.max_capacitance)
+        if entry(off, pin.max_capacitance) != (row, column):
+            raise VerilogError(f"{cell.name} {pin.name}: the enable and disable tables of {name} "
+                               f"have different indexes")
+        lines.append(f"    // {name} to {pin.name}: three_state_disable cell_rise (0 to z) and "
+                     f"three_state_enable cell_fall (z to 0) at input slew "
+                     f"{number(on.index_1[row])} ns, load {number(on.index_2[column])} pF")
+        delays = (0, 0, off.at(row, column), 0, 0, on.at(row, column))
+        lines.append(f"    {three_state_path(cell, pin, name)} = "
+                     f"({', '.join(number(value) for value in delays)});")
+    return lines
+
+
 def specify(cell):
     """The specify block of a Liberty cell (feral.char.liberty.Cell), or [] without arcs."""
     paths = []
     for pin in cell.outputs:
+        if pin.three_state:
+            paths += three_state_paths(cell, pin)
+            continue
         for timing in pin.timings:
             rise, fall = timing.cell_rise, timing.cell_fall
             row, column = entry(rise, pin.max_capacitance)
