@@ -1,0 +1,11 @@
+* fe_xpt with a leak of LEAK from PD to VSS, to take each held line just below or just above 90% of VDD
+.subckt fe_xpt A D WN PD VDD VSS
+XMPW Q WN D VDD sg13_lv_pmos w=1.05u l=0.13u ng=1 m=1
+XMPF Q QN VDD VDD sg13_lv_pmos w=0.15u l=0.70u ng=1 m=1
+XMNF Q QN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMPO QN Q VDD VDD sg13_lv_pmos w=1.05u l=0.13u ng=1 m=1
+XMNO QN Q VSS VSS sg13_lv_nmos w=0.15u l=0.60u ng=1 m=1
+XMNB PD Q S VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 m=1
+XMNA S A VSS VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 m=1
+RLEAK PD VSS LEAK
+.ends fe_xpt
