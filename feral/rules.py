@@ -119,10 +119,14 @@ INV_1_SITES = Choice(3, "fe_inv_1: source, gate and drain contacts with Act.b to
 TAP_SITES = Choice(2, "fe_tap: a tie with its pSD kept pSD.b/2 inside the outline")
 FILL_SITES = (Choice(1, "fe_fill_1"), Choice(2, "fe_fill_2"), Choice(4, "fe_fill_4"))
 CFGBIT_SITES = Choice(6, "fe_cfgbit: seven diffusion columns with a 0.70 um feedback gate")
+XPT_SITES = Choice(8, "fe_xpt: fe_cfgbit's six sites and the pull-down stack under two more")
 
 # Channel lengths beyond the minimum (doc/cells.md)
 CFGBIT_FEEDBACK_LENGTH = Choice(0.70, "fe_cfgbit feedback PMOS: loses to the write device writing 0")
 CFGBIT_OUTPUT_NMOS_LENGTH = Choice(0.60, "fe_cfgbit output NMOS: keeps the trip point above the weak 0")
+
+# Device widths beyond a row's template (doc/cells.md)
+XPT_PULLDOWN_WIDTH = Choice(0.50, "fe_xpt pull-down NMOS: the widest that lets Q's gate wire pass above it")
 
 # Layer map: name -> (GDS layer, datatype)
 LAYERS = {

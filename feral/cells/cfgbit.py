@@ -1,24 +1,51 @@
 """fe_cfgbit: a PMOS write device and two cross-coupled inverters, six sites wide (doc/cells.md)."""
 
+from types import SimpleNamespace
+
 from feral import template as t
 from feral.draw import RowCell
 from feral.rules import (
     ACT_A, CFGBIT_FEEDBACK_LENGTH, CFGBIT_OUTPUT_NMOS_LENGTH, CFGBIT_SITES, CNT_A, CNT_C, CNT_D,
-    CNT_F, GAT_A1, GAT_A2, GAT_C, GAT_D, M1_B, M1_C1, M1_E, V1_A, V1_C, V1_C1,
+    CNT_F, GAT_A1, GAT_A2, GAT_C, GAT_D, M1_B, M1_C1, M1_E, SITE_WIDTH, V1_A, V1_C, V1_C1,
 )
 
 
 def build():
     cell = RowCell("fe_cfgbit", CFGBIT_SITES)
-    first_track, second_track, *_, last_track = cell.metal2_tracks()
+    bit = draw_bit(cell, 0, outputs_pinned=True)
+    low_track, middle_track, *_ = t.METAL1_TRACKS[1:]
+    via = V1_A / 2
+
+    # WN: write gate down into the gap, contact under the pin bar
+    draw_write_contact(cell, bit, bit.d_contact, middle_track)
+    cell.pin("WN", t.METAL1_SIDE_MARGIN, low_track - via - V1_C1, bit.d_contact + CNT_A,
+             middle_track + via + V1_C1)
+    return cell
+
+
+def draw_bit(cell, left, outputs_pinned):
+    """The bit's devices and wiring in six sites from x = left, all but the WN contact.
+
+    Q and QN are pins with Metal2 access in fe_cfgbit; in a cell that uses the bit inside,
+    they are plain Metal1.
+    """
+    sites = [t.snap(left + t.METAL2_OFFSET + index * t.METAL2_PITCH)
+             for index in range(int(CFGBIT_SITES))]
+    first_track, second_track, *_, last_track = sites
+    right = t.snap(left + CFGBIT_SITES * SITE_WIDTH)
     low_track, middle_track, upper_track, high_track, top_track = t.METAL1_TRACKS[1:]
     via = V1_A / 2
     access_height = V1_A + 2 * V1_C
     # A gate narrower than its contacts' Activ keeps Gat.d to the wider part
     narrow_gap = CNT_C + GAT_D
 
+    def output(net, *box):
+        if outputs_pinned:
+            return cell.pin(net, *box)
+        return cell.rect("Metal1", *box)
+
     # Columns of the PMOS row, left to right
-    pmos_left = t.PMOS_SIDE_MARGIN
+    pmos_left = left + t.PMOS_SIDE_MARGIN
     d_contact = pmos_left + CNT_C
     write_gate = d_contact + CNT_A + CNT_F
     q_contact = write_gate + GAT_A2 + CNT_F
@@ -34,9 +61,9 @@ def build():
     nqn_contact = output_nmos_gate + CFGBIT_OUTPUT_NMOS_LENGTH + narrow_gap
     nmos_left = q_contact - CNT_C
     nmos_right = nqn_contact + CNT_A + CNT_C
-    if pmos_right > cell.width - t.PMOS_SIDE_MARGIN or nmos_right > cell.width - t.ACTIV_SIDE_MARGIN:
-        raise ValueError(f"fe_cfgbit: diffusion ends at {pmos_right} and {nmos_right} um, "
-                         f"past the margins of a {cell.width} um cell")
+    if pmos_right > right - t.PMOS_SIDE_MARGIN or nmos_right > right - t.ACTIV_SIDE_MARGIN:
+        raise ValueError(f"{cell.name}: the bit's diffusion ends at {pmos_right} and {nmos_right} um, "
+                         f"past the margins of its six sites ending at {right} um")
 
     # Heights
     rail_clear = t.RAIL_HALF + M1_B + M1_C1
@@ -66,16 +93,6 @@ def build():
     qn_contacts = cell.contact_column(qn_contact, pmos_contact_low, pmos_contact_high)
     nmos_contacts = {name: cell.contact_column(x, nmos_contact_bottom, nmos_contact_top)
                      for name, x in (("Q", q_contact), ("VSS", vss_contact), ("QN", nqn_contact))}
-
-    # WN: write gate down into the gap, contact under the pin bar
-    wn_contact = d_contact
-    bar_right = wn_contact + CNT_A
-    pad_bottom = middle_track - CNT_A / 2 - CNT_D
-    cell.rect("GatPoly", write_gate, pad_bottom, write_gate + GAT_A2, t.PMOS_TOP + GAT_C)
-    cell.rect("GatPoly", wn_contact - CNT_D, pad_bottom, write_gate + GAT_A2,
-              pad_bottom + CNT_A + 2 * CNT_D)
-    cell.poly_contact(wn_contact, middle_track)
-    cell.pin("WN", t.METAL1_SIDE_MARGIN, low_track - via - V1_C1, bar_right, middle_track + via + V1_C1)
 
     # QN gate: feedback NMOS up to the feedback PMOS on the strip, contact beside the Q column
     feedback_top = t.PMOS_TOP + GAT_C
@@ -112,12 +129,23 @@ def build():
     cell.pin("D", first_track - via - V1_C, d_strip[0], second_track + via + V1_C1, d_strip[1])
 
     # Q: one column over both rows' contacts, a wire on the middle track to its gate contact
-    cell.pin("Q", q_column.left, q_column.bottom - M1_C1, q_column.right, q_column.top + M1_C1)
-    cell.pin("Q", q_column.left, q_wire[0], q_gate_contact + CNT_A + M1_C1, q_wire[1])
+    output("Q", q_column.left, q_column.bottom - M1_C1, q_column.right, q_column.top + M1_C1)
+    output("Q", q_column.left, q_wire[0], q_gate_contact + CNT_A + M1_C1, q_wire[1])
 
-    # QN: one column over both rows' contacts, reaching the last track, and its gate wire
+    # QN: one column over both rows' contacts, reaching the last track as a pin, and its gate wire
     qn_column = cell.enclosed(qn_contacts + nmos_contacts["QN"], 0)
-    cell.pin("QN", qn_column.left, qn_column.bottom - M1_C1, last_track + via + V1_C,
-             qn_column.top + M1_C1)
-    cell.pin("QN", qn_gate_contact - M1_C1, qn_wire[0], qn_column.left, qn_wire[1])
-    return cell
+    qn_reach = last_track + via + V1_C if outputs_pinned else qn_column.right
+    output("QN", qn_column.left, qn_column.bottom - M1_C1, qn_reach, qn_column.top + M1_C1)
+    output("QN", qn_gate_contact - M1_C1, qn_wire[0], qn_column.left, qn_wire[1])
+
+    return SimpleNamespace(d_contact=d_contact, write_gate=write_gate, q_column=q_column,
+                           d_column=d_column, nmos_left=nmos_left,
+                           nmos_contact_bottom=nmos_contact_bottom, nmos_wide_top=nmos_wide_top)
+
+
+def draw_write_contact(cell, bit, x, y):
+    """The write gate from the PMOS row down to a contact at (x, y), left of the gate."""
+    pad_bottom = y - CNT_A / 2 - CNT_D
+    cell.rect("GatPoly", bit.write_gate, pad_bottom, bit.write_gate + GAT_A2, t.PMOS_TOP + GAT_C)
+    cell.rect("GatPoly", x - CNT_D, pad_bottom, bit.write_gate + GAT_A2, pad_bottom + CNT_A + 2 * CNT_D)
+    return cell.poly_contact(x, y)
