@@ -393,9 +393,10 @@ FERAL_LEF = ROOT / "build" / "lef" / "feral.lef"
 INVERTER_GDS = ROOT / "build" / "cells" / "fe_inv_1.gds"
 # fe_inv_1's gate area on A by hand: L x (Wn + Wp) of cells/fe_inv_1.spice, um^2
 GATE_AREA_A = 0.13 * (0.70 + 1.05)
-# Gate area of each input pin by hand, from the schematics: fe_cfgbit's WN is the write PMOS,
-# 0.13 x 1.05, and its D reaches only diffusion
-GATE_AREAS = {("fe_inv_1", "A"): GATE_AREA_A, ("fe_cfgbit", "WN"): 0.13 * 1.05, ("fe_cfgbit", "D"): 0.0}
+# Gate area of each input pin by hand, from the schematics: WN is the write PMOS, 0.13 x 1.05,
+# D reaches only diffusion, and fe_xpt's A is the stack's lower NMOS, 0.13 x 0.50
+GATE_AREAS = {("fe_inv_1", "A"): GATE_AREA_A, ("fe_cfgbit", "WN"): 0.13 * 1.05, ("fe_cfgbit", "D"): 0.0,
+              ("fe_xpt", "A"): 0.13 * 0.50, ("fe_xpt", "WN"): 0.13 * 1.05, ("fe_xpt", "D"): 0.0}
 
 
 def test_openroad_weighs_every_gate_of_the_routed_block(tmp_path):

@@ -38,7 +38,7 @@ def test_fe_inv_1_matches_the_template_table():
     found = points(FERAL_LEF)
     assert found[("fe_inv_1", "A")] == [(0.24, 1.26), (0.72, 1.26)]
     assert found[("fe_inv_1", "Y")] == [(1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10)]
-    assert {cell for cell, _ in found} == {"fe_inv_1", "fe_cfgbit"}
+    assert {cell for cell, _ in found} == {"fe_inv_1", "fe_cfgbit", "fe_xpt"}
 
 
 # Hand comparison with doc/cells.md, "Pin access"
@@ -49,6 +49,15 @@ def test_fe_cfgbit_matches_the_cells_table():
     assert found[("fe_cfgbit", "Q")] == [(1.20, 1.26), (1.68, 1.26)]
     assert found[("fe_cfgbit", "QN")] == [(2.64, 0.84), (2.64, 1.26), (2.64, 1.68), (2.64, 2.10)]
     assert sorted(pin for cell, pin in found if cell == "fe_cfgbit") == ["D", "Q", "QN", "WN"]
+
+
+def test_fe_xpt_matches_the_cells_table():
+    found = points(FERAL_LEF)
+    assert found[("fe_xpt", "A")] == [(0.24, 1.26), (0.24, 1.68), (0.24, 2.10)]
+    assert found[("fe_xpt", "D")] == [(1.20, 2.10), (1.68, 2.52)]
+    assert found[("fe_xpt", "WN")] == [(0.72, 1.26), (1.20, 1.26)]
+    assert found[("fe_xpt", "PD")] == [(0.72, 0.42), (1.20, 0.42)]
+    assert sorted(pin for cell, pin in found if cell == "fe_xpt") == ["A", "D", "PD", "WN"]
 
 
 def test_metal2_tracks_of_a_three_site_cell():
@@ -172,6 +181,10 @@ def test_committed_lef_report(capsys):
                    "fe_cfgbit WN 2 (0.24, 0.84) (0.24, 1.26)\n"
                    "fe_cfgbit Q 2 (1.20, 1.26) (1.68, 1.26)\n"
                    "fe_cfgbit QN 4 (2.64, 0.84) (2.64, 1.26) (2.64, 1.68) (2.64, 2.10)\n"
+                   "fe_xpt A 3 (0.24, 1.26) (0.24, 1.68) (0.24, 2.10)\n"
+                   "fe_xpt D 2 (1.20, 2.10) (1.68, 2.52)\n"
+                   "fe_xpt WN 2 (0.72, 1.26) (1.20, 1.26)\n"
+                   "fe_xpt PD 2 (0.72, 0.42) (1.20, 0.42)\n"
                    "pins with fewer than two access points:\n"
                    "  none\n"
                    "worst pin: fe_cfgbit D 2\n")
