@@ -16,6 +16,7 @@ these numbers from the rules.
 |---|---|---|---|---|---|---|
 | fe_inv_1 | Y = !A | A (input), Y (output) | 3 | 4.2336 | sg13g2_inv_1 | 5.4432 |
 | fe_cfgbit | Q takes D while WN is 0 and holds while WN is 1 | D, WN (inputs), Q, QN (outputs) | 6 | 8.4672 | sg13g2_dlhq_1 | 30.8448 |
+| fe_xpt | PD is pulled to 0 while A and the stored bit are both 1, and floats otherwise. The bit is fe_cfgbit's. | A, D, WN (inputs), PD (three-state output) | 8 | 11.2896 | sg13g2_dlhq_1 and sg13g2_nand2_1 | 38.1024 |
 | fe_tap | NWell tie to VDD and substrate tie to VSS | none | 2 | 2.8224 | none (every kit cell carries its own ties) | none |
 | fe_fill_1 | rails and wells only | none | 1 | 1.4112 | sg13g2_fill_1 | 1.8144 |
 | fe_fill_2 | rails and wells only | none | 2 | 2.8224 | sg13g2_fill_2 | 3.6288 |
@@ -25,7 +26,8 @@ Areas are width times 2.94 um, and the kit's are taken from the SIZE of each cel
 sg13g2_stdcell.lef, where rows are 3.78 um high. fe_inv_1 uses the whole device budget, with
 Wn = 0.70 um and Wp = 1.05 um against sg13g2_inv_1's 0.74 um and 1.12 um, and takes 0.778 of
 the kit cell's area. The fills take the same share of theirs. fe_cfgbit takes 0.275 of
-sg13g2_dlhq_1's area, against the goal cfgbit_area_ratio of 0.30.
+sg13g2_dlhq_1's area, against the goal cfgbit_area_ratio of 0.30, and fe_xpt 0.296 of
+sg13g2_dlhq_1 and sg13g2_nand2_1 together, against xpt_area_ratio's 0.30.
 
 Every drawn cell has Liberty at the three corners of the Liberty files and a Verilog model with
 the typical delays, both written by make char from the extracted netlist. doc/characterisation.md
@@ -136,6 +138,53 @@ outputs, so the bit is meant to drive the gates next to it, as in fe_xpt and fe_
 min_pulse_width_low is the write of 0 on the slowest WN, 3.84 ns at typ, against the 1.0 ns that
 benches/cfgbit.sp writes with a WN from sg13g2_inv_1.
 
+## fe_xpt
+
+fe_xpt is the crosspoint of both PLA planes: one configuration bit and a pull-down from PD to VSS
+that conducts while A and the bit are both 1. A product term joins six of them on its line F and
+an output column ten on its line L, and the demonstrator uses 118, so fe_xpt sets the area of the
+array.
+
+### Circuit
+
+The bit is fe_cfgbit's, with the same five devices and sizes, so its writes and its disturb hold
+as they do there. Q and QN are internal. Q drives the gate of XMNB, the upper device of a series
+pair from PD to VSS, and A drives XMNA, the lower one.
+
+| device | W x L (um) | role | reason |
+|---|---|---|---|
+| XMPW, XMPF, XMNF, XMPO, XMNO | as fe_cfgbit | the configuration bit | fe_cfgbit's sizing holds for the bit |
+| XMNB | 0.50 x 0.13 | pull-down, PD to S, gate Q | with XMNA, discharges the largest F load within the row's 1 ns at every corner |
+| XMNA | 0.50 x 0.13 | pull-down, S to VSS, gate A | as XMNB |
+
+A's device sits at the VSS side and the bit's at PD. The inner node S of a crosspoint whose bit is
+1 then joins F through XMNB, so it is discharged with F in every precharge and no evaluate starts
+from the charge of another vector. A literal that rises in evaluate only has to discharge F
+through two devices that already see their sources at 0. The price is that every set bit adds
+XMNB's channel and S to F, which is why the largest F load counts three set bits of six.
+
+The pair is 0.50 um wide. Each set crosspoint adds XMNB's channel and S to F, and F must stay small
+against X1 inside fe_pterm, so the pair is no wider than the discharge needs. The layout allows
+at most 0.52 um, where Q's gate wire still passes above the pair (Layout, below).
+
+### Layout
+
+The cell is eight sites wide (3.84 x 2.94 um). feral/cells/cfgbit.py draws the bit into the six
+sites on the right exactly as in fe_cfgbit, and feral/cells/xpt.py adds the pull-down under the
+two sites on the left and redraws the pins. The NMOS row of those sites runs VSS, A's gate, S
+without a contact, Q's gate and PD. The PMOS row above the pair holds no device, and A's pin
+column and gate contact sit there on the first Metal2 track.
+
+Q and QN become plain Metal1, so Q can reach the pair. A Metal1 wire on the Metal1 track at
+y = 0.84 runs from the bit's Q column to a gate contact just right of the pair, and a poly wire
+runs from there above the pair's diffusion to XMNB's gate. WN's gate contact moves up by 0.06 um
+and right, above that poly wire, and WN's pin becomes a bar on the middle track that reaches the
+second Metal2 track. PD is a bar on the first Metal1 track, at y = 0.42, over its contact.
+
+Eight sites hold the cell at 11.2896 um2, 0.296 of sg13g2_dlhq_1 and sg13g2_nand2_1 together. In
+seven sites the pair's diffusion would have 0.855 um between the cell's Activ margin and Act.b to
+the bit's NMOS row, and it needs 1.12 um.
+
 ## Pin access
 
 feral/pinaccess.py counts the Metal2 access points of every signal pin from the LEF, and make
@@ -150,11 +199,16 @@ has at least two.
 | fe_cfgbit | WN | 2 | (0.24, 0.84), (0.24, 1.26) |
 | fe_cfgbit | Q | 2 | (1.20, 1.26), (1.68, 1.26) |
 | fe_cfgbit | QN | 4 | (2.64, 0.84), (2.64, 1.26), (2.64, 1.68), (2.64, 2.10) |
+| fe_xpt | A | 3 | (0.24, 1.26), (0.24, 1.68), (0.24, 2.10) |
+| fe_xpt | D | 2 | (1.20, 2.10), (1.68, 2.52) |
+| fe_xpt | WN | 2 | (0.72, 1.26), (1.20, 1.26) |
+| fe_xpt | PD | 2 | (0.72, 0.42), (1.20, 0.42) |
 
-We planned fe_cfgbit's positions by hand before drawing it, and tests/test_pinaccess.py holds the
-count from the LEF to them. Two pins' Metal2 landings on one track must lie two Metal1 tracks
-apart, so WN keeps to the lower two tracks of the first Metal2 track and D widens over it only
-from y = 2.10 up.
+We planned fe_cfgbit's and fe_xpt's positions by hand before drawing them, and
+tests/test_pinaccess.py holds the count from the LEF to them. Two pins' Metal2 landings on one
+track must lie two Metal1 tracks apart, so in fe_cfgbit WN keeps to the lower two tracks of the
+first Metal2 track and D widens over it only from y = 2.10 up. In fe_xpt, PD at y = 0.42, WN at
+1.26 and D at 2.10 share the third Metal2 track in the same way.
 
 fe_tap and the fill cells have no signal pin. OpenROAD's own count in the routed test block is
 in doc/block.md.
@@ -176,6 +230,10 @@ that pin, so a device drawn at another size than the schematic's stops the build
 | fe_cfgbit | WN | 0.1365, 0.13 x 1.05 | none | |
 | fe_cfgbit | Q | 0.2265, 0.13 x 1.05 + 0.60 x 0.15 | 0.474 | |
 | fe_cfgbit | QN | 0.1245, 0.70 x 0.15 + 0.13 x 0.15 | 0.4635 | |
+| fe_xpt | A | 0.065, 0.13 x 0.50 | none | |
+| fe_xpt | D | none | 0.357, 0.34 x 1.05 | |
+| fe_xpt | WN | 0.1365, 0.13 x 1.05 | none | |
+| fe_xpt | PD | none | 0.17, 0.34 x 0.50 | |
 
 The drain Activ of fe_inv_1 reaches 0.34 um from the gate, Cnt.f + Cnt.a + Cnt.c, the same
 length as the kit inverter's.
@@ -190,7 +248,6 @@ design change recorded here. The step is that of architecture.md's order of work
 |---|---|---|---|---|
 | fe_buf_4 | X = A, with four times fe_inv_1's drive | A, X | sg13g2_buf_4 (14.5152) | 7 |
 | fe_tie | HI = 1 and LO = 0, with no gate on a rail | HI, LO | sg13g2_tiehi and sg13g2_tielo (14.5152 together) | 7 |
-| fe_xpt | crosspoint, a configuration bit and a series NMOS pull-down from PD to VSS that is on when A and the bit are 1. PD is a three-state output. | A, D, WN, PD | sg13g2_dlhq_1 and sg13g2_nand2_1 (38.1024 together) | 4 |
 | fe_pterm | product-term head with precharge PMOS on X1, foot MN1 to the crosspoint line F, discharge of F in precharge, keeper MP2, NAND(X1, D1) to X2, INV2 to T, and balancing networks N1 and N2. T = D1 & (!REQ \| F), the paper's function. | REQ, D1, D2, F, T | none | 5 |
 | fe_pterm_nb | fe_pterm without N1 and N2, for the balance study and for users who need no balance | REQ, D1, D2, F, T | none | 5 |
 | fe_oterm | OR-plane output head with precharge PMOS on the output line L, keeper, and Y = NOR(L, !REQ) from a local inverse of REQ. L is the complement the output latch takes. | REQ, L, Y | none | 6 |
