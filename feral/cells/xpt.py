@@ -24,7 +24,7 @@ def build():
     pd_contact = q_gate + GAT_A1 + CNT_F
     stack_right = pd_contact + CNT_A + CNT_C
     stack_top = t.NMOS_BOTTOM + XPT_PULLDOWN_WIDTH
-    if stack_right + ACT_B > bit.nmos_left:
+    if t.snap(bit.nmos_left - stack_right) < ACT_B:
         raise ValueError(f"fe_xpt: the stack ends at {stack_right} um, within Act.b of the bit")
     cell.diffusion(stack_left, stack_right, t.NMOS_BOTTOM, stack_top)
     contact_top = bit.nmos_contact_bottom + CNT_A
@@ -34,7 +34,8 @@ def build():
     # Q gate: a contact on the low track right of the stack, a wire over the stack to its gate
     q_pad = cell.poly_contact(stack_right + CNT_E, low_track)
     q_wire_bottom = stack_top + GAT_D
-    if q_pad.top - q_wire_bottom < GAT_A1 or q_pad.bottom + CNT_D - bit.nmos_wide_top < CNT_E:
+    wire_height = t.snap(q_pad.top - q_wire_bottom)
+    if wire_height < GAT_A1 or t.snap(q_pad.bottom + CNT_D - bit.nmos_wide_top) < CNT_E:
         raise ValueError(f"fe_xpt: no room for Q's gate wire above a {XPT_PULLDOWN_WIDTH} um stack")
     cell.rect("GatPoly", q_gate, t.NMOS_BOTTOM - GAT_C, q_gate + GAT_A1, q_pad.top)
     cell.rect("GatPoly", q_gate, q_wire_bottom, q_pad.left, q_pad.top)
@@ -51,11 +52,11 @@ def build():
     # WN: the write gate's contact above Q's wire, a bar on the middle track to the stack's track
     wn_x = bit.q_column.left - M1_B - M1_C1 - CNT_A
     wn_y = q_pad.top + GAT_B + CNT_D + CNT_A / 2
-    if wn_y + CNT_A / 2 + CNT_E > t.PMOS_BOTTOM:
+    if t.snap(t.PMOS_BOTTOM - wn_y - CNT_A / 2) < CNT_E:
         raise ValueError(f"fe_xpt: WN's contact at {wn_y} um is within Cnt.e of the PMOS row")
     draw_write_contact(cell, bit, wn_x, wn_y)
     wn_top = max(middle_track + via + V1_C, wn_y + CNT_A / 2)
-    if bit.d_column.bottom - M1_C1 - wn_top < M1_B:
+    if t.snap(bit.d_column.bottom - M1_C1 - wn_top) < M1_B:
         raise ValueError(f"fe_xpt: WN's bar at {wn_top} um is within M1.b of D's column")
     cell.pin("WN", stack_track - via - V1_C1, middle_track - via - V1_C, wn_x + CNT_A + M1_C1, wn_top)
 
@@ -64,6 +65,6 @@ def build():
              first_track + via + V1_C)
     strap = cell.enclosed(vss, 0)
     cell.rect("Metal1", strap.left, 0, strap.right, strap.top + M1_C1)
-    if cell.enclosed(pd, 0).top > first_track + via + V1_C:
+    if t.snap(first_track + via + V1_C - cell.enclosed(pd, 0).top) < 0:
         raise ValueError("fe_xpt: PD's contact reaches above its bar")
     return cell
