@@ -34,7 +34,7 @@ OVERLAP = 2.9423e-8
 OXIDE_PERMITTIVITY = 3.9 * 8.8542e-12
 # The bench against the hand calculation. The bench also waits for A to rise through the stack's
 # threshold and sees Q dip by coupling, both of which the DC current leaves out.
-HAND_TOLERANCE = 0.15
+HAND_TOLERANCE = 0.10
 
 UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -102,8 +102,8 @@ def test_line_that_never_falls_is_a_failure(kit, tmp_path, cases):
     assert bench["lowest_01"] < 0.1 and held(bench, "10", "00")
 
 
-# Stacks 0.35 um and 0.33 um long fall 1.025 ns and 0.984 ns after A rises at typ
-@pytest.mark.parametrize("length, errors", [("0.35u", 1), ("0.33u", 0)])
+# Stacks 0.48 um and 0.45 um long fall 1.037 ns and 0.978 ns after A rises at typ
+@pytest.mark.parametrize("length, errors", [("0.48u", 1), ("0.45u", 0)])
 def test_long_pull_down_fails_just_past_1_ns(kit, tmp_path, cases, length, errors):
     cell = broken(cases, tmp_path / "cell", "xpt_weak_pull_down.spice", LENGTH=length)
     bench = run_bench(tmp_path / "bench", cell)
@@ -112,7 +112,7 @@ def test_long_pull_down_fails_just_past_1_ns(kit, tmp_path, cases, length, error
     assert held(bench, "10", "01", "00")
 
 
-# Leaks of 30 and 40 Mohm in each of the six crosspoints leave 0.877 and 0.906 of VDD at 21 ns
+# Leaks of 30 and 40 Mohm in each of the six crosspoints leave 0.879 and 0.908 of VDD at 21 ns
 @pytest.mark.parametrize("leak, errors", [("30meg", 3), ("40meg", 0)])
 def test_leak_fails_each_held_line_just_below_90_percent(kit, tmp_path, cases, leak, errors):
     cell = broken(cases, tmp_path / "cell", "xpt_leak.spice", LEAK=leak)

@@ -5,7 +5,7 @@ XMPF Q QN VDD VDD sg13_lv_pmos w=0.15u l=0.70u ng=1 m=1
 XMNF Q QN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMPO QN Q VDD VDD sg13_lv_pmos w=1.05u l=0.13u ng=1 m=1
 XMNO QN Q VSS VSS sg13_lv_nmos w=0.15u l=0.60u ng=1 m=1
-XMNB PD Q S VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 m=1
-XMNA S A VSS VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 m=1
+XMNB PD Q S VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XMNA S A VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 RLEAK PD VSS LEAK
 .ends fe_xpt
