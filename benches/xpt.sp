@@ -1,10 +1,8 @@
 xpt: fe_xpt's pull-down of a precharged line with the largest F load, in the four cases of bit and A
 * signoff supplies the models, {vdd} and the extracted cells, the kit's included.
 * Each case has its own line, named after its bit and A, released from VDD at t = 0 by .ic.
-* On each line the DUT joins five more fe_xpt with A low, two with their bit set and three clear,
-* the routed wire of one term (10 fF) and X1 of fe_pterm (20 fF), the largest F load of doc/cells.md.
-* X1 sits on the line itself, as if fe_pterm's foot had no resistance, which slows the fall most.
-* Bits are set by .ic on each instance's Q and QN. WN stays high and D low.
+* The line carries the largest F load of doc/cells.md and X1 of fe_pterm (20 fF). X1 sits on the
+* line itself, as if fe_pterm's foot had no resistance, which slows the fall most.
 
 vaux aux 0 {vdd}
 
@@ -12,7 +10,8 @@ vaux aux 0 {vdd}
 va_rise a_rise_in 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 va_low a_low_in 0 {vdd}
 
-* Case 11: bit 1, A rises
+* Case 11: bit 1, A rises. Five more fe_xpt with A low, two set and three clear, the term's wire and X1.
+* WN stays high and D low on every crosspoint.
 xa11 a11 a_rise_in aux 0 sg13g2_inv_1
 xdut11 a11 0 aux f11 aux 0 fe_xpt
 xset11_1 0 0 aux f11 aux 0 fe_xpt
