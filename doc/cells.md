@@ -185,6 +185,35 @@ Eight sites hold the cell at 11.2896 um2, 0.296 of sg13g2_dlhq_1 and sg13g2_nand
 seven sites the pair's diffusion would have 0.855 um between the cell's Activ margin and Act.b to
 the bit's NMOS row, and it needs 1.12 um.
 
+### Results after extraction
+
+benches/xpt.sp gives each of the four cases of bit and A its own line, precharged to VDD by an
+initial condition and released at t = 0. Each line carries the largest F load of a term (Figures
+the rules need, below) and X1 of fe_pterm, which the plan puts at 20 fF. We place X1 on the line
+itself, as if the foot device had no resistance, which slows the fall most. The bits are set by
+initial condition, A comes from an sg13g2_inv_1 and rises at 0.5 ns, and the other five crosspoints
+keep A low. The fall of the case with both at 1 runs from A rising through 50% to the line at 10%
+of VDD, and a line that never falls reads as 1.95 ns, when the bench's probe gives up. Each held
+case gives its lowest line over 21 ns, which ends more than 20 ns after A's edge, as a share of
+VDD.
+
+The figures below come from `signoff sim signoff/feral.toml xpt --corner C` on the layout of
+commit 15dc674, one run at each corner C.
+
+| corner | failed cases | fall, bit 1 and A 1 (ns) | lowest line, bit 1 and A 0 | bit 0 and A 1 | bit 0 and A 0 |
+|---|---|---|---|---|---|
+| typ | 0 of 4 | 0.513 | 0.99998 | 0.99999 | 0.99999 |
+| slow | 0 of 4 | 0.853 | 0.99986 | 0.99989 | 0.99989 |
+| fast | 0 of 4 | 0.356 | 0.99999 | 1.00000 | 0.99999 |
+| fs | 0 of 4 | 0.380 | 1.00000 | 0.99999 | 1.00000 |
+| sf | 0 of 4 | 0.768 | 0.99957 | 0.99959 | 0.99965 |
+
+The row xpt_function allows no failed case, a fall within 1 ns and a held line above 0.9 of VDD.
+The slow corner binds the fall. tests/test_xpt.py runs the bench on the schematic at typ and on
+broken crosspoints, and holds the extracted fall at typ within 10% of a hand calculation: the
+line's 37.9 fF discharged by the stack's current from one DC sweep of PD gives 0.499 ns, against
+the bench's 0.513 ns.
+
 ## Pin access
 
 feral/pinaccess.py counts the Metal2 access points of every signal pin from the LEF, and make
@@ -353,7 +382,7 @@ five corners on the slices.
 
 | figure | used by | value |
 |---|---|---|
-| largest F load of fe_pterm (crosspoints per term and wire capacitance) | charge sharing, term_share_margin, term_d1_margin, the routed F nets | to be stated (step 5) |
+| largest F load of fe_pterm (crosspoints per term and wire capacitance) | charge sharing, term_share_margin, term_d1_margin, xpt_function, the routed F nets | 17.9 fF: six fe_xpt with their literals low, three with the bit set (1.89 fF each) and three clear (0.73 fF each) as tests/test_xpt.py reads them from the extracted cell, and 10 fF of routed wire. The wire is the plan's estimate, which fe_pterm's sizing replaces with a figure from the routed block (step 5). |
 | largest L load of fe_oterm (ten OR crosspoints and wire capacitance) | term_or_margin, the routed L nets | to be stated (step 6) |
 | latest literal rise after REQ and literal fall time, fe_rtzlat with ten crosspoints and the routed wire, at each corner | term_d1_margin's bench, lit_clear_margin, the routed block | to be measured (step 8) |
 
