@@ -1,4 +1,4 @@
-"""fe_cfgbit's sizing study: benches/cfgbit.sp on the schematic with other device sizes."""
+"""Sizing studies: a cell's bench on its schematic with other device sizes."""
 
 import argparse
 import os
@@ -14,63 +14,71 @@ sys.path.insert(0, str(ROOT))
 
 from feral.char.ngspice import FAILURE, spiceinit  # noqa: E402
 
-FIGURES = ("write_ns", "write_errors", "disturb_errors")
+# Each bench's cell and the figures it prints
+BENCHES = {
+    "cfgbit": ("fe_cfgbit", ("write_ns", "write_errors", "disturb_errors")),
+    "xpt": ("fe_xpt", ("errors", "fall_11_ns", "lowest_10", "lowest_01", "lowest_00")),
+}
 
 CORNERS = {"typ": ("mos_tt", 1.2, 25), "slow": ("mos_ss", 1.08, 125),
            "fast": ("mos_ff", 1.32, -40), "fs": ("mos_fs", 1.32, -40), "sf": ("mos_sf", 1.08, 125)}
 SIZE = re.compile(r"(XM\w+)\.([wl])=(\d*\.?\d+)$")
+FIGURE = re.compile(r"\w+\s*=\s*\S+$")
 
 
-def schematic(sizes):
-    text = (ROOT / "cells" / "fe_cfgbit.spice").read_text()
+def schematic(cell, sizes):
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
     for (device, key), value in sizes.items():
         text, count = re.subn(rf"^({device}\b.*?\b{key}=)\S+", rf"\g<1>{value}u", text,
                               flags=re.MULTILINE)
         if count != 1:
-            raise SystemExit(f"cfgbit_sizes: no device {device} in cells/fe_cfgbit.spice")
+            raise SystemExit(f"sizes: no device {device} in cells/{cell}.spice")
     return text
 
 
-def deck(corner, sizes, seed, kit):
+def deck(bench, corner, sizes, seed, kit):
     section, vdd, temp = CORNERS[corner]
     models = kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     cells = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    title, body = (ROOT / "benches" / "cfgbit.sp").read_text().split("\n", 1)
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     head = [title, f".lib {models} {section}{'_mismatch' if seed else ''}", f".include {cells}",
             f".temp {temp}", f".param vdd={vdd}"]
     if seed:
         head.append(f".option seed={seed}")
-    return "\n".join(head) + "\n" + schematic(sizes) + body
+    return "\n".join(head) + "\n" + schematic(BENCHES[bench][0], sizes) + body
 
 
-def simulate(text, folder, kit):
-    """The bench's three figures from one ngspice run in its own folder, on one thread."""
+def simulate(text, names, folder, kit):
+    """The bench's figures from one ngspice run in its own folder, on one thread."""
     folder.mkdir()
     (folder / ".spiceinit").write_text(spiceinit(kit))
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "OMP_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
-    failures = [line for line in log.splitlines() if FAILURE.search(line.strip())]
+    # A figure such as "errors = 0" is no failure line
+    failures = [line for line in log.splitlines()
+                if FAILURE.search(line.strip()) and not FIGURE.match(line.strip())]
     if done.returncode or failures:
-        raise SystemExit(f"cfgbit_sizes: ngspice failed in {folder}: {failures[:1] or done.returncode}")
+        raise SystemExit(f"sizes: ngspice failed in {folder}: {failures[:1] or done.returncode}")
     figures = {}
-    for name in FIGURES:
+    for name in names:
         match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
         if not match:
-            raise SystemExit(f"cfgbit_sizes: ngspice printed no {name} in {folder}")
+            raise SystemExit(f"sizes: ngspice printed no {name} in {folder}")
         figures[name] = float(match[1])
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--corner", choices=CORNERS, required=True)
     parser.add_argument("--samples", type=int, default=0,
                         help="mismatch samples, each with its own ngspice seed from 1")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("sizes", nargs="*", help="DEVICE.w=UM or DEVICE.l=UM, such as XMPF.l=0.4")
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
     sizes = {}
     for text in args.sizes:
         match = SIZE.match(text)
@@ -81,15 +89,31 @@ def main(argv=None):
     seeds = range(1, args.samples + 1) if args.samples else [0]
     with tempfile.TemporaryDirectory() as folder:
         def one(seed):
-            return simulate(deck(args.corner, sizes, seed, kit), Path(folder) / str(seed), kit)
+            return simulate(deck(args.bench, args.corner, sizes, seed, kit), BENCHES[args.bench][1],
+                            Path(folder) / str(seed), kit)
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             results = list(pool.map(one, seeds))
+    print(f"{args.bench} {args.corner} {' '.join(args.sizes) or 'as drawn'}: {len(results)} runs, "
+          f"{SUMMARIES[args.bench](results)}")
+    return 0
+
+
+def cfgbit_summary(results):
     failed = sum(1 for figures in results if figures["write_errors"] > 0)
     flipped = sum(1 for figures in results if figures["disturb_errors"] > 0)
     slowest = max(figures["write_ns"] for figures in results)
-    print(f"{args.corner} {' '.join(args.sizes) or 'as drawn'}: {len(results)} runs, "
-          f"{failed} with a failed write, {flipped} with a flip, slowest write {slowest:.3f} ns")
-    return 0
+    return f"{failed} with a failed write, {flipped} with a flip, slowest write {slowest:.3f} ns"
+
+
+def xpt_summary(results):
+    failed = sum(1 for figures in results if figures["errors"] > 0)
+    slowest = max(figures["fall_11_ns"] for figures in results)
+    lowest = min(figures[name] for figures in results for name in ("lowest_10", "lowest_01", "lowest_00"))
+    return (f"{failed} with a failed case, slowest fall {slowest:.3f} ns, "
+            f"lowest held line {lowest:.4f} of VDD")
+
+
+SUMMARIES = {"cfgbit": cfgbit_summary, "xpt": xpt_summary}
 
 
 if __name__ == "__main__":

@@ -66,7 +66,7 @@ there.
 | XMPO | 1.05 x 0.13 | output PMOS, drives QN | wide, to raise the trip point |
 | XMNO | 0.15 x 0.60 | output NMOS, drives QN | weak, to hold the trip point above the weak 0 under mismatch |
 
-benches/cfgbit_sizes.py runs benches/cfgbit.sp on the schematic with other sizes, each sample with
+benches/sizes.py runs benches/cfgbit.sp on the schematic with other sizes, each sample with
 the kit's mismatch models and its own ngspice seed. We ran it at fs on the sizes above and on four
 changes, one at a time. A write that fails reads as 1.87 ns, when the bench's probe gives up.
 
@@ -165,7 +165,19 @@ XMNB's channel and S to F, which is why the largest F load counts three set bits
 
 The pair is 0.50 um wide. Each set crosspoint adds XMNB's channel and S to F, and F must stay small
 against X1 inside fe_pterm, so the pair is no wider than the discharge needs. The layout allows
-at most 0.52 um, where Q's gate wire still passes above the pair (Layout, below).
+at most 0.52 um, where Q's gate wire still passes above the pair (Layout, below). benches/sizes.py
+runs benches/xpt.sp (Results after extraction, below) on the schematic with both devices at other
+widths, one run without mismatch at each of the two corners where the fall is slowest.
+
+| width of XMNA and XMNB (um) | fall at slow (ns) | fall at sf (ns) | failed cases |
+|---|---|---|---|
+| 0.35 | 1.160 | 1.041 | 1 at slow, 1 at sf |
+| 0.40 | 1.041 | 0.935 | 1 at slow |
+| 0.45 | 0.946 | 0.850 | none |
+| 0.50, as drawn | 0.869 | 0.782 | none |
+
+We took 0.50 um rather than 0.45 um, so that the slowest fall keeps 13% of the row's 1 ns on the
+schematic.
 
 ### Layout
 
