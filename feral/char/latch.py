@@ -106,11 +106,6 @@ def window_edge(bench, figures, tag, into, output, out_edge, final_level, window
                 supplied - leakage - stored, capacitance)
 
 
-def level_of(latch, output, state):
-    """The level of an output for a stored value."""
-    return state if latch.outputs[output] == "IQ" else not state
-
-
 def enable_deck(bench, latch, points, hold_ns, step_ns, title):
     """One tran per point (enable arc, slew ns, load pF): the output rises, then falls, each as
     the latch opens with the data at the other rail.
@@ -217,9 +212,8 @@ def passive_deck(bench, latch, slews):
                                  f"off while {pin} moves")
             if timeline.levels[data] != stored:
                 timeline.edge(data, stored, fast, WRITE_NS)
-            for edge, to in (("fall", False), ("rise", True)) if level else (("rise", True),
-                                                                           ("fall", False)):
-                windows.append((Passive(pin, edge, stored, slew),
+            for to in (not level, level):
+                windows.append((Passive(pin, "rise" if to else "fall", stored, slew),
                                 timeline.edge(pin, to, ramp, PASSIVE_NS)))
         step = min(ramp / 25, 0.02)
         lines += timeline.alters() + loads(bench, tables.LEAST_LOAD)

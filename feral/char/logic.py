@@ -213,11 +213,6 @@ class Latch:
     def closing_edge(self):
         return "fall" if self.enable_level else "rise"
 
-    @property
-    def others(self):
-        """The inputs besides enable and data_in, those that held names."""
-        return tuple(self.held)
-
     def check(self, inputs, outputs):
         if not re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", self.enable):
             raise FunctionError(f"latch enable '{self.enable}': give one pin, with ! if active low")
@@ -236,7 +231,7 @@ class Latch:
         if shared:
             raise FunctionError(f"latch nodes {', '.join(sorted(shared))} are pins")
         if "IQ" not in [*self.outputs.values(), *self.nodes.values()]:
-            raise FunctionError("latch has no output or node of the state IQ")
+            raise FunctionError("latch has no output of the state IQ, and no node of it")
         unknown = set(self.passed) - set(self.outputs)
         if unknown:
             raise FunctionError(f"latch passes {', '.join(sorted(unknown))}, not an output")
@@ -409,8 +404,8 @@ def latch_arcs(latch, inputs, outputs):
     latch.check(inputs, outputs)
     known = {latch.enable_pin, latch.data_in, *latch.held}
     if sorted(inputs) != sorted(known):
-        raise FunctionError(f"latch inputs are {sorted(inputs)}; only enable, data_in and the "
-                            f"inputs that held names are known")
+        raise FunctionError(f"latch inputs are {sorted(inputs)}; only enable and data_in, and "
+                            f"the inputs that held names, are known")
     found = {}
     for output in outputs:
         if output in latch.three_state:

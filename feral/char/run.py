@@ -35,6 +35,9 @@ SEARCH_LOADS = tuple(0.02 * 2 ** step for step in range(-3, 10))
 # that an input drives through a write device, whose edge follows a slow input at any load.
 SEARCH_SLEW = tables.SLEWS[-1]
 PASSED_SEARCH_SLEW = tables.SLEWS[0]
+# A pull-down's fall ends as an RC discharge, within 2% of 0 V less than two of its slews past its
+# 20% point, so a three-state point's window lasts this many slews past the input's ramp.
+PULL_DOWN_SLEWS = 3
 # The table entry that input capacitances are stated at, as the Verilog delays are.
 CAPACITANCE_ENTRY = verilog.ENTRY
 
@@ -60,16 +63,17 @@ def search_step(slew, load):
     return clamp((benches.ramp_ns(slew) + 8.0 * load) / 25, 0.001, 1.0)
 
 
-def grid_timing(max_capacitance, ramps_after=2):
+def grid_timing(max_capacitance, ramps_after=2, slews_after=8):
     """Window and step of a table point, from the output's slew at max_capacitance.
 
-    The window runs ramps_after input ramps past the ramp's end, and more as the load grows.
+    The window runs ramps_after input ramps past the ramp's end, and slews_after of the output's
+    own slews more as the load grows.
     """
     def expected(load):
         return tables.SLEWS[-1] * load / max_capacitance
 
     def hold(slew, load):
-        return 1.0 + ramps_after * benches.ramp_ns(slew) + 8 * expected(load)
+        return 1.0 + ramps_after * benches.ramp_ns(slew) + slews_after * expected(load)
 
     def step(slew, load):
         return clamp(min(benches.ramp_ns(slew), expected(load) + 0.01) / 25, 0.001, 0.02)
@@ -224,7 +228,8 @@ class CellJob:
                 tables.with_midpoints(tables.loads(max_capacitance)))
         points = [(arc, slew, load) for slew in fine[0] for load in fine[1]]
         # A latch's output has finished within a ramp of the input's: one ramp after will do.
-        hold, step = grid_timing(max_capacitance, 1 if self.latch else 2)
+        slews_after = PULL_DOWN_SLEWS if isinstance(arc, logic.ThreeStateArc) else 8
+        hold, step = grid_timing(max_capacitance, 1 if self.latch else 2, slews_after)
         if isinstance(arc, logic.EnableArc):
             name = f"{arc.pin} {arc.edge} to {arc.output}"
             folder = f"arc_{arc.pin}_{arc.output}_{arc.edge}"

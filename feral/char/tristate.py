@@ -117,30 +117,24 @@ def arc_deck(bench, latch, points, hold_ns, step_ns, title):
         sequence = Sequence(bench, latch, arc.enable)
         sequence.reach(arc.enable)
         sequence.pull()
-        on = arc.enable
+        on, off = arc.enable, arc.disable
         enabled = sequence.edge(on.pin, on.edge == "rise", ramp_ns(slew), hold_ns(slew, load))
-        stored_on = sequence.stored
-        sequence.reach(arc.disable)
-        off = arc.disable
+        sequence.reach(off)
         level = off.edge == "rise"
         after = WRITE_NS if sequence.writes(off.pin, level) else PASSIVE_NS
         disabled = sequence.edge(off.pin, level, ramp_ns(slew), after)
-        windows = [(enabled, on.edge, "fall", stored_on), (disabled, off.edge, None,
-                                                            sequence.stored)]
         step = step_ns(slew, load)
         lines += sequence.alters() + loads(bench, load)
         lines.append(f"tran {step:.6g}n {sequence.timeline.time + OVERRUN_NS:.6g}n 0 {step:.6g}n")
-        tag = f"{number}_0"
-        measures, found = window_measures(tag, on.pin, on.edge, arc.output, "fall", enabled, vdd)
-        lines += measures
-        names += found
-        tag = f"{number}_1"
-        measures, found = window_measures(tag, off.pin, off.edge, latch.probe(latch.stored), None,
-                                          disabled, vdd)
-        lines += measures
-        names += found
+        for tag, event, output, out_edge, window in (
+                (f"{number}_0", on, arc.output, "fall", enabled),
+                (f"{number}_1", off, latch.probe(latch.stored), None, disabled)):
+            measures, found = window_measures(tag, event.pin, event.edge, output, out_edge, window,
+                                              vdd)
+            lines += measures
+            names += found
         lines.append("destroy all")
-        layout.append(windows)
+        layout.append((enabled, disabled, sequence.stored))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names, layout
 
@@ -150,15 +144,14 @@ def arc_edges(bench, latch, points, figures, layout, settled=True):
     (Liberty's rise to z, with no delay or slew here). Each window must end with the output at
     0 and the stored value at its rail, unless settled is False."""
     result = []
-    for number, ((arc, slew, load), windows) in enumerate(zip(points, layout)):
+    for number, ((arc, slew, load), (enabled, disabled, stored)) in enumerate(zip(points, layout)):
         where = f"{arc.pin} to {arc.output} at slew {slew} ns, load {load} pF"
-        (enabled, on_edge, _, _), (disabled, off_edge, _, stored) = windows
-        pair = [window_edge(bench, figures, f"{number}_0", on_edge, arc.output, "fall", False,
-                            enabled[1] - enabled[0], 0.0, where, settled),
-                window_edge(bench, figures, f"{number}_1", off_edge, latch.stored, "rise",
-                            latch.level(latch.stored, stored), disabled[1] - disabled[0], 0.0,
-                            f"{where}, turned off", settled)]
-        result.append(pair)
+        result.append([
+            window_edge(bench, figures, f"{number}_0", arc.enable.edge, arc.output, "fall", False,
+                        enabled[1] - enabled[0], 0.0, where, settled),
+            window_edge(bench, figures, f"{number}_1", arc.disable.edge, latch.stored, "rise",
+                        latch.level(latch.stored, stored), disabled[1] - disabled[0], 0.0,
+                        f"{where}, turned off", settled)])
     return result
 
 

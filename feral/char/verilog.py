@@ -93,9 +93,9 @@ def three_state_paths(cell, pin):
     kinds = ("three_state_enable", "three_state_disable")
     related = list(dict.fromkeys(timing.related_pin for timing in pin.timings))
     for name in related:
-        found = {timing.timing_type: timing for timing in pin.timings if timing.related_pin == name}
-        if sorted(found) != sorted(kinds) or len([t for t in pin.timings
-                                                  if t.related_pin == name]) != 2:
+        timings = [timing for timing in pin.timings if timing.related_pin == name]
+        found = {timing.timing_type: timing for timing in timings}
+        if len(timings) != 2 or sorted(found) != sorted(kinds):
             raise VerilogError(f"{cell.name} {pin.name}: {name} needs one three_state_enable and "
                                f"one three_state_disable timing")
         on, off = found["three_state_enable"].cell_fall, found["three_state_disable"].cell_rise
