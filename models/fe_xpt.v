@@ -11,5 +11,6 @@ module fe_xpt (A, D, WN, PD);
       state = D;
     else if (WN !== 1'b1 && state !== D)
       state = 1'bx;
+  // Strong, so that it wins over the weaker drive of the head cells on the line
   bufif1 (strong0, highz1) pulldown_stack (PD, 1'b0, A & state);
 endmodule
