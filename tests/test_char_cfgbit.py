@@ -129,4 +129,5 @@ def test_energy_of_qn_from_d_at_its_largest_load_against_a_second_deck(tmp_path,
     supplied = -1.2 * figures["vdd_charge"] - (-1.2 * figures["leak"]) * (stop - 0.1) * 1e-9
     # VDD charges QN's load once a cycle; D charges Q's, and delivers at least that charge
     assert -figures["d_charge"] > load * 1e-12 * 1.2
-    assert stated == pytest.approx(supplied - load * 1e-12 * 1.44, rel=0.03)
+    # In fJ: pytest.approx adds an absolute 1e-12 to any tolerance, which would pass any energy
+    assert stated * 1e15 == pytest.approx((supplied - load * 1e-12 * 1.44) * 1e15, rel=0.03)
