@@ -4,8 +4,8 @@ make char turns each cell's extracted netlist into timing, power and capacitance
 corner, and writes them as one Liberty file. We characterise build/extracted/CELL.spice, the
 netlist that `signoff extract` writes and that signoff's arcs check simulates again, with the
 kit's own ngspice models of the corner. At the typical corner make char also writes the Verilog
-models with specify delays. Every cell drawn so far is characterised. fe_inv_1 has logic, and
-fe_cfgbit is a latch.
+models with specify delays. Every cell drawn so far is characterised. fe_inv_1 has logic,
+fe_cfgbit is a latch, and fe_xpt is a latch with a three-state output.
 
     make char CORNER=typ      # or slow, fast; JOBS workers, one ngspice thread each
     make chars                # the three corners, as make test and make all run them
@@ -148,6 +148,75 @@ simulate a pulse width, so tests/test_char_cfgbit.py holds it against a second d
 are built from the two ramps: the stated width writes both values at all four slews, and 3% less
 leaves a 1 where the width was found.
 
+## Three-state outputs
+
+A three-state output in cells.py names the level it drives and the condition under which it
+floats, Liberty's function and three_state. fe_xpt's PD drives 0 and floats while
+`!(IQ & A)`, where IQ is the state of its bit. The bit is fe_cfgbit's latch, enabled by !WN with
+data D, but its Q and QN are nets inside the cell, which cells.py names as the latch's nodes. The
+searches, the edges that change no output and the leakage states therefore read Q as xdut.q.
+Inputs besides the latch's enable and data are held at a level that cells.py gives while the
+latch's own figures are measured. fe_xpt holds A at 1, where XMNB, whose gate Q drives, has its
+channel and loads Q most. OpenSTA, Yosys and signoff read the state variable IQ in three_state
+and in the leakage states' when without complaint.
+
+### Arcs
+
+Each input edge that turns the output on gives a three_state_enable timing, and the edge that
+turns it off again a three_state_disable timing. An enable timing holds cell_fall,
+fall_transition and the energy of both edges, and a disable timing cell_rise and
+rise_transition, Liberty's tables of a change to z from 0.
+
+| input | enabling edge | disabling edge | side state | sense (enable, disable) |
+|---|---|---|---|---|
+| A | rises | falls | bit 1, with WN low and D at 1, or WN high | positive_unate, negative_unate |
+| D | rises | falls | WN low, A at 1 | positive_unate, negative_unate |
+| WN | falls, writing 1 | falls, writing 0 | A at 1 | negative_unate, negative_unate |
+
+With the latch closed, D reaches the bit only through the write device, which is off, so one
+level of D stands for both. On the extraction at typ the two levels gave A's delays and slews
+within 0.4 ps of each other at the fastest and slowest slew, each at the least and the second
+load. The table takes the slower of A's two side states at each point.
+
+Each point of an enable run pulls the output to VDD through 10 mS for 1.5 ns and lets go, as
+signoff's arcs check pulls a floating output to the other rail before the edge. The enabling edge
+then turns the pull-down on, and delay and slew are taken as for any falling output. The
+disabling edge follows in the same run, and its window gives the energy of the change to z and
+the input's charge. PD's max_capacitance is the least over its three enabling inputs of the load
+at which the fall takes 2.5074 ns at the slowest slew, and the load index is the kit's pattern
+scaled to it, as for other outputs.
+
+An output that turns off does not move, so a disable has no delay at the output's 50% point. We
+hold the output at VDD/2 with a source instead, turn the pull-down on, and turn it off on each
+slew of the grid and each midpoint between them. The disable's delay runs from the input's 50% point to the moment the
+pull-down's current has fallen to a tenth of its on value, where a keeper a tenth as strong
+would take the line, and its transition from nine tenths to one tenth. Neither depends on the
+load, so each slew's figure stands at every load of the table, as the kit states the disable of
+sg13g2_ebufn_2. OpenSTA warns of a disable timing without a rise_transition, so it has one. At
+A's slowest slews the current falls to a tenth before A reaches 50%, and the delay is negative.
+
+signoff's liberty check counts an input edge that floats the output as an arc, and reports it
+missing without a disable timing. Its arcs check simulates the enable timings again, and lists
+three_state_disable among the entry types it does not simulate. Its energy check compares an
+output's energy only over changes between 0 and 1, which PD never makes, and its setup and hold
+trials need the output at a rail on both sides of the race, which PD is not when the bit is 0.
+tests/test_char_xpt.py holds these figures of fe_xpt instead (fe_xpt, below).
+
+### Capacitance
+
+A three-state output's capacitance is measured with the pull-down off, as an input's is. A
+source drives the output up and down on each of the grid's slews, in each state of the bit and
+the held inputs that keeps it off, and the capacitance is the source's charge over the edge's
+window divided by VDD. Liberty states the greatest state at the second slew, with its range over
+every state and slew. Each window must also end with the bit at its rail, so that a line that
+swings does not disturb it. For fe_xpt the states are the bit at 0 with A at 0 and at 1, and the
+bit at 1 with A at 0, the greatest, because XMNB then joins the stack's inner node S to PD.
+
+A moves once more in the run of edges that change no output, with 0 stored, and its energy is
+A's internal power with no when, as the kit states its three-state buffers' data input. The
+leakage states name the stored value as IQ, and PD floats in nine of the twelve. The operating
+point leaves it where the leakage currents balance.
+
 ## Verilog delays
 
 verilog/CELL.v is the hand-written models/CELL.v with a specify block. Each path delay is the
@@ -161,14 +230,22 @@ both D and WN, and its pulse width a $width check of min_pulse_width_low. fe_cfg
 negative. Icarus Verilog ignores timing checks, and a simulator that refuses a negative $hold
 limit would need a $setuphold check instead.
 
+A three-state output gets one path of six delays from each input that turns it on and off, such
+as `(A => PD) = (0, 0, t0z, 0, 0, tz0)`. t0z is the disable timing's cell_rise and tz0 the enable
+timing's cell_fall at the entry above. PD never makes the other four transitions, so their delays
+are 0, which signoff's specify check passes over. From the latch's enable the path is an edge
+path, `(negedge WN => (PD -: D))`. Icarus applies these delays only with -gspecify.
+
 ## Errors
 
 A run fails when ngspice exits non-zero, prints an error, stops on a too small timestep, does not
 find an operating point, or leaves out a figure the deck should print. A table with a missing
 point, a function that reads a pin that is no input, or a missing LEF or extracted netlist also
 stops make char, and so does a latch description that names a pin that is no input, a search whose
-bracket does not hold, or a latch state that does not hold in the leakage run. A failed run writes
-no Liberty file and removes the one an earlier run left.
+bracket does not hold, or a latch state that does not hold in the leakage run. A three-state
+output stops it where its pull-down draws less than 1 uA before a disable, still draws a tenth of
+that at the window's end, or where a swing of the output moves the bit off its rail. A failed run
+writes no Liberty file and removes the one an earlier run left.
 
 ## fe_inv_1
 
@@ -259,6 +336,72 @@ In the clean clone above, under `taskset -c 0,1` with JOBS=2, make char took 155
 at typ, slow and fast, and 283, 246 and 207 s of CPU. fe_inv_1 takes about 21 s of that at each
 corner, so fe_cfgbit took 4.4, 3.7 and 3.1 core-minutes. Cells and extraction took 19 s more, so
 make chars took 12.7 core-minutes in all.
+
+## fe_xpt
+
+These figures are those of lib/ as committed in f4dad4e. make char's characterisation step,
+`python -m feral.char --corner C --build build --jobs 3`, made them at each corner C from
+`signoff extract` of the layout of commit a6281d9, with the characteriser of commit 107f3b4.
+Delays and slews are at the Verilog entry, a slew of 0.0966 ns and the second load of PD's
+index, which scales with the corner's max_capacitance. The setup and hold are at 0.0966 ns for
+D and for WN, with A at 1.
+
+| corner | max_capacitance of PD (pF) | capacitance PD / A / D / WN (fF) | leakage, twelve states (pW) | min_pulse_width_low (ns) |
+|---|---|---|---|---|
+| typ | 0.2925 | 1.253 / 1.055 / 10.57 / 1.569 | 63.2 to 230.9 | 3.791 |
+| slow | 0.1749 | 1.251 / 1.015 / 10.35 / 1.514 | 492.3 to 936.6 | 4.099 |
+| fast | 0.4183 | 1.279 / 1.097 / 10.82 / 1.626 | 82.0 to 578.1 | 3.211 |
+
+| corner | second load (pF) | A to PD, fall / slew / disable (ps) | D to PD, fall / disable (ps) | WN to PD, fall / disable (ps) | setup, D rise / fall (ps) | hold, D rise / fall (ps) |
+|---|---|---|---|---|---|---|
+| typ | 0.0228 | 199.2 / 211.0 / 7.0 | 267.1 / 195.5 | 262.7 / 255.3 | 168.4 / 347.2 | -132.9 / -346.9 |
+| slow | 0.0136 | 211.4 / 219.0 / 10.4 | 305.1 / 297.1 | 301.6 / 342.5 | 223.1 / 672.6 | -143.1 / -672.3 |
+| fast | 0.0326 | 184.8 / 203.6 / 10.4 | 234.7 / 125.6 | 227.6 / 185.4 | 136.1 / 169.8 | -120.5 / -169.5 |
+
+PD shows 1.25 fF with the pull-down off, in the state with the bit at 1 and A at 0. With the bit
+at 0 it shows 0.69 fF, the least of its range. A's disable takes a few picoseconds at the entry,
+since the current falls with A itself, and at the slowest slew it is -56 ps at typ. D's and
+WN's disables wait for the write of 0, the slow one of the bit, which also sets the setup of a
+falling D. The setups are 5% to 13% shorter than fe_cfgbit's, and the hold of a falling D is
+again nearly its setup negated. max_capacitance is 4.6 to 11 times the largest F load of a term
+that doc/cells.md counts, 37.9 fF.
+
+In the signoff run of that commit's tree (signoff 1.6c, `signoff run signoff/feral.toml --only
+logic,liberty,arcs -j 3`), fe_xpt passed all its 82 items. The logic check stepped PD through 52
+vectors at each Liberty corner and through 96 from Verilog at fs and sf, pulling it to each rail
+where it floats. The liberty check found no arc missing, no sense against the function and the
+Verilog delays within the tables. The arcs check simulated the fall and slew of PD from A, D and
+WN at one grid point of each corner, and from A at three points about the sharpest bend at typ
+and fast, within 1.7%. It also compared A's, D's and WN's capacitance and energy and three
+leakage states. It printed notes for what it does not simulate: three_state_disable and
+min_pulse_width among the entry types, and fe_xpt's energy/PD and its four setup and hold
+items as not shown by any allowed input sequence.
+
+tests/test_char_xpt.py stands in for those. Against tests/cases/xpt_second.sp at typ:
+
+| figure | Liberty | second deck | how the deck finds it |
+|---|---|---|---|
+| PD's capacitance, bit 1 and A 0 (fF) | 1.267 rise, 1.240 fall | 1.204 | 2 uA charging PD from 0 V to 1.2 V |
+| PD's capacitance, bit 0 and A 0 (fF) | 0.689, the least of the range | 0.691 | as above |
+| A to PD fall / slew (ps) | 199.2 / 211.0 | 201.7 / 212.5 | PD precharged by .ic, the latch closed |
+| energy of A's rise (fJ) | 0.67 | 0.73 | VDD's over the same window, less the current at its end |
+| A's disable (ps) | 7.0 | 6.7 | PD held at 0.6 V through 1 mohm |
+
+The test allows 8% on the capacitance, because the characteriser holds PD at VDD for 1 ns after
+its ramp, while the stack's inner node S creeps on to 0.82 V, and the constant current stops
+with S at 0.77 V. It allows 10% on the energy, because the .ic leaves S at 1.03 V before A
+rises, where the characteriser's pull leaves it at 0.83 V. Delays are held within 2% and 1 ps.
+tests/cases/xpt_constraint_sweep.sp moves D's fall in 21 trials 6.9 ps apart around the stated
+setup and hold of a falling D at typ. The bit is written from a lead of 354.2 ps and not at
+347.2 ps, against the stated 347.2 ps, and keeps its 1 from a lag of -346.9 ps and not at
+-353.9 ps, against the stated -346.9 ps. signoff's own trial runs 5% beyond a stated setup,
+where the bit is written.
+
+Those runs of fe_inv_1, fe_cfgbit and fe_xpt took 4m15s, 4m42s and 5m19s at typ, slow and fast,
+and 11.6, 12.7 and 13.8 minutes of CPU, on a machine that other runs shared. Less the 4.8, 4.1
+and 3.5 core-minutes of fe_cfgbit and fe_inv_1 in the clean clone above, fe_xpt takes 7 to 10
+core-minutes a corner. make char at three corners then needs about 38 core-minutes, above the 35
+that the budget gives it, before the cells of steps 5 to 8.
 
 ## Against the kit
 
