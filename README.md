@@ -81,7 +81,7 @@ requires the match line of the kit's LVS deck in the run folder's log.
 | feral/template.py | the row template derived from rules.py |
 | feral/draw.py, feral/cells/ | gdstk primitives and one generator per cell family |
 | feral/lef.py, feral/schematic.py, feral/gen.py | the LEF abstract with each pin's antenna areas, the CDL from the schematic, feral-gen |
-| feral/char/ | the characteriser: benches, a latch's decks and searches, ngspice runner, Liberty and Verilog writers |
+| feral/char/ | the characteriser: benches, a latch's decks and searches, a three-state output's decks, ngspice runner, Liberty and Verilog writers |
 | feral/pinaccess.py | the Metal2 access points of every pin, counted from the LEF |
 | feral/stretch.py | the pending rows of the specification's missed stretch rows, held to the bench's figures by tests/test_kitcmp.py |
 | feral/platform.py, platform/feral/ | the ORFS platform: its assembly in build/, and its config.mk, tracks, taps and power grid |

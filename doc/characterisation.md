@@ -21,9 +21,10 @@ fe_cfgbit is a latch, and fe_xpt is a latch with a three-state output.
 
 ## How a cell is measured
 
-feral/char/cells.py gives each output's Liberty function, or describes a latch (see Latches
-below). From a function feral/char/logic.py finds every arc, an input with the other inputs held
-in a state where the output follows it, and the arc's sense. Cells without logic (fe_tap and the
+feral/char/cells.py gives each output's Liberty function, or describes a latch and its
+three-state outputs (see Latches and Three-state outputs below). From a function
+feral/char/logic.py finds every arc, an input with the other inputs held in a state where the
+output follows it, and the arc's sense. Cells without logic (fe_tap and the
 fills) appear with their area and supply pins only, marked dont_use as the kit marks its fill
 cells.
 
