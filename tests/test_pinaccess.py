@@ -55,8 +55,8 @@ def test_fe_xpt_matches_the_cells_table():
     found = points(FERAL_LEF)
     assert found[("fe_xpt", "A")] == [(0.24, 1.26), (0.24, 1.68), (0.24, 2.10)]
     assert found[("fe_xpt", "D")] == [(1.20, 2.10), (1.68, 2.52)]
-    assert found[("fe_xpt", "WN")] == [(0.72, 1.26), (1.20, 1.26)]
-    assert found[("fe_xpt", "PD")] == [(0.72, 0.42), (1.20, 0.42)]
+    assert found[("fe_xpt", "WN")] == [(0.72, 1.68), (1.20, 1.26)]
+    assert found[("fe_xpt", "PD")] == [(0.72, 0.42), (0.72, 0.84), (1.20, 0.42)]
     assert sorted(pin for cell, pin in found if cell == "fe_xpt") == ["A", "D", "PD", "WN"]
 
 
@@ -183,8 +183,8 @@ def test_committed_lef_report(capsys):
                    "fe_cfgbit QN 4 (2.64, 0.84) (2.64, 1.26) (2.64, 1.68) (2.64, 2.10)\n"
                    "fe_xpt A 3 (0.24, 1.26) (0.24, 1.68) (0.24, 2.10)\n"
                    "fe_xpt D 2 (1.20, 2.10) (1.68, 2.52)\n"
-                   "fe_xpt WN 2 (0.72, 1.26) (1.20, 1.26)\n"
-                   "fe_xpt PD 2 (0.72, 0.42) (1.20, 0.42)\n"
+                   "fe_xpt WN 2 (0.72, 1.68) (1.20, 1.26)\n"
+                   "fe_xpt PD 3 (0.72, 0.42) (0.72, 0.84) (1.20, 0.42)\n"
                    "pins with fewer than two access points:\n"
                    "  none\n"
                    "worst pin: fe_cfgbit D 2\n")

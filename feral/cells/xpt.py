@@ -4,8 +4,8 @@ from feral import template as t
 from feral.cells.cfgbit import draw_bit, draw_write_contact
 from feral.draw import RowCell
 from feral.rules import (
-    ACT_B, CFGBIT_SITES, CNT_A, CNT_C, CNT_D, CNT_E, CNT_F, GAT_A1, GAT_B, GAT_C, GAT_D, M1_B,
-    M1_C1, SITE_WIDTH, V1_A, V1_C, V1_C1, XPT_PULLDOWN_WIDTH, XPT_SITES,
+    ACT_B, CFGBIT_SITES, CNT_A, CNT_C, CNT_D, CNT_E, CNT_F, GAT_A1, GAT_B, GAT_C, GAT_D, M1_A,
+    M1_B, M1_C1, SITE_WIDTH, V1_A, V1_C, V1_C1, XPT_PULLDOWN_WIDTH, XPT_SITES,
 )
 
 
@@ -13,7 +13,7 @@ def build():
     cell = RowCell("fe_xpt", XPT_SITES)
     bit = draw_bit(cell, (XPT_SITES - CFGBIT_SITES) * SITE_WIDTH, outputs_pinned=False)
     a_track, stack_track, bit_track, *_ = cell.metal2_tracks()
-    first_track, low_track, middle_track, _, high_track, _ = t.METAL1_TRACKS
+    first_track, low_track, middle_track, upper_track, high_track, _ = t.METAL1_TRACKS
     via = V1_A / 2
 
     # Pull-down stack: VSS, A's gate, the inner node, the bit's gate, PD
@@ -49,7 +49,8 @@ def build():
     cell.pin("A", a_track - via - V1_C, middle_track - via - V1_C1, a_track + via + V1_C,
              high_track + via + V1_C1)
 
-    # WN: the write gate's contact above Q's wire, a bar on the middle track to the stack's track
+    # WN: the write gate's contact above Q's wire, a bar on the middle track over it, and a riser
+    # beside D's column to a landing on the stack's track, two Metal1 tracks above PD's
     wn_x = bit.q_column.left - M1_B - M1_C1 - CNT_A
     wn_y = q_pad.top + GAT_B + CNT_D + CNT_A / 2
     if t.snap(t.PMOS_BOTTOM - wn_y - CNT_A / 2) < CNT_E:
@@ -58,11 +59,19 @@ def build():
     wn_top = max(middle_track + via + V1_C, wn_y + CNT_A / 2)
     if t.snap(bit.d_column.bottom - M1_C1 - wn_top) < M1_B:
         raise ValueError(f"fe_xpt: WN's bar at {wn_top} um is within M1.b of D's column")
-    cell.pin("WN", stack_track - via - V1_C1, middle_track - via - V1_C, wn_x + CNT_A + M1_C1, wn_top)
+    riser_right = bit.d_column.left - M1_B
+    riser_left = riser_right - M1_A
+    landing = (upper_track - via - V1_C, upper_track + via + V1_C)
+    cell.pin("WN", riser_left, middle_track - via - V1_C, wn_x + CNT_A + M1_C1, wn_top)
+    cell.pin("WN", riser_left, wn_top, riser_right, landing[1])
+    cell.pin("WN", stack_track - via - V1_C1, landing[0], riser_right, landing[1])
 
-    # PD: a bar on the first track over its contact; VSS: a strap to the rail
+    # PD: a bar on the first track over its contact, and a landing on the low track clear of the
+    # rails' vias
     cell.pin("PD", stack_track - via - V1_C1, first_track - via - V1_C, bit_track + via + V1_C1,
              first_track + via + V1_C)
+    cell.pin("PD", stack_track - via - V1_C1, first_track + via + V1_C, stack_track + via + V1_C1,
+             low_track + via + V1_C)
     strap = cell.enclosed(vss, 0)
     cell.rect("Metal1", strap.left, 0, strap.right, strap.top + M1_C1)
     if t.snap(first_track + via + V1_C - cell.enclosed(pd, 0).top) < 0:

@@ -190,8 +190,14 @@ column and gate contact sit there on the first Metal2 track.
 Q and QN become plain Metal1, so Q can reach the pair. A Metal1 wire on the Metal1 track at
 y = 0.84 runs from the bit's Q column to a gate contact just right of the pair, and a poly wire
 runs from there above the pair's diffusion to XMNB's gate. WN's gate contact moves up by 0.06 um
-and right, above that poly wire, and WN's pin becomes a bar on the middle track that reaches the
-second Metal2 track. PD is a bar on the first Metal1 track, at y = 0.42, over its contact.
+and right, above that poly wire. WN's pin is a bar on the middle track over it, with a riser
+beside D's column to a landing at y = 1.68 on the second Metal2 track. PD is a bar on the first
+Metal1 track, at y = 0.42, over its contact, with a landing at y = 0.84 on the same Metal2 track.
+
+PD needs that landing. The power grid joins the Metal1 rails to the TopMetal1 straps through
+stacked vias, whose Metal2 lies within Mn.b of a Via1 landing at y = 0.42. In the first routed
+block with fe_xpt, PD had access points at y = 0.42 only, and the detailed route ended with three
+Metal2 and Via1 spacing violations between PD and such VSS vias under a strap.
 
 Eight sites hold the cell at 11.2896 um2, 0.296 of sg13g2_dlhq_1 and sg13g2_nand2_1 together. In
 seven sites the pair's diffusion would have 0.855 um between the cell's Activ margin and Act.b to
@@ -242,14 +248,15 @@ has at least two.
 | fe_cfgbit | QN | 4 | (2.64, 0.84), (2.64, 1.26), (2.64, 1.68), (2.64, 2.10) |
 | fe_xpt | A | 3 | (0.24, 1.26), (0.24, 1.68), (0.24, 2.10) |
 | fe_xpt | D | 2 | (1.20, 2.10), (1.68, 2.52) |
-| fe_xpt | WN | 2 | (0.72, 1.26), (1.20, 1.26) |
-| fe_xpt | PD | 2 | (0.72, 0.42), (1.20, 0.42) |
+| fe_xpt | WN | 2 | (0.72, 1.68), (1.20, 1.26) |
+| fe_xpt | PD | 3 | (0.72, 0.42), (0.72, 0.84), (1.20, 0.42) |
 
 We planned fe_cfgbit's and fe_xpt's positions by hand before drawing them, and
 tests/test_pinaccess.py holds the count from the LEF to them. Two pins' Metal2 landings on one
 track must lie two Metal1 tracks apart, so in fe_cfgbit WN keeps to the lower two tracks of the
 first Metal2 track and D widens over it only from y = 2.10 up. In fe_xpt, PD at y = 0.42, WN at
-1.26 and D at 2.10 share the third Metal2 track in the same way.
+1.26 and D at 2.10 share the third Metal2 track in the same way, and PD at 0.84 and WN at 1.68
+share the second.
 
 fe_tap and the fill cells have no signal pin. OpenROAD's own count in the routed test block is
 in doc/block.md.
