@@ -16,21 +16,21 @@ module fe_xpt (A, D, WN, PD);
   // Strong, so that it wins over the weaker drive of the head cells on the line
   bufif1 (strong0, highz1) pulldown_stack (PD, 1'b0, A & state);
   specify
-    // A to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022815 pF
-    (A => PD) = (0, 0, 0.00697, 0, 0, 0.199223);
-    // D to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022815 pF
-    (D => PD) = (0, 0, 0.19546, 0, 0, 0.267137);
-    // WN to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022815 pF
-    (negedge WN => (PD -: D)) = (0, 0, 0.25532, 0, 0, 0.262713);
+    // A to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
+    (A => PD) = (0, 0, 0.00703, 0, 0, 0.20008);
+    // D to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
+    (D => PD) = (0, 0, 0.19607, 0, 0, 0.267878);
+    // WN to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
+    (negedge WN => (PD -: D)) = (0, 0, 0.25561, 0, 0, 0.263487);
     // setup of D rising to WN rising: rise_constraint at both slews 0.0966 ns
     $setup(posedge D, posedge WN, 0.168368);
     // setup of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $setup(negedge D, posedge WN, 0.347223);
+    $setup(negedge D, posedge WN, 0.348073);
     // hold of D rising to WN rising: rise_constraint at both slews 0.0966 ns
     $hold(posedge WN, posedge D, -0.132937);
     // hold of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $hold(posedge WN, negedge D, -0.346939);
+    $hold(posedge WN, negedge D, -0.34779);
     // min_pulse_width_low of WN
-    $width(negedge WN, 3.79084);
+    $width(negedge WN, 3.79111);
   endspecify
 endmodule
