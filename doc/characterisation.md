@@ -340,27 +340,27 @@ make chars took 12.7 core-minutes in all.
 
 ## fe_xpt
 
-These figures are those of lib/ as committed in f4dad4e. make char's characterisation step,
-`python -m feral.char --corner C --build build --jobs 3`, made them at each corner C from
-`signoff extract` of the layout of commit a6281d9, with the characteriser of commit 107f3b4.
+These figures are those of lib/ as committed in d51ccce. make char's characterisation
+step, `python -m feral.char --corner C --build build --jobs 3`, made them at each corner C from
+`signoff extract` of the layout of commit f69cd52, with the characteriser of commit 107f3b4.
 Delays and slews are at the Verilog entry, a slew of 0.0966 ns and the second load of PD's
 index, which scales with the corner's max_capacitance. The setup and hold are at 0.0966 ns for
 D and for WN, with A at 1.
 
 | corner | max_capacitance of PD (pF) | capacitance PD / A / D / WN (fF) | leakage, twelve states (pW) | min_pulse_width_low (ns) |
 |---|---|---|---|---|
-| typ | 0.2925 | 1.253 / 1.055 / 10.57 / 1.569 | 63.2 to 230.9 | 3.791 |
-| slow | 0.1749 | 1.251 / 1.015 / 10.35 / 1.514 | 492.3 to 936.6 | 4.099 |
-| fast | 0.4183 | 1.279 / 1.097 / 10.82 / 1.626 | 82.0 to 578.1 | 3.211 |
+| typ | 0.2923 | 1.309 / 1.062 / 10.62 / 1.642 | 63.2 to 230.9 | 3.791 |
+| slow | 0.1746 | 1.306 / 1.023 / 10.40 / 1.587 | 492.3 to 936.6 | 4.099 |
+| fast | 0.4181 | 1.335 / 1.105 / 10.87 / 1.699 | 82.0 to 578.1 | 3.211 |
 
 | corner | second load (pF) | A to PD, fall / slew / disable (ps) | D to PD, fall / disable (ps) | WN to PD, fall / disable (ps) | setup, D rise / fall (ps) | hold, D rise / fall (ps) |
 |---|---|---|---|---|---|---|
-| typ | 0.0228 | 199.2 / 211.0 / 7.0 | 267.1 / 195.5 | 262.7 / 255.3 | 168.4 / 347.2 | -132.9 / -346.9 |
-| slow | 0.0136 | 211.4 / 219.0 / 10.4 | 305.1 / 297.1 | 301.6 / 342.5 | 223.1 / 672.6 | -143.1 / -672.3 |
-| fast | 0.0326 | 184.8 / 203.6 / 10.4 | 234.7 / 125.6 | 227.6 / 185.4 | 136.1 / 169.8 | -120.5 / -169.5 |
+| typ | 0.0228 | 200.1 / 212.3 / 7.0 | 267.9 / 196.1 | 263.5 / 255.6 | 168.4 / 348.1 | -132.9 / -347.8 |
+| slow | 0.0136 | 212.5 / 220.8 / 10.5 | 306.3 / 298.1 | 302.8 / 342.6 | 222.8 / 674.3 | -143.1 / -674.0 |
+| fast | 0.0326 | 185.5 / 204.5 / 10.4 | 235.2 / 126.0 | 228.1 / 185.8 | 136.1 / 170.1 | -120.5 / -169.8 |
 
-PD shows 1.25 fF with the pull-down off, in the state with the bit at 1 and A at 0. With the bit
-at 0 it shows 0.69 fF, the least of its range. A's disable takes a few picoseconds at the entry,
+PD shows 1.31 fF with the pull-down off, in the state with the bit at 1 and A at 0. With the bit
+at 0 it shows 0.75 fF, the least of its range. A's disable takes a few picoseconds at the entry,
 since the current falls with A itself, and at the slowest slew it is -56 ps at typ. D's and
 WN's disables wait for the write of 0, the slow one of the bit, which also sets the setup of a
 falling D. The setups are 5% to 13% shorter than fe_cfgbit's, and the hold of a falling D is
@@ -373,36 +373,37 @@ vectors at each Liberty corner and through 96 from Verilog at fs and sf, pulling
 where it floats. The liberty check found no arc missing, no sense against the function and the
 Verilog delays within the tables. The arcs check simulated the fall and slew of PD from A, D and
 WN at one grid point of each corner, and from A at three points about the sharpest bend at typ
-and fast, within 1.7%. It also compared A's, D's and WN's capacitance and energy and three
+and fast, within 1.8%. It also compared A's, D's and WN's capacitance and energy and three
 leakage states. It printed notes for what it does not simulate: three_state_disable and
 min_pulse_width among the entry types, and fe_xpt's energy/PD and its four setup and hold
-items as not shown by any allowed input sequence.
+items as not shown by any allowed input sequence. The searches hold A at 1. With A at 0 they
+gave setups and holds at the Verilog entry 0.5 to 1.7 ps shorter at typ.
 
 tests/test_char_xpt.py stands in for those. Against tests/cases/xpt_second.sp at typ:
 
 | figure | Liberty | second deck | how the deck finds it |
 |---|---|---|---|
-| PD's capacitance, bit 1 and A 0 (fF) | 1.267 rise, 1.240 fall | 1.204 | 2 uA charging PD from 0 V to 1.2 V |
-| PD's capacitance, bit 0 and A 0 (fF) | 0.689, the least of the range | 0.691 | as above |
-| A to PD fall / slew (ps) | 199.2 / 211.0 | 201.7 / 212.5 | PD precharged by .ic, the latch closed |
-| energy of A's rise (fJ) | 0.67 | 0.73 | VDD's over the same window, less the current at its end |
-| A's disable (ps) | 7.0 | 6.7 | PD held at 0.6 V through 1 mohm |
+| PD's capacitance, bit 1 and A 0 (fF) | 1.323 rise, 1.296 fall | 1.259 | 2 uA charging PD from 0 V to 1.2 V |
+| PD's capacitance, bit 0 and A 0 (fF) | 0.745, the least of the range | 0.748 | as above |
+| A to PD fall / slew (ps) | 200.1 / 212.3 | 202.6 / 213.8 | PD precharged by .ic, the latch closed |
+| energy of A's rise (fJ) | 0.72 | 0.78 | VDD's over the same window, less the current at its end |
+| A's disable (ps) | 7.0 | 6.8 | PD held at 0.6 V through 1 mohm |
 
 The test allows 8% on the capacitance, because the characteriser holds PD at VDD for 1 ns after
 its ramp, while the stack's inner node S creeps on to 0.82 V, and the constant current stops
-with S at 0.77 V. It allows 10% on the energy, because the .ic leaves S at 1.03 V before A
+with S at 0.78 V. It allows 10% on the energy, because the .ic leaves S at 1.03 V before A
 rises, where the characteriser's pull leaves it at 0.83 V. Delays are held within 2% and 1 ps.
 tests/cases/xpt_constraint_sweep.sp moves D's fall in 21 trials 6.9 ps apart around the stated
-setup and hold of a falling D at typ. The bit is written from a lead of 354.2 ps and not at
-347.2 ps, against the stated 347.2 ps, and keeps its 1 from a lag of -346.9 ps and not at
--353.9 ps, against the stated -346.9 ps. signoff's own trial runs 5% beyond a stated setup,
+setup and hold of a falling D at typ. The bit is written from a lead of 355.0 ps and not at
+348.1 ps, against the stated 348.1 ps, and keeps its 1 from a lag of -347.8 ps and not at
+-354.7 ps, against the stated -347.8 ps. signoff's own trial runs 5% beyond a stated setup,
 where the bit is written.
 
-Those runs of fe_inv_1, fe_cfgbit and fe_xpt took 4m15s, 4m42s and 5m19s at typ, slow and fast,
-and 11.6, 12.7 and 13.8 minutes of CPU, on a machine that other runs shared. Less the 4.8, 4.1
-and 3.5 core-minutes of fe_cfgbit and fe_inv_1 in the clean clone above, fe_xpt takes 7 to 10
-core-minutes a corner. make char at three corners then needs about 38 core-minutes, above the 35
-that the budget gives it, before the cells of steps 5 to 8.
+Those runs of fe_inv_1, fe_cfgbit and fe_xpt took 4m50s, 4m30s and 5m11s at typ, slow and fast,
+and 12.9, 11.9 and 13.5 minutes of CPU, on a machine that other runs shared. Less the 4.8, 4.1
+and 3.5 core-minutes of fe_cfgbit and fe_inv_1 in the clean clone above, fe_xpt takes 8 to 10
+core-minutes a corner. The three corners took 38.3 core-minutes here, above the 35 that the
+budget gives make char, before the cells of steps 5 to 8.
 
 ## Against the kit
 
