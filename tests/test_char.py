@@ -345,10 +345,11 @@ def test_edges_work_out_internal_energy_and_capacitance():
     window = (0.1 + 1.0) * 1e-9  # ramp of 0.06 ns slew, then the hold
     assert (fall.output_edge, rise.output_edge) == ("fall", "rise")
     # Y falls: the PMOS gate returns charge to VDD, nothing is stored in the load
-    assert fall.energy == pytest.approx(-1.2 * 0.5e-15 - 1.2 * 1e-11 * window)
+    assert fall.energy == pytest.approx(-1.2 * 0.5e-15 - 1.2 * 1e-11 * window, rel=1e-6, abs=0)
     # Y rises: VDD gives 12 fJ, of which the 5 fF load keeps C V^2 = 7.2 fJ
-    assert rise.energy == pytest.approx(1.2 * 10e-15 - 1.2 * 2e-11 * window - 5e-15 * 1.44)
-    assert (fall.capacitance, rise.capacitance) == (pytest.approx(2.5e-15), pytest.approx(2.4167e-15, rel=1e-4))
+    assert rise.energy == pytest.approx(1.2 * 10e-15 - 1.2 * 2e-11 * window - 5e-15 * 1.44, rel=1e-6, abs=0)
+    assert (fall.capacitance, rise.capacitance) == (pytest.approx(2.5e-15, rel=1e-6, abs=0),
+                                                    pytest.approx(2.4167e-15, rel=1e-4, abs=0))
 
 
 @pytest.mark.parametrize("finals", [(0.03, 1.2), (0.0, 1.17)])

@@ -143,9 +143,9 @@ def test_window_energy_takes_off_what_the_loads_keep():
     figures = window_figures(1.2)
     edge = latches.window_edge(cfgbit_bench(), figures, "0_0", "fall", "Q", "rise", True, 2.0,
                                2e-15, "WN to Q")
-    assert edge.energy == pytest.approx(1.2 * 5e-15 - 1.2 * 1e-10 * 2e-9 - 2e-15)
+    assert edge.energy == pytest.approx(1.2 * 5e-15 - 1.2 * 1e-10 * 2e-9 - 2e-15, rel=1e-6, abs=0)
     # WN falls and its source takes the charge: capacitance 1 fF / 1.2 V
-    assert edge.capacitance == pytest.approx(1e-15 / 1.2)
+    assert edge.capacitance == pytest.approx(1e-15 / 1.2, rel=1e-6, abs=0)
 
 
 def ends(qn_levels):
@@ -158,14 +158,15 @@ def test_vdd_charges_the_other_output_where_it_rises_and_not_the_passed_one(qn_l
     # window 1 ends.
     found = charged_loads(cfgbit_bench(), "Q", ["rise", "fall"], 0.01, ends(qn_levels),
                           ["0", "1"], "D to Q")
-    assert [found["0"], found["1"]] == [pytest.approx(count * 0.01e-12 * 1.44) for count in stored]
+    assert [found["0"], found["1"]] == [pytest.approx(count * 0.01e-12 * 1.44, rel=1e-6, abs=0)
+                                        for count in stored]
 
 
 def test_vdd_charges_an_output_that_is_not_passed():
     figures = {"end_Q_0": 0.0, "end_Q_1": 1.2}
     found = charged_loads(cfgbit_bench(), "QN", ["rise", "fall"], 0.01, figures, ["0", "1"],
                           "D to QN")
-    assert (found["0"], found["1"]) == (pytest.approx(0.01e-12 * 1.44), 0.0)
+    assert (found["0"], found["1"]) == (pytest.approx(0.01e-12 * 1.44, rel=1e-6, abs=0), 0.0)
 
 
 @pytest.mark.parametrize("level, fails", [(0.025, True), (0.023, False), (1.2 - 0.025, True)])

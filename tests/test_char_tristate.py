@@ -144,8 +144,8 @@ def test_arc_edges_read_the_enable_and_the_disable_window():
                                          arc_layout())[0]
     assert (enable.input_edge, enable.output_edge, enable.delay) == ("rise", "fall", 1e-10)
     assert (disable.input_edge, disable.output_edge) == ("fall", "rise")
-    assert enable.energy == pytest.approx(1.2 * 5e-16 - 1.2 * 1e-10 * 1e-9)
-    assert enable.capacitance == disable.capacitance == pytest.approx(7e-16 / 1.2)
+    assert enable.energy == pytest.approx(1.2 * 5e-16 - 1.2 * 1e-10 * 1e-9, rel=1e-6, abs=0)
+    assert enable.capacitance == disable.capacitance == pytest.approx(7e-16 / 1.2, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("pd_end, q_end, fails", [
@@ -166,7 +166,8 @@ def disable_figures(on=50e-6, end=-1e-9, upper=1.02e-9, lower=1.05e-9):
 
 def test_a_disable_runs_from_the_input_to_a_tenth_of_the_current():
     (found,) = tristate.disables(xpt_bench(), [(arcs()[0], 0.0966)], disable_figures())
-    assert found.delay == pytest.approx(0.05e-9) and found.transition == pytest.approx(0.03e-9)
+    assert found.delay == pytest.approx(0.05e-9, rel=1e-6, abs=0)
+    assert found.transition == pytest.approx(0.03e-9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("figures, message", [
@@ -232,7 +233,7 @@ def test_a_bit_disturbed_just_past_the_limit_fails(stored_level, fails):
             tristate.charges(xpt_bench(), XPT, "PD", figures, charge_found(state))
     else:
         found = tristate.charges(xpt_bench(), XPT, "PD", figures, charge_found(state))
-        assert [charge.capacitance for charge in found] == [pytest.approx(1e-15)] * 2
+        assert [charge.capacitance for charge in found] == [pytest.approx(1e-15, rel=1e-6, abs=0)] * 2
 
 
 def test_a_charge_of_the_wrong_sign_fails():
