@@ -330,7 +330,8 @@ they concern is built yet, so each row names the step that will cover it.
        it in evaluate, and fe_pterm drives F to 0 in precharge. No net a cell reads is z.
      - make sim on the clean copy and the fault pla_output_flip (step 9), with the models
        of fe_pterm (step 5) and fe_oterm (step 6). Not built yet. make sim and the fault
-       stand in signoff/pending.
+       stand in signoff/pending. fe_xpt's model (step 4) drives PD with strong0 and floats it
+       otherwise, the crosspoints' half of the fix, and signoff's logic check passes it.
    * - C4
      - high
      - demo_vectors at five corners simulates about 1,400 transistors through fifteen
