@@ -324,18 +324,22 @@ def output_pin(job, output, max_capacitance, grids):
                                   for (_, slew, load), pair in zip(points, found)
                                   for e in pair if e.output_edge == edge})
             kinds[name] = tables.slowest(per_state)
-        timing_tables = [{point: value * 1e9 for point, value in kinds[name].items()}
-                         for name in ("cell_rise", "cell_fall", "rise_transition",
-                                      "fall_transition")]
-        slews, loads = tables.refine(fine, timing_tables)
-        made = {}
-        for name in kinds:
-            scale = 1e12 if name.endswith("power") else 1e9
-            made[name] = liberty.Table.from_points(name, slews, loads, kinds[name], scale)
+        made = refined_tables(fine, kinds, ("cell_rise", "cell_fall", "rise_transition",
+                                            "fall_transition"))
         senses = [arc.sense for arc in job.arcs[output] if arc.pin == related]
         pin.timings.append(liberty.Timing(related, logic.timing_sense(senses), **made,
                                           timing_type=types.pop()))
     return pin
+
+
+def refined_tables(fine, kinds, timing_names):
+    """Liberty tables of every kind, on the grid refined where the named timing tables bend."""
+    timing_tables = [{point: value * 1e9 for point, value in kinds[name].items()}
+                     for name in timing_names]
+    slews, loads = tables.refine(fine, timing_tables)
+    return {name: liberty.Table.from_points(name, slews, loads, kinds[name],
+                                            1e12 if name.endswith("power") else 1e9)
+            for name in kinds}
 
 
 def three_state_pin(job, output, max_capacitance, grids, disables, charges):
@@ -365,14 +369,8 @@ def three_state_pin(job, output, max_capacitance, grids, disables, charges):
             kinds[name] = tables.slowest(
                 {(slew, load): getattr(disables[arc][slew], attribute)
                  for slew in fine[0] for load in fine[1]} for arc in arcs)
-        timing_tables = [{point: value * 1e9 for point, value in kinds[name].items()}
-                         for name in ("cell_fall", "fall_transition", "cell_rise",
-                                      "rise_transition")]
-        slews, loads = tables.refine(fine, timing_tables)
-        made = {}
-        for name in kinds:
-            scale = 1e12 if name.endswith("power") else 1e9
-            made[name] = liberty.Table.from_points(name, slews, loads, kinds[name], scale)
+        made = refined_tables(fine, kinds, ("cell_fall", "fall_transition", "cell_rise",
+                                            "rise_transition"))
         enable_senses = {arc.sense for arc in arcs}
         disable_senses = {arc.disable_sense for arc in arcs}
         pin.timings.append(liberty.Timing(
