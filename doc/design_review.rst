@@ -409,3 +409,14 @@ characterisation is most of the growth: make chars took 12.7 core-minutes in a c
 commit 197a7e3 (doc/characterisation.md), of make char's 35. In signoff's run the spec rows took
 94 s, most of it the 30 samples of cfgbit_write_mismatch at fs, and the arcs check 57 s. make
 block alone, run again on two other CPUs, took 53 s, 1.8 core-minutes of its 10.
+
+For fe_xpt (step 4) we ran ``.ci/run`` on a clean clone of commit 1613694 with an empty HOME,
+under ``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOFF OPEN) after 32 min 30 s of wall
+time, which is 65.0 core-minutes of the 100 allowed, with 56 min 57 s of user and system time.
+make chars took 21 min 58 s of it, 43.9 core-minutes against make char's 35, so make char is over
+its share, and brief:budget:make_char stands in signoff/pending with that figure. For the first
+four minutes of it another make char ran on four other CPUs of the machine. fe_xpt's
+characterisation is most of the growth, 7.1 core-minutes at typ in this run, and fe_cfgbit's took
+6.5 there. make block took 2 min 8 s, 4.3 core-minutes of
+its 10, pytest's 484 tests 239 s, and in signoff's run the spec rows 204 s, the arcs check 133 s
+and the logic check 117 s.

@@ -43,8 +43,8 @@ template.tcl, so no number of the template is written twice.
 
 feral/block.py writes the netlist, build/block/feral_test_block.v. It has 16 inputs a and 20
 stages of 16 cells. The logic cells drawn so far take the places of each stage in turn, so today
-fe_inv_1 and fe_cfgbit alternate, 160 of each. Every input pin of a stage reads an output of the stage before, each
-output at least once and the rest drawn with seed 1, so that nets cross the block. The outputs that
+fe_inv_1, fe_cfgbit and fe_xpt take turns, 107, 107 and 106 of them. Every input pin of a stage
+reads an output of the stage before, each output at least once and the rest drawn with seed 1, so that nets cross the block. The outputs that
 nothing reads become the block's outputs y. ORFS reads the netlist through SYNTH_NETLIST_FILES, so
 nothing is synthesised. block/config.mk sets the rest.
 
@@ -102,16 +102,25 @@ Metal1 enclosure inside the pin and its Metal2 landing at Mn.b from every other 
 
 | cell | pin | access points | at (x, y), um | instances without access in OpenROAD's run |
 |---|---|---|---|---|
-| fe_inv_1 | A | 2 | (0.24, 1.26), (0.72, 1.26) | 0 of 160 |
-| fe_inv_1 | Y | 4 | (1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10) | 0 of 160 |
-| fe_cfgbit | D | 2 | (0.24, 2.10), (0.72, 2.52) | 0 of 160 |
-| fe_cfgbit | WN | 2 | (0.24, 0.84), (0.24, 1.26) | 0 of 160 |
-| fe_cfgbit | Q | 2 | (1.20, 1.26), (1.68, 1.26) | 0 of 160 |
-| fe_cfgbit | QN | 4 | (2.64, 0.84), (2.64, 1.26), (2.64, 1.68), (2.64, 2.10) | 0 of 160 |
+| fe_inv_1 | A | 2 | (0.24, 1.26), (0.72, 1.26) | 0 of 107 |
+| fe_inv_1 | Y | 4 | (1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10) | 0 of 107 |
+| fe_cfgbit | D | 2 | (0.24, 2.10), (0.72, 2.52) | 0 of 107 |
+| fe_cfgbit | WN | 2 | (0.24, 0.84), (0.24, 1.26) | 0 of 107 |
+| fe_cfgbit | Q | 2 | (1.20, 1.26), (1.68, 1.26) | 0 of 107 |
+| fe_cfgbit | QN | 4 | (2.64, 0.84), (2.64, 1.26), (2.64, 1.68), (2.64, 2.10) | 0 of 107 |
+| fe_xpt | A | 3 | (0.24, 1.26), (0.24, 1.68), (0.24, 2.10) | 0 of 106 |
+| fe_xpt | D | 2 | (1.20, 2.10), (1.68, 2.52) | 0 of 106 |
+| fe_xpt | WN | 2 | (0.72, 1.68), (1.20, 1.26) | 0 of 106 |
+| fe_xpt | PD | 3 | (0.72, 0.42), (0.72, 0.84), (1.20, 0.42) | 0 of 106 |
 
 The points agree with those worked out from the shapes in doc/template.md and doc/cells.md. OpenROAD also uses
 (1.20, 0.42) and (1.20, 2.52) on Y, because it lets a via's own Metal1 reach past the end of the
 pin (by 0.005 um at the bottom and 0.04 um at the top), which our count does not.
+
+Our count takes a point on the Metal1 tracks next to the rails, at y = 0.42 and 2.52, as any
+other. Under a TopMetal1 strap the power grid's stacked vias leave no room for such a point's
+Metal2 landing, so there a pin keeps only its other points. fe_cfgbit's D and fe_xpt's D keep one,
+and fe_xpt's PD one (doc/cells.md, fe_xpt).
 
 ## Antennas
 
@@ -120,7 +129,7 @@ can break the gate oxide. The kit therefore limits the ratio of the metal on a n
 it reaches. We check the routed block twice. OpenROAD's checker takes its limits from the kit's
 technology LEF and its gate and diffusion areas from FERAL's LEF, where fe_inv_1's A has a gate
 area of 0.2275 um^2 (0.13 um x (0.70 + 1.05) um) and its Y a diffusion area of 0.595 um^2
-(doc/cells.md gives fe_cfgbit's). The checker weighs the gates behind input pins only, since an
+(doc/cells.md gives fe_cfgbit's and fe_xpt's). The checker weighs the gates behind input pins only, since an
 output's own drain protects the gates behind it, and block/antenna.py sums a net's gate area the
 same way. The kit's
 KLayout deck measures the drawn shapes of the GDS instead, so a wrong area in our LEF cannot hide a
@@ -150,7 +159,8 @@ calculation gives.
 The DEF wire reaches half its width past each end, hence 600.2 um. With the Metal1 of the pin,
 the deck's cumulative ratio is 528.38. A second test compares the gate area of every net of the
 routed block with the inputs on that net in the netlist, each times its gate area by hand: 0.2275
-um^2 for fe_inv_1's A, 0.1365 um^2 for fe_cfgbit's WN and none for its D.
+um^2 for fe_inv_1's A, 0.1365 um^2 for the WN of fe_cfgbit and fe_xpt, 0.065 um^2 for fe_xpt's A
+and none for D.
 
 ORFS would repair antennas after global route and after detailed route by placing diodes, but
 FERAL has no diode cell yet. repair_antennas then only warns (GRT-0246, no diode with LEF class
@@ -163,23 +173,22 @@ When a diode cell exists, the repair can return.
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 1cadd30 with an empty HOME, under
+These figures come from `.ci/run` on a clean clone of commit 1613694 with an empty HOME, under
 `taskset -c 0,1` with JOBS=2, from its logs in build/block/orfs and from the signoff run it ended
-with. make block alone took 53 s of wall time with JOBS=2 on two other CPUs of the machine
-(`taskset -c 2,3`, after make chars in /work/main at the same commit), 1.8 core-minutes of its 10,
-with 57 s of user and system time.
+with. make block took 2 min 8 s of that run's wall time, from the netlist to the pin access list,
+4.3 core-minutes of its 10.
 
 | figure | value |
 |---|---|
-| instances | 160 fe_inv_1, 160 fe_cfgbit, 21 fe_tap, 133 fe_fill_4, 88 fe_fill_2, 90 fe_fill_1 |
-| die | 66.195 x 66.195 um |
-| core | 19 rows of 120 sites, 57.60 x 55.86 um |
-| utilisation | 63% of the core in fe_inv_1 and fe_cfgbit, 65% with the taps |
-| detailed route | 0 violations (40 after the first iteration), 2660 um of wire on Metal2 to Metal4, 1337 vias |
-| signoff routed | PASS, 8 of 8 items: every cell as drawn, DRC without violation, LVS with 1120 devices matched |
+| instances | 107 fe_inv_1, 107 fe_cfgbit, 106 fe_xpt, 34 fe_tap, 165 fe_fill_4, 98 fe_fill_2, 100 fe_fill_1 |
+| die | 73.265 x 73.265 um |
+| core | 21 rows of 135 sites, 64.80 x 61.74 um |
+| utilisation | 64% of the core in fe_inv_1, fe_cfgbit and fe_xpt, 66% with the taps |
+| detailed route | 0 violations (114 after the first iteration), 4626 um of wire on Metal2 to Metal4, 1849 vias |
+| signoff routed | PASS, 9 of 9 items: every cell as drawn, DRC without violation, LVS with 1491 devices matched |
 
-The taps stand in a checkerboard. Each inner row holds one fe_tap, 19.68 um or 39.36 um from the
-row's start in turn, and the bottom and top rows hold two each. A row whose tap is far from one end
+The taps stand in a checkerboard. The inner rows hold one fe_tap 39.36 um from the row's start
+and two at 19.68 um and 59.04 um in turn, and the bottom and top rows hold three each. A row whose tap is far from one end
 relies on the tap of the row that shares its well, and the kit's latch-up rule LU.a passes in
 signoff's run of the maximal deck. The deck has no check of LU.b, the substrate ties, which stand
 at the same places.
@@ -188,6 +197,6 @@ The antenna figures come from build/block/antenna.rpt and build/block/antenna/ o
 
 | figure | value |
 |---|---|
-| nets in OpenROAD's antenna check | 496 signal nets, 316 of them reaching a gate, 320 gates in all (each fe_inv_1's A and each fe_cfgbit's WN) |
+| nets in OpenROAD's antenna check | 443 signal nets, 324 of them reaching a gate, 426 gates in all (each fe_inv_1's A, each WN, and each fe_xpt's A) |
 | antenna violations | 0 in OpenROAD's check, 0 items of the kit's deck, whose 31 rules all ran |
-| ratio nearest its limit | 45.00 of 200, cumulative area on Metal2 of net s3_c11_q at the WN of u_s4_c11 |
+| ratio nearest its limit | 24.92 of 200, cumulative area on Metal3 of net s0_c9_y at the A of u_s1_c4 |
