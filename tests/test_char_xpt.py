@@ -1,11 +1,4 @@
-"""fe_xpt's figures at typ that signoff does not simulate again, or not in this way, each held
-against a second deck: PD's capacitance with the pull-down off, and A's enable (delay, slew and
-energy) and disable of PD at the Verilog entry, against tests/cases/xpt_second.sp; the setup and
-hold of a falling D, against an even sweep in tests/cases/xpt_constraint_sweep.sp.
-
-The Liberty file read is the committed one in lib/, and the deck reads build/extracted (make
-extract).
-"""
+"""fe_xpt's figures that signoff does not simulate again, against second decks at typ."""
 
 import re
 from pathlib import Path
@@ -19,6 +12,7 @@ from feral.char.ngspice import run
 from feral.char.run import PULL_DOWN_SLEWS, grid_timing
 
 ROOT = Path(__file__).resolve().parents[1]
+# Read the committed Liberty in lib/, and run the decks on make extract's netlist
 EXTRACTED = ROOT / "build" / "extracted" / "fe_xpt.spice"
 ENTRY_SLEW = tables.SLEWS[verilog.ENTRY[0]]
 # Room for two decks that treat the stack's inner node S in other ways. The characteriser holds

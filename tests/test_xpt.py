@@ -1,4 +1,4 @@
-"""benches/xpt.sp on fe_xpt's schematic and on broken crosspoints, and its fall against a hand calculation."""
+"""benches/xpt.sp on good and broken crosspoints, and its fall against a hand calculation."""
 
 import re
 from pathlib import Path
