@@ -216,21 +216,21 @@ case gives its lowest line over 21 ns, which ends more than 20 ns after A's edge
 VDD.
 
 The figures below come from `signoff sim signoff/feral.toml xpt --corner C` on the layout of
-commit 15dc674, one run at each corner C.
+commit f69cd52, which later commits leave as it is, one run at each corner C.
 
 | corner | failed cases | fall, bit 1 and A 1 (ns) | lowest line, bit 1 and A 0 | bit 0 and A 1 | bit 0 and A 0 |
 |---|---|---|---|---|---|
-| typ | 0 of 4 | 0.513 | 0.99998 | 0.99999 | 0.99999 |
-| slow | 0 of 4 | 0.853 | 0.99986 | 0.99989 | 0.99989 |
-| fast | 0 of 4 | 0.356 | 0.99999 | 1.00000 | 0.99999 |
-| fs | 0 of 4 | 0.380 | 1.00000 | 0.99999 | 1.00000 |
-| sf | 0 of 4 | 0.768 | 0.99957 | 0.99959 | 0.99965 |
+| typ | 0 of 4 | 0.519 | 0.99998 | 0.99999 | 0.99999 |
+| slow | 0 of 4 | 0.863 | 0.99986 | 0.99998 | 0.99989 |
+| fast | 0 of 4 | 0.360 | 0.99999 | 0.99999 | 0.99999 |
+| fs | 0 of 4 | 0.384 | 1.00000 | 0.99999 | 1.00000 |
+| sf | 0 of 4 | 0.778 | 0.99957 | 0.99969 | 0.99965 |
 
 The row xpt_function allows no failed case, a fall within 1 ns and a held line above 0.9 of VDD.
 The slow corner binds the fall. tests/test_xpt.py runs the bench on the schematic at typ and on
 broken crosspoints, and holds the extracted fall at typ within 10% of a hand calculation: the
-line's 37.9 fF discharged by the stack's current from one DC sweep of PD gives 0.499 ns, against
-the bench's 0.513 ns.
+line's 38.2 fF discharged by the stack's current from one DC sweep of PD gives 0.503 ns, against
+the bench's 0.519 ns.
 
 ## Pin access
 
@@ -401,7 +401,7 @@ five corners on the slices.
 
 | figure | used by | value |
 |---|---|---|
-| largest F load of fe_pterm (crosspoints per term and wire capacitance) | charge sharing, term_share_margin, term_d1_margin, xpt_function, the routed F nets | 17.9 fF: six fe_xpt with their literals low, three with the bit set (1.89 fF each) and three clear (0.73 fF each) as tests/test_xpt.py reads them from the extracted cell, and 10 fF of routed wire. The wire is the plan's estimate, which fe_pterm's sizing replaces with a figure from the routed block (step 5). |
+| largest F load of fe_pterm (crosspoints per term and wire capacitance) | charge sharing, term_share_margin, term_d1_margin, xpt_function, the routed F nets | 18.2 fF: six fe_xpt with their literals low, three with the bit set (1.94 fF each) and three clear (0.79 fF each) as tests/test_xpt.py reads them from the extracted cell, and 10 fF of routed wire. The wire is the plan's estimate, which fe_pterm's sizing replaces with a figure from the routed block (step 5). |
 | largest L load of fe_oterm (ten OR crosspoints and wire capacitance) | term_or_margin, the routed L nets | to be stated (step 6) |
 | latest literal rise after REQ and literal fall time, fe_rtzlat with ten crosspoints and the routed wire, at each corner | term_d1_margin's bench, lit_clear_margin, the routed block | to be measured (step 8) |
 

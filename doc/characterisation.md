@@ -364,8 +364,8 @@ at 0 it shows 0.75 fF, the least of its range. A's disable takes a few picosecon
 since the current falls with A itself, and at the slowest slew it is -56 ps at typ. D's and
 WN's disables wait for the write of 0, the slow one of the bit, which also sets the setup of a
 falling D. The setups are 5% to 13% shorter than fe_cfgbit's, and the hold of a falling D is
-again nearly its setup negated. max_capacitance is 4.6 to 11 times the 37.9 fF line of benches/xpt.sp, the largest F load of a
-term that doc/cells.md counts and X1 of fe_pterm.
+again nearly its setup negated. max_capacitance is 4.6 to 11 times the 38.2 fF line of
+benches/xpt.sp, the largest F load of a term that doc/cells.md counts and X1 of fe_pterm.
 
 In the signoff run of that commit's tree (signoff 1.6c, `signoff run signoff/feral.toml --only
 logic,liberty,arcs -j 3`), fe_xpt passed all its 82 items. The logic check stepped PD through 52
