@@ -253,14 +253,9 @@ def _cell_lines(cell):
         if pin.clock:
             lines.append("      clock : true;")
         lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  f"      max_transition : {number(SLEWS[-1])};",
-                  f"      capacitance : {number(pin.capacitance)};",
-                  f"      rise_capacitance : {number(pin.rise_capacitance)};",
-                  f"      rise_capacitance_range ({number(pin.rise_range[0])}, "
-                  f"{number(pin.rise_range[1])});",
-                  f"      fall_capacitance : {number(pin.fall_capacitance)};",
-                  f"      fall_capacitance_range ({number(pin.fall_range[0])}, "
-                  f"{number(pin.fall_range[1])});"]
+                  f"      max_transition : {number(SLEWS[-1])};"]
+        lines += Capacitance(pin.rise_capacitance, pin.fall_capacitance, pin.rise_range,
+                             pin.fall_range).lines(" " * 6)
         for name in ("min_pulse_width_low", "min_pulse_width_high"):
             if getattr(pin, name) is not None:
                 lines.append(f"      {name} : {number(getattr(pin, name))};")
