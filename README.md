@@ -55,6 +55,7 @@ state of this library until the plan is built.
 | `make char CORNER=typ` | the Liberty of one corner (typ, slow or fast) in build/lib, and at typ the Verilog with delays in build/verilog |
 | `make chars` | make char at the three corners |
 | `make block` | the ORFS platform in build/platform/feral, then the routed test block in build/block (6_final.odb, 6_final.gds); fails on any detailed-route violation and on any antenna violation that OpenROAD's check_antennas or the kit's antenna deck finds |
+| `python -m feral.char.compare OLD.lib NEW.lib [--cell NAME ...]` | each cell's worst move of each kind of table and figure between two Liberty files of make char; exits 1 when a delay or slew moves past 1% and 0.5 ps or an energy past 2% and 0.02 fJ, and 2 when a file cannot be read or the two differ in cells, pins, timings or settings |
 | `make views` | copies build/lef, build/lib and build/verilog into the committed lef/, lib/ and verilog/ (CI never runs it) |
 | `make drc` | the kit's run_drc.py --no_density on each cell's row, in build/drc |
 | `make lvs` | the kit's run_lvs.py on each cell's row, in build/lvs |
