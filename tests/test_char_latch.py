@@ -262,7 +262,7 @@ def test_data_capacitance_is_taken_at_the_least_load():
     # The charge grows with the load on Q, which D charges through the write device
     found = [edges(2e-15), edges(5e-15), edges(9e-15)]
     job = SimpleNamespace(name="fe_cfgbit", bench=SimpleNamespace(inputs=["D"], passed=("Q",)))
-    (data,) = input_pins(job, {arc: (fine, points, found)})
+    (data,) = input_pins(job, {arc: (fine, points, found)}, {})
     assert (data.rise_capacitance, data.fall_capacitance) == (pytest.approx(0.002),
                                                               pytest.approx(0.001))
     assert data.rise_range == (pytest.approx(0.002), pytest.approx(0.002))

@@ -266,12 +266,13 @@ def test_output_capacitance_without_the_entry_slew_fails():
 
 # Worst side state of the tables
 def grid(arc, delay, disable_delay):
-    fine = ((0.0186, 0.0576, 0.0966), (0.001, 0.0015, 0.002))
-    points = [(arc, slew, load) for slew in fine[0] for load in fine[1]]
+    index = ((0.0186, 0.0966), (0.001, 0.002))
+    points = [(arc, slew, load) for slew in index[0] for load in index[1]]
     found = [[SimpleNamespace(delay=delay * 1e-9, slew=0.1e-9, energy=1e-15),
               SimpleNamespace(energy=2e-16)] for _ in points]
-    disables = {slew: tristate.Disable(disable_delay * 1e-9, 0.05e-9) for slew in fine[0]}
-    return (fine, points, found), disables
+    disables = {slew: tristate.Disable(disable_delay * 1e-9, 0.05e-9)
+                for slew in (0.0186, 0.0576, 0.0966)}
+    return (index, points, found), disables
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

@@ -1,10 +1,4 @@
-"""ngspice decks of the characteriser, one per run, each sweeping its points in a .control block.
-
-Nets of the test bench carry the cell's port names in lower case. Inputs are driven by PWL
-sources named vin_PIN, outputs loaded by capacitors named cload_PIN, and the supplies are vvdd
-and vvss. Every input edge is a straight ramp whose 20% to 80% part takes the table's slew, as
-signoff's own re-simulation drives it.
-"""
+"""ngspice decks of the characteriser, one per run, each sweeping its points in a .control block."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,8 +8,15 @@ LOW, HIGH = 0.2, 0.8  # slew thresholds (share of the swing)
 MIDDLE = 0.5  # delay thresholds
 START_NS = 0.1
 SETTLE_SHARE = 0.02  # an output ends a window this close to its rail
-TAIL_NS = 0.001  # leakage is read just before a window ends
+# Leakage is the mean supply current over a window's last TAIL_NS. A single sample there picked
+# up the trapezoidal rule's ringing on heavy loads, up to 150 nA at typ.
+TAIL_NS = 0.2
 OVERRUN_NS = 0.05  # the tran runs past the last window, so that its end is inside
+# A table point's time step resolves its output's edge in EDGE_STEPS steps, and its input's ramp
+# in RAMP_SEGMENTS straight pieces, each a breakpoint that ngspice lands on.
+EDGE_STEPS = 25
+RAMP_SEGMENTS = 10
+LONGEST_STEP_NS = 0.02
 
 
 @dataclass
@@ -78,6 +79,68 @@ def ramp_ns(slew_ns):
     return slew_ns / (HIGH - LOW)
 
 
+def ramp_points(start_ns, ramp, low, high, segments=1):
+    """(ns, V) of a straight ramp from low to high, cut into segments equal pieces."""
+    return [(start_ns + ramp * piece / segments, low + (high - low) * piece / segments)
+            for piece in range(segments + 1)]
+
+
+def pwl(points):
+    """A PWL source's value list; the times must increase as printed."""
+    texts = [("0" if time == 0 else f"{time:.6g}n", f"{value:.6g}") for time, value in points]
+    times = [float(text.rstrip("n")) for text, _ in texts]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"PWL times {times} do not increase")
+    return "[ " + " ".join(f"{time} {value}" for time, value in texts) + " ]"
+
+
+@dataclass(frozen=True)
+class Step:
+    """The largest time step of a point's tran (ns).
+
+    The step is base, or an EDGE_STEPS-th of a lower bound of the output's edge (edge_lines),
+    up to LONGEST_STEP_NS, where that is longer. The bound is known (ns) before the run, or the
+    edge measured at earlier points of the same run (after, by number), whichever is greater.
+    base is the step that resolves the input's ramp and the output's expected edge.
+    """
+    base: float
+    known: float = 0.0
+    after: tuple = ()
+
+
+def step_lines(number, step):
+    """Control lines that set the vector step (s) of point number and print it as step_K."""
+    base = step.base * 1e-9
+    longest = LONGEST_STEP_NS * 1e-9
+    lines = [f"let bound = {step.known * 1e-9:.6g}"]
+    for earlier in step.after:
+        lines += [f"if least_{earlier} gt bound", f"  let bound = least_{earlier}", "end"]
+    lines += [f"let step = bound / {EDGE_STEPS}",
+              f"if step gt {longest:.6g}", f"  let step = {longest:.6g}", "end",
+              f"if step lt {base:.6g}", f"  let step = {base:.6g}", "end",
+              f'echo "feral step_{number} = $&step"']
+    return lines
+
+
+def edge_lines(number, output, vdd, windows):
+    """Control lines that print as edge_K the slew (s) of a straight edge as steep as the
+    output's steepest moment in point number's windows [(start ns, stop ns)], and keep it as
+    least_K for later points.
+
+    A latch's output can follow a slow input and then snap as its feedback takes over, so the
+    measured 20% to 80% slew says less of the edge's fastest part than its steepest slope.
+    """
+    lines = [f"let slope = abs(deriv(v({output.lower()})))", "let steepest = 0"]
+    for part, (start, stop) in enumerate(windows):
+        name = f"steepest_{number}_{part}"
+        lines += [f"meas tran {name} max slope from={start:.6g}n to={stop:.6g}n",
+                  f"if {name} gt steepest", f"  let steepest = {name}", "end"]
+    return lines + [f"let edge = {(HIGH - LOW) * vdd:.6g} / steepest",
+                    f'echo "feral edge_{number} = $&edge"',
+                    "set run = $curplot", "setplot const", f"let least_{number} = {{$run}}.edge",
+                    "setplot $run"]
+
+
 def level(values, pin, vdd):
     return vdd if values[pin] else 0.0
 
@@ -124,16 +187,16 @@ def leakage_deck(bench, states, held=None):
     return "\n".join(lines) + "\n", names
 
 
-def _edge_pair(bench, arc, slew_ns, load_pf, hold_ns):
+def _edge_pair(bench, arc, slew_ns, load_pf, hold_ns, segments=1):
     """Times and sources for one rise and one fall of the arc's input, other inputs held."""
     vdd = bench.vdd
     ramp = ramp_ns(slew_ns)
     first = START_NS
     second = first + ramp + hold_ns
     end = second + ramp + hold_ns
-    pwl = (f"[ 0 0 {first:.6g}n 0 {first + ramp:.6g}n {vdd} {second:.6g}n {vdd} "
-           f"{second + ramp:.6g}n 0 ]")
-    lines = [f"alter @vin_{arc.pin.lower()}[pwl] = {pwl}"]
+    points = ([(0, 0.0)] + ramp_points(first, ramp, 0.0, vdd, segments)
+              + ramp_points(second, ramp, vdd, 0.0, segments))
+    lines = [f"alter @vin_{arc.pin.lower()}[pwl] = {pwl(points)}"]
     lines += [constant(pin, vdd if value else 0.0) for pin, value in arc.side]
     # The other outputs carry the same load, as signoff's re-simulation loads them
     lines += [f"alter cload_{pin.lower()} = {load_pf:.6g}p" for pin in bench.outputs]
@@ -148,22 +211,24 @@ def output_edges(sense):
 FIGURES = ("delay", "slew", "charge", "leak", "input", "final")
 
 
-def transition_deck(bench, points, hold_ns, step_ns, title):
+def transition_deck(bench, points, hold_ns, steps, title, segments=1):
     """One tran per point (arc, slew ns, load pF): the arc's input rises, then falls.
 
     Prints per point and edge the delay and slew (s), the charge from VDD and the input's
-    charge (C), the leakage current at the end of the window (A) and the output's final
-    voltage. hold_ns(slew, load) and step_ns(slew, load) give each window's length after the
-    ramp and the largest time step.
+    charge (C), the mean supply current over the window's tail (A) and the output's final
+    voltage, and per point its time step and the slew of its output's steepest moment (s). hold_ns(slew, load) gives each window's length after the ramp,
+    steps the Step of each point, and segments the pieces of each input ramp.
     """
     vdd = bench.vdd
     lines = bench.header(f"{bench.cell}: {title} at {bench.corner.name}") + [".control"]
     names = []
-    for number, (arc, slew, load) in enumerate(points):
+    for number, ((arc, slew, load), step) in enumerate(zip(points, steps)):
         pin, out = arc.pin.lower(), arc.output.lower()
-        edges_, first, second, end = _edge_pair(bench, arc, slew, load, hold_ns(slew, load))
-        step = step_ns(slew, load)
-        lines += edges_ + [f"tran {step:.6g}n {end + OVERRUN_NS:.6g}n 0 {step:.6g}n"]
+        edges_, first, second, end = _edge_pair(bench, arc, slew, load, hold_ns(slew, load),
+                                                segments)
+        lines += edges_ + step_lines(number, step)
+        lines.append(f"tran $&step {end + OVERRUN_NS:.6g}n 0 $&step")
+        names.append(f"step_{number}")
         windows = [(first, second, "rise", output_edges(arc.sense)[0]),
                    (second, end, "fall", output_edges(arc.sense)[1])]
         for edge, (start, stop, into, out_edge) in enumerate(windows):
@@ -175,7 +240,7 @@ def transition_deck(bench, points, hold_ns, step_ns, title):
                 f"meas tran slew_{tag} trig v({out}) val={low * vdd:.6g} {out_edge}=1 "
                 f"targ v({out}) val={high * vdd:.6g} {out_edge}=1",
                 f"meas tran charge_{tag} integ i(vvdd) from={start:.6g}n to={stop:.6g}n",
-                f"meas tran leak_{tag} find i(vvdd) at={stop - TAIL_NS:.6g}n",
+                tail_measure(tag, stop, tail_ns(step)),
                 f"meas tran input_{tag} integ i(vin_{pin}) from={start:.6g}n to={stop:.6g}n",
                 f"meas tran final_{tag} find v({out}) at={stop:.6g}n",
             ]
@@ -185,9 +250,21 @@ def transition_deck(bench, points, hold_ns, step_ns, title):
             others, more = other_ends(bench, arc.output, tag, stop)
             lines += others
             names += more
-        lines.append("destroy all")
+        lines += edge_lines(number, arc.output, vdd, [(first, end)]) + ["destroy all"]
+        names.append(f"edge_{number}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
+
+
+def tail_ns(step):
+    """The tail of a window that leakage is averaged over: TAIL_NS, or three base steps of a
+    coarse run, so that it holds time points."""
+    return max(TAIL_NS, 3 * step.base)
+
+
+def tail_measure(tag, stop_ns, tail=TAIL_NS):
+    """The mean supply current over a window's last tail (ns), as leak_TAG."""
+    return f"meas tran leak_{tag} avg i(vvdd) from={stop_ns - tail:.6g}n to={stop_ns:.6g}n"
 
 
 def other_ends(bench, output, tag, stop_ns):
@@ -273,3 +350,36 @@ def edges(bench, points, figures, hold_ns, settled=True):
                              supplied - leakage - stored[tag], capacitance))
         result.append(pair)
     return result
+
+
+def swept_until(deck, groups, limit):
+    """The deck with its points run group by group, until a group in which every point's
+    greatest slew reaches limit (s); the later groups are left out.
+
+    groups lists each group's points, in the deck's order, as lists of their slew figures. The
+    deck's .control block holds the points one after another, each ending with 'destroy all'.
+    """
+    head, control = deck.split(".control\n", 1)
+    body, tail = control.split(".endc\n", 1)
+    blocks = body.split("destroy all\n")
+    points = [point for group in groups for point in group]
+    if blocks[-1].strip() or len(blocks) - 1 != len(points):
+        raise ValueError(f"the deck holds {len(blocks) - 1} points, the sweep {len(points)}")
+    lines = ["let swept = 0"]
+    number = 0
+    for group in groups:
+        lines.append("if swept eq 0")
+        for slews in group:
+            if not slews:
+                raise ValueError(f"point {number} of the sweep measures no slew")
+            lines += [blocks[number].rstrip("\n"), f"let most = {slews[0]}"]
+            for slew in slews[1:]:
+                lines += [f"if {slew} gt most", f"  let most = {slew}", "end"]
+            lines += ["set run = $curplot", "setplot const", f"let most_{number} = {{$run}}.most",
+                      "destroy all"]
+            number += 1
+        lines.append("let swept = 1")
+        for point in range(number - len(group), number):
+            lines += [f"if most_{point} lt {limit:.6g}", "  let swept = 0", "end"]
+        lines.append("end")
+    return head + ".control\n" + "\n".join(lines) + "\n.endc\n" + tail

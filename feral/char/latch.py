@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 from feral.char import tables
 from feral.char.bench import (FIGURES, HIGH, LOW, MIDDLE, OVERRUN_NS, SETTLE_SHARE, START_NS,
-                              TAIL_NS, Edge, charged_loads, constant, other_ends, ramp_ns)
+                              TAIL_NS, Edge, charged_loads, constant, edge_lines, other_ends,
+                              pwl, ramp_ns, ramp_points, step_lines, tail_measure, tail_ns)
 
 # The set-up edges around a measured one: the fastest slew, then this long to settle.
 GAP_NS = 0.2
@@ -33,8 +34,9 @@ def volts(level, vdd):
 class Timeline:
     """Straight-ramp drives of the inputs, built edge by edge from a starting state."""
 
-    def __init__(self, bench, levels):
+    def __init__(self, bench, levels, segments=1):
         self.vdd = bench.vdd
+        self.segments = segments
         self.levels = dict(levels)
         self.points = {pin: [(0.0, volts(level, self.vdd))] for pin, level in levels.items()}
         self.time = START_NS
@@ -44,8 +46,8 @@ class Timeline:
         if self.levels[pin] == level:
             raise LatchError(f"{pin} is already {int(level)}")
         start = self.time
-        self.points[pin] += [(start, volts(self.levels[pin], self.vdd)),
-                             (start + ramp, volts(level, self.vdd))]
+        self.points[pin] += ramp_points(start, ramp, volts(self.levels[pin], self.vdd),
+                                        volts(level, self.vdd), self.segments)
         self.levels[pin] = level
         self.time = start + ramp + after
         return start, self.time
@@ -53,9 +55,7 @@ class Timeline:
     def alters(self):
         lines = []
         for pin, points in self.points.items():
-            pairs = " ".join(f"{time:.6g}n {value:.6g}" if time else f"0 {value:.6g}"
-                             for time, value in points)
-            lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {pairs} ]")
+            lines.append(f"alter @vin_{pin.lower()}[pwl] = {pwl(points)}")
         return lines
 
 
@@ -64,7 +64,7 @@ def loads(bench, load):
     return [f"alter cload_{pin.lower()} = {load:.6g}p" for pin in bench.outputs]
 
 
-def window_measures(tag, pin, into, output, out_edge, window, vdd):
+def window_measures(tag, pin, into, output, out_edge, window, vdd, tail=TAIL_NS):
     """The figures of one window: delay and slew when an output switches, energy and charges."""
     start, stop = window
     lines = []
@@ -79,7 +79,7 @@ def window_measures(tag, pin, into, output, out_edge, window, vdd):
             f"{out_edge}=1"]
     lines += [
         f"meas tran charge_{tag} integ i(vvdd) from={start:.6g}n to={stop:.6g}n",
-        f"meas tran leak_{tag} find i(vvdd) at={stop - TAIL_NS:.6g}n",
+        tail_measure(tag, stop, tail),
         f"meas tran input_{tag} integ i(vin_{pin.lower()}) from={start:.6g}n to={stop:.6g}n",
         f"meas tran final_{tag} find v({output.lower()}) at={stop:.6g}n"]
     figures = FIGURES if out_edge else ("charge", "leak", "input", "final")
@@ -106,37 +106,40 @@ def window_edge(bench, figures, tag, into, output, out_edge, final_level, window
                 supplied - leakage - stored, capacitance)
 
 
-def enable_deck(bench, latch, points, hold_ns, step_ns, title):
+def enable_deck(bench, latch, points, hold_ns, steps, title, segments=1):
     """One tran per point (enable arc, slew ns, load pF): the output rises, then falls, each as
     the latch opens with the data at the other rail.
 
     The latch first closes, then the data changes, both on the fastest ramp; the enable then
-    opens on the point's ramp. The windows are those of the two opening edges.
+    opens on the point's ramp. The windows are those of the two opening edges. steps gives each
+    point's Step, and segments the pieces of every ramp.
     """
     vdd = bench.vdd
     lines = bench.header(f"{bench.cell}: {title} at {bench.corner.name}") + [".control"]
     names, layout = [], []
     fast = ramp_ns(tables.SLEWS[0])
     open_, closed = latch.enable_level, not latch.enable_level
-    for number, (arc, slew, load) in enumerate(points):
+    for number, ((arc, slew, load), step) in enumerate(zip(points, steps)):
         rising = not arc.inverted  # the data level that makes the output rise
-        timeline = Timeline(bench, {arc.pin: open_, arc.data_in: not rising})
+        timeline = Timeline(bench, {arc.pin: open_, arc.data_in: not rising}, segments)
         windows = []
         for data, out_edge in ((rising, "rise"), (not rising, "fall")):
             timeline.edge(arc.pin, closed, fast, GAP_NS)
             timeline.edge(arc.data_in, data, fast, GAP_NS)
             window = timeline.edge(arc.pin, open_, ramp_ns(slew), hold_ns(slew, load))
             windows.append((window, out_edge))
-        step = step_ns(slew, load)
-        lines += timeline.alters() + loads(bench, load)
-        lines.append(f"tran {step:.6g}n {timeline.time + OVERRUN_NS:.6g}n 0 {step:.6g}n")
+        lines += timeline.alters() + loads(bench, load) + step_lines(number, step)
+        lines.append(f"tran $&step {timeline.time + OVERRUN_NS:.6g}n 0 $&step")
+        names.append(f"step_{number}")
         for edge, (window, out_edge) in enumerate(windows):
             measures, found = window_measures(f"{number}_{edge}", arc.pin, arc.edge, arc.output,
-                                              out_edge, window, vdd)
+                                              out_edge, window, vdd, tail_ns(step))
             others, more = other_ends(bench, arc.output, f"{number}_{edge}", window[1])
             lines += measures + others
             names += found + more
+        lines += edge_lines(number, arc.output, vdd, [window for window, _ in windows])
         lines.append("destroy all")
+        names.append(f"edge_{number}")
         layout.append(windows)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names, layout

@@ -1,9 +1,4 @@
-"""Run one ngspice deck in its own folder, on one thread, and read what it printed.
-
-A deck prints each figure as a line 'feral NAME = VALUE'. A run fails when ngspice exits
-non-zero, prints an error, aborts or stops on a too small timestep, or when an expected figure
-is missing or is not a number.
-"""
+"""One ngspice deck in its own folder, on one thread, and the figures it printed."""
 
 import math
 import os
@@ -56,19 +51,30 @@ def parse(log, expected=(), source="ngspice"):
     return figures
 
 
-def run(deck, folder, kit, expected=()):
-    """Write deck into folder, run ngspice there, and return the figures it printed."""
+def run(deck, folder, kit, expected=(), usage=None):
+    """Write deck into folder, run ngspice there, and return the figures it printed.
+
+    A deck prints each figure as a line 'feral NAME = VALUE'. The run fails when ngspice exits
+    non-zero, prints an error, stops on a too small timestep, or leaves out an expected figure.
+    The core-seconds of the run (user plus system) are appended to usage, a list, when given.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(kit))
     (folder / "deck.sp").write_text(deck)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   env=environment)
+        # Reap the child here, so that its own resource usage is read
+        _, status, resources = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage.append(resources.ru_utime + resources.ru_stime)
     text = (folder / "ngspice.log").read_text(errors="replace")
     source = str(folder / "ngspice.log")
-    if result.returncode != 0:
+    if process.returncode != 0:
         tail = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
-        raise SimulationError(f"{source}: ngspice exited with {result.returncode}: {tail[0]}")
+        raise SimulationError(f"{source}: ngspice exited with {process.returncode}: {tail[0]}")
     return parse(text, expected, source)

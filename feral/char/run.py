@@ -1,17 +1,10 @@
-"""make char: characterise every cell's extracted netlist at one corner and write its Liberty.
-
-    python -m feral.char --corner typ|slow|fast [--build build] [--jobs N]
-
-Reads build/extracted/CELL.spice (written by signoff extract), build/lef/CELL.lef and
-cells/CELL.spice. Runs ngspice in build/char/CORNER/CELL/RUN, a pool of JOBS workers, and
-writes build/lib/feral_CORNER.lib; at typ also build/verilog/CELL.v and build/verilog/feral.v.
-A failed run writes no Liberty file and removes the one an earlier run left.
-"""
+"""make char: Liberty of every cell at one corner from its extracted netlist."""
 
 import argparse
 import itertools
 import os
 import re
+import resource
 import shutil
 import sys
 import tempfile
@@ -22,8 +15,9 @@ from feral import schematic
 from feral.cells import CELLS
 from feral.char import bench as benches
 from feral.char import latch as latches
-from feral.char import liberty, logic, tables, verilog
+from feral.char import grid, liberty, logic, tables, verilog
 from feral.char import tristate
+from feral.char.bench import Step
 from feral.char.cells import FUNCTIONS, LATCHES, PHYSICAL
 from feral.char.corners import CORNERS
 from feral.char.ngspice import SimulationError, run
@@ -42,8 +36,25 @@ PULL_DOWN_SLEWS = 3
 CAPACITANCE_ENTRY = verilog.ENTRY
 
 
+# A point's step may exceed what its measured slew allows by this share before it is run again.
+STEP_SLACK = 0.05
+# The kinds of run in make char's profile, by the start of their folders' names.
+KINDS = (("arc_", "arc grids"), ("setup_", "constraint searches"),
+         ("hold_", "constraint searches"), ("pulse", "pulse width"),
+         ("max_capacitance", "max_capacitance"), ("leakage", "leakage"),
+         ("capacitance_", "three-state capacitance"), ("disable_", "three-state disables"),
+         ("passive", "edges that change no output"))
+
+
 class CharError(RuntimeError):
     pass
+
+
+def run_kind(folder):
+    for start, kind in KINDS:
+        if folder.startswith(start):
+            return kind
+    raise CharError(f"run folder {folder}: no kind of run starts so")
 
 
 def clamp(value, low, high):
@@ -81,6 +92,22 @@ def grid_timing(max_capacitance, ramps_after=2, slews_after=8):
     return hold, step
 
 
+def names_by_point(names):
+    """{point number: its figures' names}, from names ending in _K or _K_EDGE."""
+    found = {}
+    for name in names:
+        match = re.search(r"_(\d+)(?:_\d+)?$", name)
+        if not match:
+            raise CharError(f"figure {name} names no point")
+        found.setdefault(int(match.group(1)), []).append(name)
+    return found
+
+
+def allowed_step(base, edge_ns):
+    """The longest step (ns) that resolves an output edge of slew edge_ns as finely as base."""
+    return max(base, min(edge_ns / benches.EDGE_STEPS, benches.LONGEST_STEP_NS))
+
+
 def lef_area(path):
     if not path.is_file():
         raise CharError(f"{path}: no LEF; run make cells first")
@@ -108,6 +135,7 @@ class CellJob:
         self.name = name
         self.corner = corner
         self.folder = build / "char" / corner.name / name
+        self.usage = []  # (kind of run, core-seconds)
         sch = schematic.read(ROOT / "cells" / f"{name}.spice", name)
         netlist = build / "extracted" / f"{name}.spice"
         ports = netlist_ports(netlist, name)
@@ -144,7 +172,12 @@ class CellJob:
                 raise CharError(f"{name}: input {pin} reaches no output; no arc to characterise")
 
     def run(self, deck, folder, names):
-        return run(deck, self.folder / folder, self.bench.kit, names)
+        usage = []
+        try:
+            return run(deck, self.folder / folder, self.bench.kit, names, usage)
+        finally:
+            for seconds in usage:
+                self.usage.append((run_kind(folder), seconds))
 
     def leakage(self):
         vdd = self.bench.vdd
@@ -174,29 +207,32 @@ class CellJob:
         """The bench's name of an output, or of a net inside the cell."""
         return f"xdut.{net}" if net in self.latch.nodes else net
 
-    def transitions(self, points, hold, step, folder, title, settled=True):
-        """The Edges of points of one kind of arc, from that kind's deck."""
+    def deck(self, points, hold, steps, title, segments=1):
+        """The deck of points of one kind of arc, its figures' names, and the function that
+        turns its figures into Edges."""
         kinds = {type(arc) for arc, _, _ in points}
         if kinds == {logic.Arc}:
-            deck, names = benches.transition_deck(self.bench, points, hold, step, title)
-            return benches.edges(self.bench, points, self.run(deck, folder, names), hold, settled)
+            text, names = benches.transition_deck(self.bench, points, hold, steps, title, segments)
+            return text, names, lambda done, figures, settled: benches.edges(
+                self.bench, done, figures, hold, settled)
         if kinds == {logic.EnableArc}:
-            deck, names, layout = latches.enable_deck(self.bench, self.latch, points, hold, step,
-                                                      title)
-            return latches.enable_edges(self.bench, points, self.run(deck, folder, names), layout,
-                                        settled)
+            text, names, layout = latches.enable_deck(self.bench, self.latch, points, hold, steps,
+                                                      title, segments)
+            return text, names, lambda done, figures, settled: latches.enable_edges(
+                self.bench, done, figures, layout, settled)
         if kinds == {logic.ThreeStateArc}:
-            deck, names, layout = tristate.arc_deck(self.bench, self.latch, points, hold, step,
-                                                    title)
-            return tristate.arc_edges(self.bench, self.latch, points,
-                                      self.run(deck, folder, names), layout, settled)
+            text, names, layout = tristate.arc_deck(self.bench, self.latch, points, hold, steps,
+                                                    title, segments)
+            return text, names, lambda done, figures, settled: tristate.arc_edges(
+                self.bench, self.latch, done, figures, layout, settled)
         raise CharError(f"{self.name} {title}: points of {len(kinds)} kinds of arc in one run")
 
     def max_capacitance(self, output):
         """The least load (pF) at which an arc's slower output slew reaches the last slew index.
 
-        Each load is a run of its own, and the sweep stops at the first load past the limit: a
-        weak output would not finish its edge within the window of the largest loads.
+        One run for each kind of arc sweeps the loads, and stops after the first load at which
+        every arc has passed the limit: a weak output would not finish its edge within the window
+        of the largest loads.
         """
         limits = []
         for kind in (logic.Arc, logic.EnableArc, logic.ThreeStateArc):
@@ -209,24 +245,42 @@ class CellJob:
             passed = output in self.bench.passed
             slew = PASSED_SEARCH_SLEW if passed else SEARCH_SLEW
             hold = passed_search_hold if passed else search_hold
+            points = [(arc, slew, load) for load in SEARCH_LOADS for arc in arcs]
+            steps = [Step(search_step(slew, load)) for _, slew, load in points]
+            text, names, edges = self.deck(points, hold, steps, f"max_capacitance of {output}")
+            numbered = names_by_point(names)
+            groups = [[[name for name in numbered[number] if name.startswith("slew_")]
+                       for number in range(first, first + len(arcs))]
+                      for first in range(0, len(points), len(arcs))]
+            text = benches.swept_until(text, groups, tables.SLEWS[-1] * 1e-9)
+            figures = self.run(text, folder, [name for number in range(len(arcs))
+                                              for name in numbered[number]])
+            done = 0
+            while done < len(points) and all(name in figures for number in
+                                             range(done, done + len(arcs))
+                                             for name in numbered[number]):
+                done += len(arcs)
+            # Only slews are read here, so an output need not settle in the window
+            found = edges(points[:done], figures, False)
             sweeps = {arc: [] for arc in arcs}
-            for number, load in enumerate(SEARCH_LOADS):
-                points = [(arc, slew, load) for arc in arcs]
-                # Only slews are read here, so an output need not settle in the window
-                found = self.transitions(points, hold, search_step, f"{folder}_{number}",
-                                         f"max_capacitance of {output}", settled=False)
-                for (arc, _, _), pair in zip(points, found):
-                    slews = [edge.slew for edge in pair if edge.slew is not None]
-                    sweeps[arc].append((load, max(slews) * 1e9))
-                if all(sweep[-1][1] >= tables.SLEWS[-1] for sweep in sweeps.values()):
-                    break
+            for (arc, _, load), pair in zip(points[:done], found):
+                slews = [edge.slew for edge in pair if edge.slew is not None]
+                sweeps[arc].append((load, max(slews) * 1e9))
+            reached = all(sweep[-1][1] >= tables.SLEWS[-1] for sweep in sweeps.values())
+            if done < len(points) and not reached:
+                raise CharError(f"{self.name} max_capacitance of {output}: the sweep stopped at "
+                                f"{points[done - 1][2]} pF before every arc reached the limit")
             limits += [tables.crossing(sweeps[arc], tables.SLEWS[-1]) for arc in arcs]
         return round(tables.least(limits), 4)
 
-    def grid(self, arc, max_capacitance):
-        fine = (tables.with_midpoints(tables.SLEWS),
-                tables.with_midpoints(tables.loads(max_capacitance)))
-        points = [(arc, slew, load) for slew in fine[0] for load in fine[1]]
+    def table_points(self, arc, points, max_capacitance, label, measured):
+        """{(slew, load): (Edges, edge ns)} of the points of one arc, each stepped as its Step
+        bounds it, with the slew of its output's steepest moment.
+
+        measured maps the points simulated before to that slew, which bounds the steps from
+        below. A point whose step turns out longer than its own edge allows is run again at its
+        base step.
+        """
         # A latch's output has finished within a ramp of the input's: one ramp after will do.
         slews_after = PULL_DOWN_SLEWS if isinstance(arc, logic.ThreeStateArc) else 8
         hold, step = grid_timing(max_capacitance, 1 if self.latch else 2, slews_after)
@@ -241,7 +295,29 @@ class CellJob:
             side = "".join(f"_{pin}{int(value)}" for pin, value in arc.side)
             name = f"{arc.pin} to {arc.output}{side}"
             folder = f"arc_{arc.pin}_{arc.output}{side}"
-        return fine, points, self.transitions(points, hold, step, folder, name)
+        ordered = sorted(points)
+        steps = []
+        for number, (slew, load) in enumerate(ordered):
+            nearest = grid.nearest_before((slew, load), ordered[:number])
+            steps.append(Step(step(slew, load), grid.slew_bound((slew, load), measured),
+                              tuple(ordered.index(point) for point in nearest)))
+        found = self.stepped(arc, ordered, steps, hold, f"{folder}_{label}", f"{name}, {label}")
+        again = [point for point, (_, used, edge) in found.items()
+                 if used > (1 + STEP_SLACK) * allowed_step(step(*point), edge)]
+        if again:
+            redone = self.stepped(arc, again, [Step(step(*point)) for point in again], hold,
+                                  f"{folder}_{label}_again", f"{name}, {label} again")
+            found.update(redone)
+        return {point: (pair, edge) for point, (pair, _, edge) in found.items()}
+
+    def stepped(self, arc, points, steps, hold, folder, title):
+        """{(slew, load): (Edges, step used ns, edge ns)} of one run."""
+        text, names, edges = self.deck([(arc, slew, load) for slew, load in points], hold, steps,
+                                       title, benches.RAMP_SEGMENTS)
+        figures = self.run(text, folder, names)
+        found = edges([(arc, slew, load) for slew, load in points], figures, True)
+        return {point: (pair, figures[f"step_{number}"] * 1e9, figures[f"edge_{number}"] * 1e9)
+                for number, (point, pair) in enumerate(zip(points, found))}
 
     def passive(self):
         """Edges of the inputs that change no output, at every slew."""
@@ -311,7 +387,7 @@ def output_pin(job, output, max_capacitance, grids):
         if len(types) != 1:
             raise CharError(f"{job.name}: {related} to {output} has timings of types "
                             f"{', '.join(sorted(types))}")
-        fine = runs[0][0]
+        index = runs[0][0]
         kinds = {}
         for name, attribute, edge in (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
                                       ("rise_transition", "slew", "rise"),
@@ -324,19 +400,16 @@ def output_pin(job, output, max_capacitance, grids):
                                   for (_, slew, load), pair in zip(points, found)
                                   for e in pair if e.output_edge == edge})
             kinds[name] = tables.slowest(per_state)
-        made = refined_tables(fine, kinds, ("cell_rise", "cell_fall", "rise_transition",
-                                            "fall_transition"))
+        made = indexed_tables(index, kinds)
         senses = [arc.sense for arc in job.arcs[output] if arc.pin == related]
         pin.timings.append(liberty.Timing(related, logic.timing_sense(senses), **made,
                                           timing_type=types.pop()))
     return pin
 
 
-def refined_tables(fine, kinds, timing_names):
-    """Liberty tables of every kind, on the grid refined where the named timing tables bend."""
-    timing_tables = [{point: value * 1e9 for point, value in kinds[name].items()}
-                     for name in timing_names]
-    slews, loads = tables.refine(fine, timing_tables)
+def indexed_tables(index, kinds):
+    """Liberty tables of every kind on the index (slews, loads) from their values at its points."""
+    slews, loads = index
     return {name: liberty.Table.from_points(name, slews, loads, kinds[name],
                                             1e12 if name.endswith("power") else 1e9)
             for name in kinds}
@@ -354,7 +427,7 @@ def three_state_pin(job, output, max_capacitance, grids, disables, charges):
         arcs = [arc for arc in job.arcs[output] if arc.pin == related]
         if not arcs:
             continue
-        fine = grids[arcs[0]][0]
+        index = grids[arcs[0]][0]
         kinds = {}
         for name, attribute, window in (("cell_fall", "delay", 0), ("fall_transition", "slew", 0),
                                         ("fall_power", "energy", 0), ("rise_power", "energy", 1)):
@@ -368,9 +441,8 @@ def three_state_pin(job, output, max_capacitance, grids, disables, charges):
         for name, attribute in (("cell_rise", "delay"), ("rise_transition", "transition")):
             kinds[name] = tables.slowest(
                 {(slew, load): getattr(disables[arc][slew], attribute)
-                 for slew in fine[0] for load in fine[1]} for arc in arcs)
-        made = refined_tables(fine, kinds, ("cell_fall", "fall_transition", "cell_rise",
-                                            "rise_transition"))
+                 for slew in index[0] for load in index[1]} for arc in arcs)
+        made = indexed_tables(index, kinds)
         enable_senses = {arc.sense for arc in arcs}
         disable_senses = {arc.disable_sense for arc in arcs}
         pin.timings.append(liberty.Timing(
@@ -399,7 +471,7 @@ def output_capacitance(charges):
                                found["fall"][1])
 
 
-def input_pins(job, grids, passive=()):
+def input_pins(job, grids, limits, passive=()):
     """Each input's capacitance at the entry slew, and its range over every point.
 
     An arc's entry is at the second load. An input that charges an output's load through a
@@ -419,10 +491,11 @@ def input_pins(job, grids, passive=()):
 
         # An input that charges an output through a write device is judged at the least load
         passed = any(arc.pin == related and arc.output in job.bench.passed for arc in grids)
-        for arc, (fine, points, found) in grids.items():
+        for arc, (index, points, found) in grids.items():
             if arc.pin != related:
                 continue
-            entry_load = fine[1][0] if passed else fine[1][2 * CAPACITANCE_ENTRY[1]]
+            entry_load = (index[1][0] if passed else
+                          tables.loads(limits[(job.name, arc.output)])[CAPACITANCE_ENTRY[1]])
             for (_, slew, load), pair in zip(points, found):
                 if passed and load != entry_load:
                     continue
@@ -472,6 +545,93 @@ def latch_extras(job, pins, passive, constraints, pulse):
         pin.passive.append(liberty.Passive(when, *rows))
 
 
+def timing_values(job, output, arcs, results):
+    """The delay and slew tables (ns) of one input's arcs to output, the slowest side state at
+    each point simulated."""
+    found = []
+    if output in job.three_state:
+        for attribute in ("delay", "slew"):
+            found.append(tables.slowest({point: getattr(pair[0], attribute) * 1e9
+                                         for point, pair in results[arc].items()} for arc in arcs))
+        return found
+    for attribute in ("delay", "slew"):
+        for edge in ("rise", "fall"):
+            found.append(tables.slowest({point: getattr(each, attribute) * 1e9
+                                         for point, pair in results[arc].items()
+                                         for each in pair if each.output_edge == edge}
+                                        for arc in arcs))
+    return found
+
+
+def disable_bends(arcs, disables):
+    """Slew midpoints where a disable's delay or transition bends, the slowest side state."""
+    slews = tables.with_midpoints(tables.SLEWS)
+    kept = set()
+    for attribute in ("delay", "transition"):
+        values = tables.slowest({slew: getattr(disables[arc][slew], attribute) * 1e9
+                                 for slew in slews} for arc in arcs)
+        for low, middle, high in zip(slews[::2], slews[1::2], slews[2::2]):
+            line = values[low] + (values[high] - values[low]) * (middle - low) / (high - low)
+            if abs(line - values[middle]) > grid.tolerance(values[middle]):
+                kept.add(middle)
+    return kept
+
+
+def refined_grids(pool, jobs, limits, disables):
+    """{(cell, arc): (index, points, Edges)} of every arc, on the kit's grid with the midpoints
+    where a timing table bends.
+
+    Three passes: the kit grid; the midpoints where a cubic through the kit points says a table
+    may bend (grid.probes); then every point of the final index not simulated yet.
+    """
+    groups = []
+    for name, job in jobs.items():
+        for output, arcs in job.arcs.items():
+            coarse = (tables.SLEWS, tables.loads(limits[(name, output)]))
+            for related in job.bench.inputs:
+                mine = [arc for arc in arcs if arc.pin == related]
+                if mine:
+                    groups.append((job, output, mine, coarse))
+    results = {(job.name, arc): {} for job, _, arcs, _ in groups for arc in arcs}
+    measured = {key: {} for key in results}
+
+    def simulate(label, wanted):
+        futures = {key: pool.submit(jobs[key[0]].table_points, key[1], points,
+                                    limits[(key[0], key[1].output)], label, dict(measured[key]))
+                   for key, points in wanted.items() if points}
+        for key, future in futures.items():
+            found = future.result()
+            results[key].update({point: pair for point, (pair, _) in found.items()})
+            measured[key].update({point: edge for point, (_, edge) in found.items()})
+
+    simulate("coarse", {(job.name, arc): [(slew, load) for slew in coarse[0] for load in coarse[1]]
+                        for job, _, arcs, coarse in groups for arc in arcs})
+    probed = []
+    for job, output, arcs, coarse in groups:
+        values = timing_values(job, output, arcs, {arc: results[(job.name, arc)] for arc in arcs})
+        probed.append(grid.probes(coarse, values))
+    simulate("probe", {(job.name, arc): sorted(points)
+                       for (job, _, arcs, _), points in zip(groups, probed) for arc in arcs})
+    indexes = []
+    for (job, output, arcs, coarse), points in zip(groups, probed):
+        values = timing_values(job, output, arcs, {arc: results[(job.name, arc)] for arc in arcs})
+        slews, loads = grid.bending(coarse, values, points)
+        if output in job.three_state:
+            slews = sorted(set(slews) | disable_bends(arcs, disables[(job.name, output)]))
+        indexes.append((tuple(sorted(set(coarse[0]) | set(slews))),
+                        tuple(sorted(set(coarse[1]) | set(loads)))))
+    simulate("fill", {(job.name, arc): [(slew, load) for slew in index[0] for load in index[1]
+                                        if (slew, load) not in results[(job.name, arc)]]
+                      for (job, _, arcs, _), index in zip(groups, indexes) for arc in arcs})
+    grids = {}
+    for (job, _, arcs, _), index in zip(groups, indexes):
+        for arc in arcs:
+            points = [(arc, slew, load) for slew in index[0] for load in index[1]]
+            grids[(job.name, arc)] = (index, points, [results[(job.name, arc)][(slew, load)]
+                                                      for _, slew, load in points])
+    return grids
+
+
 def characterise(corner_name, build, jobs, kit, names=tuple(CELLS)):
     corner = CORNERS.get(corner_name)
     if corner is None:
@@ -508,17 +668,18 @@ def characterise(corner_name, build, jobs, kit, names=tuple(CELLS)):
                    for name, job in logic_jobs.items() for output in job.three_state}
         passive = {name: pool.submit(job.passive) for name, job in latch_jobs.items()}
         limits = {key: future.result() for key, future in limits.items()}
-        grids = {(name, arc): pool.submit(job.grid, arc, limits[(name, output)])
-                 for name, job in logic_jobs.items()
-                 for output, arcs in job.arcs.items() for arc in arcs}
-        grids = {key: future.result() for key, future in grids.items()}
+        disables = {key: future.result() for key, future in disables.items()}
+        grids = refined_grids(pool, logic_jobs, limits, disables)
         leakage = {name: future.result() for name, future in leakage.items()}
         searches = {key: future.result() for key, future in searches.items()}
         pulses = {name: future.result() for name, future in pulses.items()}
         passive = {name: future.result() for name, future in passive.items()}
-        disables = {key: future.result() for key, future in disables.items()}
         charges = {key: future.result() for key, future in charges.items()}
 
+    profile = profile_text(corner.name, logic_jobs.values())
+    (build / "char" / corner.name).mkdir(parents=True, exist_ok=True)
+    (build / "char" / corner.name / "profile.txt").write_text(profile)
+    print(profile, end="")
     cells = []
     for name in names:
         if name in PHYSICAL:
@@ -533,7 +694,7 @@ def characterise(corner_name, build, jobs, kit, names=tuple(CELLS)):
                    output_pin(job, output, limits[(name, output)],
                               {arc: own[arc] for arc in job.arcs[output]})
                    for output in job.bench.outputs]
-        inputs = input_pins(job, own, passive.get(name, ()))
+        inputs = input_pins(job, own, limits, passive.get(name, ()))
         latch = None
         if job.latch:
             constraints = {(kind, edge): value for (cell, kind, edge), value in searches.items()
@@ -552,6 +713,28 @@ def characterise(corner_name, build, jobs, kit, names=tuple(CELLS)):
     if corner.name == "typ":
         write_verilog(cells, build, f"lib/{corner.library}.lib")
     return target
+
+
+def profile_text(corner_name, jobs):
+    """The core-seconds of each cell's ngspice runs by kind, and of this process itself."""
+    jobs = list(jobs)
+    kinds = list(dict.fromkeys(kind for _, kind in KINDS))
+    totals = {(job.name, kind): 0.0 for job in jobs for kind in kinds}
+    for job in jobs:
+        for kind, seconds in job.usage:
+            totals[(job.name, kind)] += seconds
+    width = max(len(kind) for kind in kinds)
+    names = [job.name for job in jobs]
+    columns = "".join(f"{name:>11}" for name in names + ["all"])
+    lines = [f"make char: core-seconds of the ngspice runs at {corner_name} (user plus system)",
+             f"{'kind of run':<{width}}{columns}"]
+    for kind in kinds + ["all"]:
+        row = [sum(totals[(name, each)] for each in (kinds if kind == "all" else [kind]))
+               for name in names]
+        lines.append(f"{kind:<{width}}" + "".join(f"{value:>11.1f}" for value in row + [sum(row)]))
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    lines.append(f"make char's own process: {own.ru_utime + own.ru_stime:.1f} core-seconds")
+    return "\n".join(lines) + "\n"
 
 
 def write_verilog(cells, build, liberty_name):
@@ -573,10 +756,17 @@ def write_verilog(cells, build, liberty_name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="feral.char", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        prog="feral.char", description=__doc__.splitlines()[0],
+        epilog="Reads BUILD/extracted/CELL.spice (from signoff extract), BUILD/lef/CELL.lef and "
+               "cells/CELL.spice, runs ngspice in BUILD/char/CORNER/CELL/RUN, and writes "
+               "BUILD/lib/LIBRARY.lib, with the Verilog models in BUILD/verilog at typ, and the "
+               "profile of its runs in BUILD/char/CORNER/profile.txt. A failed run writes no "
+               "Liberty file and removes the one an earlier run left.")
     parser.add_argument("--corner", required=True, help=", ".join(CORNERS))
-    parser.add_argument("--build", type=Path, default=Path("build"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--build", type=Path, default=Path("build"), help="the build folder")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(),
+                        help="ngspice runs at a time, each on one thread")
     args = parser.parse_args(argv)
     kit_root = os.environ.get("PDK_ROOT")
     try:

@@ -3,7 +3,8 @@
 from dataclasses import dataclass
 
 from feral.char import tables
-from feral.char.bench import MIDDLE, OVERRUN_NS, SETTLE_SHARE, ramp_ns
+from feral.char.bench import (MIDDLE, OVERRUN_NS, SETTLE_SHARE, edge_lines, ramp_ns, step_lines,
+                              tail_ns)
 from feral.char.latch import (GAP_NS, PASSIVE_NS, WRITE_NS, LatchError, Timeline, loads, volts,
                               window_edge, window_measures)
 
@@ -28,13 +29,13 @@ class ThreeStateError(LatchError):
 class Sequence:
     """A Timeline that also tracks the latch's stored value and the pulls of the outputs."""
 
-    def __init__(self, bench, latch, event):
+    def __init__(self, bench, latch, event, segments=1):
         # The latch starts open with its data at the event's stored value, which the operating
         # point then holds.
         levels = {**event.before, latch.enable_pin: latch.enable_level,
                   latch.data_in: event.stored}
         self.bench, self.latch = bench, latch
-        self.timeline = Timeline(bench, levels)
+        self.timeline = Timeline(bench, levels, segments)
         self.stored = event.stored
         self.pulls = []
 
@@ -101,20 +102,21 @@ class Sequence:
         return lines
 
 
-def arc_deck(bench, latch, points, hold_ns, step_ns, title):
+def arc_deck(bench, latch, points, hold_ns, steps, title, segments=1):
     """One tran per point (three-state arc, slew ns, load pF): the output, pulled to VDD and let
     go, falls as the enabling edge turns it on; the disabling edge then turns it off again.
 
     The enable window gives the delay, slew, energy and input charge; the disable window gives
     the energy and input charge. hold_ns(slew, load) is the enable window's length past its ramp.
     The output does not move in a disable window, which lasts WRITE_NS past its ramp where the
-    edge writes the bit, and PASSIVE_NS otherwise.
+    edge writes the bit, and PASSIVE_NS otherwise. steps gives each point's Step, and segments
+    the pieces of every ramp.
     """
     vdd = bench.vdd
     lines = bench.header(f"{bench.cell}: {title} at {bench.corner.name}") + [".control"]
     names, layout = [], []
-    for number, (arc, slew, load) in enumerate(points):
-        sequence = Sequence(bench, latch, arc.enable)
+    for number, ((arc, slew, load), step) in enumerate(zip(points, steps)):
+        sequence = Sequence(bench, latch, arc.enable, segments)
         sequence.reach(arc.enable)
         sequence.pull()
         on, off = arc.enable, arc.disable
@@ -123,17 +125,18 @@ def arc_deck(bench, latch, points, hold_ns, step_ns, title):
         level = off.edge == "rise"
         after = WRITE_NS if sequence.writes(off.pin, level) else PASSIVE_NS
         disabled = sequence.edge(off.pin, level, ramp_ns(slew), after)
-        step = step_ns(slew, load)
-        lines += sequence.alters() + loads(bench, load)
-        lines.append(f"tran {step:.6g}n {sequence.timeline.time + OVERRUN_NS:.6g}n 0 {step:.6g}n")
+        lines += sequence.alters() + loads(bench, load) + step_lines(number, step)
+        lines.append(f"tran $&step {sequence.timeline.time + OVERRUN_NS:.6g}n 0 $&step")
+        names.append(f"step_{number}")
         for tag, event, output, out_edge, window in (
                 (f"{number}_0", on, arc.output, "fall", enabled),
                 (f"{number}_1", off, latch.probe(latch.stored), None, disabled)):
             measures, found = window_measures(tag, event.pin, event.edge, output, out_edge, window,
-                                              vdd)
+                                              vdd, tail_ns(step))
             lines += measures
             names += found
-        lines.append("destroy all")
+        lines += edge_lines(number, arc.output, vdd, [enabled]) + ["destroy all"]
+        names.append(f"edge_{number}")
         layout.append((enabled, disabled, sequence.stored))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names, layout
