@@ -145,7 +145,7 @@ def test_edge_lines_take_the_steepest_moment_in_the_windows(tmp_path, kit):
     # of 10 ps after the window is left out
     deck = "\n".join([
         "* edge", "v1 a 0 pwl(0 0 1n 0 1.1n 1 3n 1 3.01n 0)", "r1 a out 1k", "c1 out 0 10f",
-        ".control", "tran 1p 4n", *bench.edge_lines(0, "OUT", 1.0, [(0.5, 1.5), (2.0, 2.9)]),
+        ".control", "tran 1p 4n", *bench.edge_lines(0, ["OUT", "a"], 1.0, [(0.5, 1.5), (2.0, 2.9)]),
         ".endc", ".end"]) + "\n"
     figures = run(deck, tmp_path, kit, ["edge_0"])
     assert figures["edge_0"] == pytest.approx(60e-12, rel=0.01)

@@ -122,19 +122,20 @@ def step_lines(number, step):
     return lines
 
 
-def edge_lines(number, output, vdd, windows):
+def edge_lines(number, nodes, vdd, windows):
     """Control lines that print as edge_K the slew (s) of a straight edge as steep as the
-    output's steepest moment in point number's windows [(start ns, stop ns)], and keep it as
-    least_K for later points.
+    steepest moment of any of the nodes in point number's windows [(start ns, stop ns)], and
+    keep it as least_K for later points.
 
     A latch's output can follow a slow input and then snap as its feedback takes over, so the
     measured 20% to 80% slew says less of the edge's fastest part than its steepest slope.
     """
-    lines = [f"let slope = abs(deriv(v({output.lower()})))", "let steepest = 0"]
-    for part, (start, stop) in enumerate(windows):
-        name = f"steepest_{number}_{part}"
-        lines += [f"meas tran {name} max slope from={start:.6g}n to={stop:.6g}n",
-                  f"if {name} gt steepest", f"  let steepest = {name}", "end"]
+    lines = ["let steepest = 0"]
+    for node in nodes:
+        lines.append(f"let slope = abs(deriv(v({node.lower()})))")
+        for start, stop in windows:
+            lines += [f"meas tran slope_at max slope from={start:.6g}n to={stop:.6g}n",
+                      "if slope_at gt steepest", "  let steepest = slope_at", "end"]
     return lines + [f"let edge = {(HIGH - LOW) * vdd:.6g} / steepest",
                     f'echo "feral edge_{number} = $&edge"',
                     "set run = $curplot", "setplot const", f"let least_{number} = {{$run}}.edge",
@@ -250,7 +251,7 @@ def transition_deck(bench, points, hold_ns, steps, title, segments=1):
             others, more = other_ends(bench, arc.output, tag, stop)
             lines += others
             names += more
-        lines += edge_lines(number, arc.output, vdd, [(first, end)]) + ["destroy all"]
+        lines += edge_lines(number, bench.outputs, vdd, [(first, end)]) + ["destroy all"]
         names.append(f"edge_{number}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names

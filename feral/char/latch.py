@@ -137,7 +137,7 @@ def enable_deck(bench, latch, points, hold_ns, steps, title, segments=1):
             others, more = other_ends(bench, arc.output, f"{number}_{edge}", window[1])
             lines += measures + others
             names += found + more
-        lines += edge_lines(number, arc.output, vdd, [window for window, _ in windows])
+        lines += edge_lines(number, bench.outputs, vdd, [window for window, _ in windows])
         lines.append("destroy all")
         names.append(f"edge_{number}")
         layout.append(windows)

@@ -135,7 +135,9 @@ def arc_deck(bench, latch, points, hold_ns, steps, title, segments=1):
                                               vdd, tail_ns(step))
             lines += measures
             names += found
-        lines += edge_lines(number, arc.output, vdd, [enabled]) + ["destroy all"]
+        # The bit that a write changes moves in either window, the output in the first only
+        nodes = [*bench.outputs, latch.probe(latch.stored)]
+        lines += edge_lines(number, nodes, vdd, [enabled, disabled]) + ["destroy all"]
         names.append(f"edge_{number}")
         layout.append((enabled, disabled, sequence.stored))
     lines += [".endc", ".end"]
