@@ -8,9 +8,10 @@ import pytest
 
 from feral.char import latch as latches
 from feral.char import liberty, logic, tables, verilog
-from feral.char.bench import Bench, charged_loads, leakage_deck
+from feral.char.bench import Bench, charged_loads, leakage_deck, ramp_ns
 from feral.char.cells import LATCHES
 from feral.char.corners import CORNERS
+from feral.char.ngspice import run
 from feral.char.run import CellJob, CharError, characterise, input_pins, latch_extras
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -69,7 +70,6 @@ def test_bracket_reaches_past_both_ramps():
     fails, passes = search.bracket
     reach = (0.0186 + 0.6408) / 0.6 / 2 + latches.REACH_NS
     assert (fails, passes) == (pytest.approx(-reach), pytest.approx(reach))
-    assert search.iterations == math.ceil(math.log2(2 * reach / latches.RESOLUTION_NS))
 
 
 def test_a_pulse_bracket_starts_short_of_any_pulse():
@@ -90,29 +90,215 @@ def searches():
             latches.Search("hold", "rise", 0.0966, 0.0186)]
 
 
+def printed(values, trials=(15, 5)):
+    """Figures of a hold run whose brackets held, one found value per search."""
+    figures = {}
+    for number, (value, count) in enumerate(zip(values, trials)):
+        figures |= {f"hold_{number}": value, f"hold_{number}_fails": 0.0,
+                    f"hold_{number}_passes": 1.0, f"hold_{number}_trials": float(count)}
+    return figures
+
+
 def test_search_results_read_the_least_passing_value():
-    figures = {"hold_0": -0.03, "hold_0_fails": 0.0, "hold_0_passes": 1.0,
-               "hold_1": -0.09, "hold_1_fails": 0.0, "hold_1_passes": 1.0}
     bench = SimpleNamespace(cell="fe_cfgbit")
-    assert latches.search_results(bench, searches(), figures, "hold") == [-0.03, -0.09]
+    found = latches.search_results(bench, searches(), printed([-0.03, -0.09]), "hold")
+    assert found == [-0.03, -0.09]
 
 
-@pytest.mark.parametrize("ends, message", [((0.0, 0.0), "fails even at"),
-                                           ((1.0, 1.0), "works even at")])
+@pytest.mark.parametrize("ends, message", [((0.0, 0.0), "fails even at 1.031 ns"),
+                                           ((1.0, 1.0), "works even at -1.031 ns")])
 def test_a_bracket_that_does_not_hold_fails(ends, message):
-    figures = {"hold_0": -0.03, "hold_0_fails": ends[0], "hold_0_passes": ends[1]}
+    figures = printed([-0.03])
+    figures["hold_0_fails"], figures["hold_0_passes"] = ends
     bench = SimpleNamespace(cell="fe_cfgbit")
     with pytest.raises(latches.LatchError, match=f"hold of rise data .* {message}"):
         latches.search_results(bench, searches()[:1], figures, "hold")
 
 
-def test_search_deck_prints_every_point_and_its_ends():
+@pytest.mark.parametrize("figure, value, message", [
+    ("hold_0_trials", None, "printed no hold_0_trials"),
+    ("hold_0", None, "printed no hold_0$"),
+    ("hold_0", math.nan, "printed nan for hold_0"),
+    ("hold_0", "-0.03", "printed '-0.03' for hold_0"),
+    ("hold_0_passes", 0.5, "hold_0_passes is 0.5, not 0 or 1"),
+    ("hold_0_fails", math.inf, "printed inf for hold_0_fails"),
+    ("hold_0_trials", 1.0, "1.0 trials, not a whole number from 2"),
+    ("hold_0_trials", 4.5, "4.5 trials"),
+    # The bracket of this search runs from -1.031 to 1.031 ns
+    ("hold_0", 1.0316, "1.0316 ns lies outside the bracket"),
+    ("hold_0", -1.0311, "-1.0311 ns lies outside the bracket"),
+])
+def test_search_results_with_a_missing_or_garbled_figure_fail(figure, value, message):
+    figures = printed([-0.03])
+    if value is None:
+        del figures[figure]
+    else:
+        figures[figure] = value
+    with pytest.raises(latches.LatchError, match=message):
+        latches.search_results(SimpleNamespace(cell="fe_cfgbit"), searches()[:1], figures,
+                               "hold")
+
+
+@pytest.mark.parametrize("figure, value", [("hold_0_trials", 2.0), ("hold_0", 1.0314),
+                                           ("hold_0", -1.0309)])
+def test_search_results_just_inside_their_limits_pass(figure, value):
+    figures = printed([-0.03]) | {figure: value}
+    found = latches.search_results(SimpleNamespace(cell="fe_cfgbit"), searches()[:1], figures,
+                                   "hold")
+    assert found == [figures["hold_0"]]
+
+
+def test_search_deck_prints_every_point_its_ends_and_trials():
     deck, names = latches.search_deck(cfgbit_bench(), CFGBIT, searches(), "hold")
-    assert names == ["hold_0", "hold_0_fails", "hold_0_passes",
-                     "hold_1", "hold_1_fails", "hold_1_passes"]
-    assert deck.count("while k lt 13") == 2
+    assert names == ["hold_0", "hold_0_fails", "hold_0_passes", "hold_0_trials",
+                     "hold_1", "hold_1_fails", "hold_1_passes", "hold_1_trials"]
+    assert 'echo "feral hold_1_trials = $&trials"' in deck
     # A hold passes only if Q never crossed VDD/2
     assert "let ok = vecmax(v(q)) lt 0.6" in deck
+
+
+# Predicted brackets
+RAMPS = [ramp_ns(slew) for slew in tables.CONSTRAINT_SLEWS]
+
+
+def table_searches(kind="setup", edge="rise", order="rows"):
+    """The 16 searches of a constraint table, by rows of the data slew as run.py lists them, or
+    by columns."""
+    slews = tables.CONSTRAINT_SLEWS
+    pairs = [(data, enable) for data in slews for enable in slews]
+    if order == "columns":
+        pairs = [(data, enable) for enable in slews for data in slews]
+    return [latches.Search(kind, edge, data, enable) for data, enable in pairs]
+
+
+def position(search):
+    return (tables.CONSTRAINT_SLEWS.index(search.data_slew),
+            tables.CONSTRAINT_SLEWS.index(search.enable_slew))
+
+
+def test_a_table_is_predicted_along_its_first_row_and_column_then_from_three_neighbours():
+    found = latches.predictions(table_searches())
+    assert found[0] is None
+    assert found[1] == latches.Prediction(((0, 1.0),), latches.EXTRAPOLATED_NS)
+    share = (RAMPS[2] - RAMPS[1]) / (RAMPS[1] - RAMPS[0])
+    assert found[2].weights == ((1, pytest.approx(1 + share)), (0, pytest.approx(-share)))
+    assert found[4] == latches.Prediction(((0, 1.0),), latches.EXTRAPOLATED_NS)
+    share = (RAMPS[3] - RAMPS[2]) / (RAMPS[2] - RAMPS[1])
+    assert found[12].weights == ((8, pytest.approx(1 + share)), (4, pytest.approx(-share)))
+    assert found[5] == latches.Prediction(((1, 1.0), (4, 1.0), (0, -1.0)), latches.SUMMED_NS)
+    assert found[15].weights == ((11, 1.0), (14, 1.0), (10, -1.0))
+
+
+@pytest.mark.parametrize("order", ["rows", "columns"])
+def test_predictions_are_exact_on_a_table_straight_in_both_ramps(order):
+    listed = table_searches(order=order)
+    values = [0.1 + 0.2 * RAMPS[row] - 0.3 * RAMPS[column]
+              for row, column in map(position, listed)]
+    predicted = latches.predictions(listed)
+    assert [number for number, guess in enumerate(predicted) if guess is None] == [0]
+    # The second point of the first row and of the first column repeat the first point
+    alone = [position(listed[number]) for number, guess in enumerate(predicted)
+             if guess and len(guess.weights) == 1]
+    assert sorted(alone) == [(0, 1), (1, 0)]
+    for number, guess in enumerate(predicted):
+        if guess and len(guess.weights) > 1:
+            assert sum(weight * values[earlier] for earlier, weight in guess.weights) == \
+                pytest.approx(values[number], abs=1e-12)
+
+
+def test_each_table_of_a_run_starts_from_its_full_bracket():
+    listed = [latches.Search("pulse", edge, tables.SLEWS[0], enable)
+              for edge in ("rise", "fall") for enable in tables.CONSTRAINT_SLEWS]
+    found = latches.predictions(listed)
+    assert [number for number, guess in enumerate(found) if guess is None] == [0, 4]
+    assert found[5].weights == ((4, 1.0),)
+
+
+def test_two_searches_of_one_point_fail():
+    with pytest.raises(latches.LatchError, match="two hold searches of fall data"):
+        latches.predictions(table_searches("hold", "fall")[:2] * 2)
+
+
+def test_only_the_first_search_of_a_table_starts_from_the_full_bracket():
+    listed = table_searches("hold", "fall")
+    deck, _ = latches.search_deck(cfgbit_bench(), CFGBIT, listed, "hold_fall")
+    blocks = deck.split("let trials = 0\n")[1:]
+    assert len(blocks) == 16
+    for number, (search, block) in enumerate(zip(listed, blocks)):
+        fails, passes = (f"{end * 1e-9:.6g}" for end in search.bracket)
+        start = block[:block.index("let x = low")]
+        full = f"let low = {fails}\nlet high = {passes}\n"
+        if number == 0:
+            assert start == full
+        else:
+            assert full not in start and start.startswith("let centre = ")
+            assert "let low = centre - " in start and "let high = centre + " in start
+
+
+def stand_in_deck(listed, thresholds):
+    """A deck that runs the searches with a trial that passes from each threshold (ns) on."""
+    lines = ["* searches with a stand-in trial", "v1 top 0 1", "r1 top 0 1k", ".control", "op"]
+    names = []
+    for number, (search, prediction) in enumerate(zip(listed, latches.predictions(listed))):
+        trial = [f"let ok = x ge {thresholds[number] * 1e-9:.10g}"]
+        more, printed_names = latches.search_lines(search, prediction, number,
+                                                   f"stand_in_{number}", trial)
+        lines += more
+        names += printed_names
+    return "\n".join(lines + [".endc", ".end"]) + "\n", names
+
+
+def corner_searches(order):
+    """A setup table of two slews, by rows or by columns: the last is predicted from three."""
+    slews = tables.CONSTRAINT_SLEWS[:2]
+    pairs = [(data, enable) for data in slews for enable in slews]
+    if order == "columns":
+        pairs = [pairs[0], pairs[2], pairs[1], pairs[3]]
+    return [latches.Search("setup", "rise", data, enable) for data, enable in pairs]
+
+
+# Setup thresholds (ns) of a table of two slews, by (data, enable) index, and the value that
+# s(0, 1) + s(1, 0) - s(0, 0) predicts for the last point.
+CORNER = {(0, 0): 0.2, (0, 1): 0.25, (1, 0): 0.3}
+PREDICTED = 0.35
+
+
+@pytest.mark.parametrize("order", ["rows", "columns"])
+@pytest.mark.parametrize("miss, trials", [
+    # Within the predicted 2 ps: the two ends, then three halvings
+    (0.0003, 5),
+    (-0.0003, 5),
+    # The end that must pass, or the one that must fail, moves twice, out to 32 ps
+    (0.010, 10),
+    (-0.010, 10),
+    # Five moves, the last stopped at the full bracket's end of 1.161 ns or -1.161 ns
+    (0.81, 17),
+    (-1.3, 18),
+])
+def test_a_predicted_search_finds_the_threshold(tmp_path, kit, order, miss, trials):
+    listed = corner_searches(order)
+    thresholds = [CORNER.get(position(search), PREDICTED + miss) for search in listed]
+    deck, names = stand_in_deck(listed, thresholds)
+    figures = run(deck, tmp_path, kit, names)
+    found = latches.search_results(SimpleNamespace(cell="stand_in"), listed, figures,
+                                   "stand_in")
+    for value, threshold in zip(found, thresholds):
+        assert threshold <= value <= threshold + latches.RESOLUTION_NS
+    # The first runs the full bracket: its ends, then 13 halvings of 2.07 ns
+    assert figures["stand_in_0_trials"] == 15
+    assert figures["stand_in_3_trials"] == trials
+
+
+@pytest.mark.parametrize("threshold, message", [(1.17, "fails even at 1.161 ns"),
+                                                (-1.17, "works even at -1.161 ns")])
+def test_a_predicted_search_whose_full_bracket_does_not_hold_fails(tmp_path, kit, threshold,
+                                                                   message):
+    listed = corner_searches("rows")
+    thresholds = [CORNER[(0, 0)], CORNER[(0, 1)], CORNER[(1, 0)], threshold]
+    deck, names = stand_in_deck(listed, thresholds)
+    figures = run(deck, tmp_path, kit, names)
+    with pytest.raises(latches.LatchError, match=message):
+        latches.search_results(SimpleNamespace(cell="stand_in"), listed, figures, "stand_in")
 
 
 def cfgbit_bench(corner="typ"):

@@ -240,6 +240,15 @@ def passive_edges(bench, latch, figures, found):
     return result
 
 
+# Half-widths (ns) of a predicted bracket. In the committed tables an extrapolation along a
+# table's first row or column missed by tens of ps at the median, a sum over three neighbours
+# by a few.
+EXTRAPOLATED_NS = 0.016
+SUMMED_NS = 0.002
+# An end of a predicted bracket that does not hold moves out this many times as far each time.
+GROWTH = 4
+
+
 @dataclass(frozen=True)
 class Search:
     """One constraint search: kind setup, hold or pulse; the data's edge; slews in ns."""
@@ -250,7 +259,8 @@ class Search:
 
     @property
     def bracket(self):
-        """(fails, passes) in ns: the ends that the search starts from."""
+        """(fails, passes) in ns: the widest bracket. The first search of a table starts from
+        it, and no end of a predicted bracket moves beyond it."""
         data, enable = ramp_ns(self.data_slew), ramp_ns(self.enable_slew)
         if self.kind == "pulse":
             # A pulse 0.9 of a ramp short of zero width keeps the enable within 5% of its rail.
@@ -258,10 +268,71 @@ class Search:
         reach = (data + enable) / 2 + REACH_NS
         return -reach, reach
 
-    @property
-    def iterations(self):
-        fails, passes = self.bracket
-        return math.ceil(math.log2((passes - fails) / RESOLUTION_NS))
+
+@dataclass(frozen=True)
+class Prediction:
+    """A search's value as a sum of earlier searches' values, ((number, weight), ...), and the
+    half-width (ns) of the bracket around it."""
+    weights: tuple
+    half_width: float
+
+
+def extrapolated(numbers, ramps, ramp):
+    """Weights of a straight line through the values at two ramps, or of one value, at ramp."""
+    if len(numbers) == 1:
+        return ((numbers[0], 1.0),)
+    (earlier, last), (earlier_ramp, last_ramp) = numbers, ramps
+    share = (ramp - last_ramp) / (last_ramp - earlier_ramp)
+    return (last, 1.0 + share), (earlier, -share)
+
+
+def predictions(searches):
+    """Per search, its Prediction from the searches before it, or None for the full bracket.
+
+    The searches of one kind and data edge make a table over the data's and the enable's ramp.
+    A point whose neighbours at the lower data ramp, the lower enable ramp and both were found
+    is predicted as s(i-1, j) + s(i, j-1) - s(i-1, j-1). Otherwise a straight line in the ramp
+    through the two points before it in its row predicts it, or else through those in its
+    column, and the one point before it where only one was found. A point with no found
+    neighbour starts from the full bracket.
+    """
+    grids = {}
+    for search in searches:
+        data, enable = grids.setdefault((search.kind, search.data_edge), (set(), set()))
+        data.add(ramp_ns(search.data_slew))
+        enable.add(ramp_ns(search.enable_slew))
+    axes = {key: (sorted(data), sorted(enable)) for key, (data, enable) in grids.items()}
+    found = {}
+    result = []
+    for number, search in enumerate(searches):
+        key = (search.kind, search.data_edge)
+        data_ramps, enable_ramps = axes[key]
+        row = data_ramps.index(ramp_ns(search.data_slew))
+        column = enable_ramps.index(ramp_ns(search.enable_slew))
+        if (key, row, column) in found:
+            raise LatchError(f"two {search.kind} searches of {search.data_edge} data at data "
+                             f"slew {search.data_slew} ns, enable slew {search.enable_slew} ns")
+        above = found.get((key, row - 1, column))
+        left = found.get((key, row, column - 1))
+        corner = found.get((key, row - 1, column - 1))
+        if None not in (above, left, corner):
+            result.append(Prediction(((above, 1.0), (left, 1.0), (corner, -1.0)), SUMMED_NS))
+        elif left is not None:
+            numbers = [earlier for earlier in (found.get((key, row, column - 2)), left)
+                       if earlier is not None]
+            ramps = enable_ramps[column - len(numbers):column]
+            result.append(Prediction(extrapolated(numbers, ramps, enable_ramps[column]),
+                                     EXTRAPOLATED_NS))
+        elif above is not None:
+            numbers = [earlier for earlier in (found.get((key, row - 2, column)), above)
+                       if earlier is not None]
+            ramps = data_ramps[row - len(numbers):row]
+            result.append(Prediction(extrapolated(numbers, ramps, data_ramps[row]),
+                                     EXTRAPOLATED_NS))
+        else:
+            result.append(None)
+        found[(key, row, column)] = number
+    return result
 
 
 def _trial(bench, latch, search, written, step):
@@ -346,49 +417,119 @@ def written(search):
     return not rising if search.kind == "hold" else rising
 
 
+def _sum(weights):
+    """An ngspice expression of the weighted sum of earlier searches' values (s)."""
+    terms = []
+    for number, weight in weights:
+        sign = "-" if weight < 0 else "+"
+        terms.append(f"{sign} {abs(weight):.10g} * found_{number}")
+    return " ".join(terms).removeprefix("+ ")
+
+
+def _run_at(end, result, trial):
+    """Lines of one trial at the vector end, its result kept as result."""
+    return [f"let x = {end}", *trial, "let trials = trials + 1", f"let {result} = ok"]
+
+
+def _indented(lines):
+    return ["  " + line for line in lines]
+
+
+def search_lines(search, prediction, number, tag, trial):
+    """Control lines of one search with the trial lines given, and the names they print.
+
+    The search starts from the full bracket, or from one about the prediction that grows until
+    it holds, then bisects. The found value (s) stays as found_NUMBER for later predictions.
+    """
+    fails, passes = (f"{end * 1e-9:.6g}" for end in search.bracket)
+    lines = ["let trials = 0"]
+    if prediction is None:
+        lines += [f"let low = {fails}", f"let high = {passes}"]
+    else:
+        half = f"{prediction.half_width * 1e-9:.6g}"
+        # Keep the predicted bracket inside the full one
+        lines += [f"let centre = {_sum(prediction.weights)}",
+                  f"if centre lt {fails} + {half}", f"  let centre = {fails} + {half}", "end",
+                  f"if centre gt {passes} - {half}", f"  let centre = {passes} - {half}", "end",
+                  f"let low = centre - {half}", f"let high = centre + {half}",
+                  f"let span = {half}"]
+    lines += [*_run_at("low", "fails", trial), *_run_at("high", "passes", trial)]
+    if prediction is not None:
+        # Move an end that does not hold outwards, the end it leaves becoming the other end
+        lines += [f"while fails and low gt {fails}",
+                  "  let high = low", "  let passes = 1", f"  let span = span * {GROWTH}",
+                  "  let low = centre - span",
+                  f"  if low lt {fails}", f"    let low = {fails}", "  end",
+                  *_indented(_run_at("low", "fails", trial)), "end",
+                  f"while passes eq 0 and high lt {passes}",
+                  "  let low = high", "  let fails = 0", f"  let span = span * {GROWTH}",
+                  "  let high = centre + span",
+                  f"  if high gt {passes}", f"    let high = {passes}", "  end",
+                  *_indented(_run_at("high", "passes", trial)), "end"]
+    # A bracket that halves to the resolution exactly stops there, whatever the rounding
+    narrow = RESOLUTION_NS * 1e-9 * (1 + 1e-9)
+    lines += [f"while high - low gt {narrow:.10g}",
+              "  let x = (low + high) / 2", *_indented(trial), "  let trials = trials + 1",
+              "  if ok", "    let high = x", "  else", "    let low = x", "  end", "end",
+              f"let found_{number} = high",
+              "let found = high * 1e9",
+              f'echo "feral {tag} = $&found"',
+              f'echo "feral {tag}_fails = $&fails"',
+              f'echo "feral {tag}_passes = $&passes"',
+              f'echo "feral {tag}_trials = $&trials"']
+    return lines, [tag, f"{tag}_fails", f"{tag}_passes", f"{tag}_trials"]
+
+
 def search_deck(bench, latch, searches, name):
-    """One run of searches, all at the least load. The deck prints NAME_K (ns), and NAME_K_fails
-    and NAME_K_passes, the results at the bracket's ends (0 and 1 when the bracket holds)."""
+    """One run of searches, all at the least load. The deck prints NAME_K (ns), NAME_K_fails and
+    NAME_K_passes, the results at the final bracket's ends (0 and 1 when the bracket holds), and
+    NAME_K_trials, the trials that the search ran."""
     lines = bench.header(f"{bench.cell}: {name} at {bench.corner.name}") + [".control"]
     lines += [f"alter cload_{pin.lower()} = {tables.LEAST_LOAD:.6g}p" for pin in bench.outputs]
     lines += [constant(pin, volts(level, bench.vdd)) for pin, level in latch.held.items()]
     names = []
-    for number, search in enumerate(searches):
-        fails, passes = search.bracket
+    for number, (search, prediction) in enumerate(zip(searches, predictions(searches))):
         ramps = [ramp_ns(search.enable_slew)]
         if search.kind != "pulse":
             ramps.append(ramp_ns(search.data_slew))
         step = min(max(min(ramps) / 8, 0.002), 0.01) * 1e-9
         trial = _trial(bench, latch, search, written(search), step)
-        tag = f"{name}_{number}"
-        lines += [f"let x = {fails * 1e-9:.6g}", *trial, "let fails = ok",
-                  f"let x = {passes * 1e-9:.6g}", *trial, "let passes = ok",
-                  f"let low = {fails * 1e-9:.6g}", f"let high = {passes * 1e-9:.6g}",
-                  "let k = 0", f"while k lt {search.iterations}",
-                  "  let x = (low + high) / 2",
-                  *["  " + line for line in trial],
-                  "  if ok", "    let high = x", "  else", "    let low = x", "  end",
-                  "  let k = k + 1", "end",
-                  "let found = high * 1e9",
-                  f'echo "feral {tag} = $&found"',
-                  f'echo "feral {tag}_fails = $&fails"',
-                  f'echo "feral {tag}_passes = $&passes"']
-        names += [tag, f"{tag}_fails", f"{tag}_passes"]
+        more, printed = search_lines(search, prediction, number, f"{name}_{number}", trial)
+        lines += more
+        names += printed
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
 def search_results(bench, searches, figures, name):
-    """The least passing value (ns) of each search; a bracket that does not hold fails."""
+    """The least passing value (ns) of each search. A bracket that does not hold fails, and so
+    does a figure that is missing or garbled."""
     found = []
     for number, search in enumerate(searches):
         tag = f"{name}_{number}"
         where = (f"{bench.cell} {search.kind} of {search.data_edge} data at data slew "
                  f"{search.data_slew} ns, enable slew {search.enable_slew} ns")
         fails, passes = search.bracket
-        if figures[f"{tag}_passes"] != 1:
+        printed = {}
+        for figure in (tag, f"{tag}_fails", f"{tag}_passes", f"{tag}_trials"):
+            if figure not in figures:
+                raise LatchError(f"{where}: the run printed no {figure}")
+            value = figures[figure]
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise LatchError(f"{where}: the run printed {value!r} for {figure}")
+            printed[figure] = value
+        for figure in (f"{tag}_fails", f"{tag}_passes"):
+            if printed[figure] not in (0, 1):
+                raise LatchError(f"{where}: {figure} is {printed[figure]}, not 0 or 1")
+        if printed[f"{tag}_passes"] != 1:
             raise LatchError(f"{where}: the cell fails even at {passes:.4g} ns")
-        if figures[f"{tag}_fails"] != 0:
+        if printed[f"{tag}_fails"] != 0:
             raise LatchError(f"{where}: the cell works even at {fails:.4g} ns")
-        found.append(figures[tag])
+        trials = printed[f"{tag}_trials"]
+        if trials != int(trials) or trials < 2:
+            raise LatchError(f"{where}: {trials} trials, not a whole number from 2")
+        if not fails < printed[tag] <= passes + RESOLUTION_NS:
+            raise LatchError(f"{where}: {printed[tag]} ns lies outside the bracket from "
+                             f"{fails:.4g} to {passes:.4g} ns")
+        found.append(printed[tag])
     return found

@@ -120,12 +120,52 @@ times taken between 50% points. Each trial passes or fails as below.
 | hold_rising | D moves x after WN rises, with the old value written | Q never crosses VDD/2 |
 | min_pulse_width_low | WN is low for x, with D at the new value and the old one stored | Q ends on the new value's side of VDD/2 |
 
-A search first runs the two ends of its bracket, one that must fail and one that must pass, and
-stops make char if either does not. It then bisects in ngspice's control language until the
-bracket is 0.5 ps wide, and states the least x that passes. The bracket reaches 1 ns past the
-overlap of the two ramps each way (for a pulse, from a notch that stays within 5% of VDD to 1 ns
-past a whole ramp). One run holds all 16 points of a table, and each trial steps by at most
-10 ps. A pulse narrower than WN's ramp is a notch, the two ramps crossing short of 0 V.
+A search runs its trials in ngspice's control language between two ends, one that must fail and
+one that must pass. Once both hold, it bisects until they are at most 0.5 ps apart, and states
+the least x that passes. One run holds all 16 points of a table, row by row of D's slew, and
+each trial steps by at most 10 ps. A pulse narrower than WN's ramp is a notch, the two ramps
+crossing short of 0 V.
+
+The first search of a table starts from the full bracket, which reaches 1 ns past the overlap of
+the two ramps each way (for a pulse, from a notch that stays within 5% of VDD to 1 ns past a
+whole ramp). Every later search starts from a narrow bracket about a value that it predicts from
+the points that the run has already found. With i the index of D's slew, j that of WN's and R
+the ramp of a slew (slew / 0.6), the predictions are these.
+
+| point | predicted value | bracket |
+|---|---|---|
+| i and j from 1 | s(i-1, j) + s(i, j-1) - s(i-1, j-1) | 2 ps each way |
+| first row or column | the straight line in R through the two points before it, or the one point before it | 16 ps each way |
+
+When the end that must fail passes, or the end that must pass fails, that end moves out to 4,
+16, 64 and more times the half-width from the prediction, and the end it leaves becomes the
+other end. No end moves past the full bracket's, and a search whose full bracket does not hold
+stops make char. The pulse run holds two tables of one row each, a written value over WN's four
+slews. Each search prints its value, the results at its two final ends and its number of trials.
+
+We took the half-widths from the 24 committed tables of both cells at the three corners. There
+an extrapolation along the first row or column missed by 56 ps at the median, and the sum of
+three neighbours by 4.8 ps, though by 0.32 to 0.55 ns where D and WN both take the slowest slew
+and D rises. A trial whose result grows with x gives the same value from either bracket, to
+within 0.5 ps.
+
+We ran the four tables and the pulse of both cells at each corner from the full brackets and
+from predicted ones, on an extraction from which the full brackets gave lib/ again entry for
+entry. Of the 144 values at each corner, all but one moved by at most 0.46 ps. A table took 134
+to 175 trials instead of 249, and a pulse run 100 to 104 instead of 120. The CPU seconds are
+those of the ngspice runs on three cores of a machine that other runs shared, where two runs at
+typ differed by up to 18%.
+
+| corner | trials per cell, full brackets | predicted, fe_cfgbit / fe_xpt | CPU of both cells (s), full brackets | predicted |
+|---|---|---|---|---|
+| typ | 1116 | 720 / 721 | 147, 174 | 104, 115 |
+| slow | 1116 | 713 / 719 | 173 | 112 |
+| fast | 1116 | 733 / 737 | 141 | 88 |
+
+At slow, fe_xpt's hold of a rising D at D slew 2.5074 ns and WN slew 0.0966 ns moved by 0.52 ps.
+Its trial passes and fails in turn over 0.36 ps about -1.4062 ns, so a bisection may end
+anywhere in that band. The whole of make char at typ, every cell with three workers, took 503 s
+of CPU where the full brackets took 544 s.
 
 signoff's arcs check simulates one grid point of each setup and hold table again. It runs the cell
 at the stated value plus 5% of its size or 3 ps, whichever is more, where the cell must work, and
