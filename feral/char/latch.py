@@ -19,6 +19,11 @@ PASSIVE_NS = 1.0
 RESOLVE_NS = 1.0
 # Bisection stops when the bracket is this narrow.
 RESOLUTION_NS = 0.0005
+# A trial steps by a TRIAL_STEPS-th of its shorter ramp, within TRIAL_STEP_NS. Half this step
+# gave the three corners' setup, hold and pulse values within 0.6 ps of this one's, and 1.5
+# times it moved them by up to 1.3 ps.
+TRIAL_STEPS = 4
+TRIAL_STEP_NS = (0.004, 0.02)
 # The bracket of a setup or hold search reaches this far beyond the ramps' overlap.
 REACH_NS = 1.0
 
@@ -495,7 +500,7 @@ def search_deck(bench, latch, searches, name):
         ramps = [ramp_ns(search.enable_slew)]
         if search.kind != "pulse":
             ramps.append(ramp_ns(search.data_slew))
-        step = min(max(min(ramps) / 8, 0.002), 0.01) * 1e-9
+        step = min(max(min(ramps) / TRIAL_STEPS, TRIAL_STEP_NS[0]), TRIAL_STEP_NS[1]) * 1e-9
         trial = _trial(bench, latch, search, written(search), step)
         more, printed = search_lines(search, prediction, number, f"{name}_{number}", trial)
         lines += more
