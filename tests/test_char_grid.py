@@ -122,14 +122,18 @@ def test_nearest_before_takes_one_neighbour_on_each_axis():
 
 
 # A step allowed by a measured slew
-@pytest.mark.parametrize("base, least, allowed", [
-    (0.001, 0.010, 0.001),   # the slew allows less than the base
-    (0.001, 0.100, 0.004),   # a 25th of the slew
-    (0.001, 1.000, 0.020),   # the longest step
-    (0.050, 1.000, 0.050),   # a base above the longest step stands
+EDGE = bench.EDGE_STEPS
+LONGEST = bench.LONGEST_STEP_NS
+
+
+@pytest.mark.parametrize("base, edge, allowed", [
+    (0.001, 0.5 * 0.001 * EDGE, 0.001),         # the edge allows less than the base
+    (0.001, 2 * 0.001 * EDGE, 2 * 0.001),      # a share of the edge
+    (0.001, 2 * LONGEST * EDGE, LONGEST),      # the longest step
+    (2 * LONGEST, 4 * LONGEST * EDGE, 2 * LONGEST),   # a base above the longest step stands
 ])
-def test_allowed_step(base, least, allowed):
-    assert runs.allowed_step(base, least) == pytest.approx(allowed)
+def test_allowed_step(base, edge, allowed):
+    assert runs.allowed_step(base, edge) == pytest.approx(allowed)
 
 
 def test_names_by_point():
@@ -170,9 +174,9 @@ def control_deck(lines):
 
 
 @pytest.mark.parametrize("least, step", [
-    (1e-12, 0.002e-9),      # below the base
-    (0.1e-9, 0.004e-9),     # a 25th of the slew
-    (10e-9, 0.02e-9),       # the longest step
+    (1e-12, 0.002e-9),                              # below the base
+    (3 * 0.002e-9 * EDGE, 3 * 0.002e-9),            # a share of the edge
+    (2 * LONGEST * 1e-9 * EDGE, LONGEST * 1e-9),    # the longest step
 ])
 def test_step_lines_in_ngspice(tmp_path, kit, least, step):
     lines = [f"let least_0 = {least}", f"let least_1 = {least / 2}"]
@@ -182,8 +186,9 @@ def test_step_lines_in_ngspice(tmp_path, kit, least, step):
 
 
 def test_step_lines_take_a_known_bound(tmp_path, kit):
-    figures = run(control_deck(bench.step_lines(0, Step(0.001, 0.25))), tmp_path, kit, ["step_0"])
-    assert figures["step_0"] == pytest.approx(0.01e-9)
+    known = 2 * 0.001 * EDGE
+    figures = run(control_deck(bench.step_lines(0, Step(0.001, known))), tmp_path, kit, ["step_0"])
+    assert figures["step_0"] == pytest.approx(0.002e-9)
 
 
 def test_a_base_above_the_longest_step_stands(tmp_path, kit):

@@ -12,11 +12,11 @@ SETTLE_SHARE = 0.02  # an output ends a window this close to its rail
 # up the trapezoidal rule's ringing on heavy loads, up to 150 nA at typ.
 TAIL_NS = 0.2
 OVERRUN_NS = 0.05  # the tran runs past the last window, so that its end is inside
-# A table point's time step resolves its output's edge in EDGE_STEPS steps, and its input's ramp
-# in RAMP_SEGMENTS straight pieces, each a breakpoint that ngspice lands on.
-EDGE_STEPS = 25
+# A table point's time step resolves the steepest part of its outputs' edges in EDGE_STEPS steps,
+# and its input's ramp in RAMP_SEGMENTS straight pieces, each a breakpoint that ngspice lands on.
+EDGE_STEPS = 12
 RAMP_SEGMENTS = 10
-LONGEST_STEP_NS = 0.02
+LONGEST_STEP_NS = 0.04
 
 
 @dataclass

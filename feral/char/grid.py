@@ -6,7 +6,7 @@ from feral.char import tables
 # between two by more than this share of tables.bends' tolerance. On the three cells' full
 # 13 x 13 grids at three corners, every midpoint that bends had a probed point at 0.5; at 0.7
 # two were missed.
-PROBE_SHARE = 0.4
+PROBE_SHARE = 0.5
 
 
 def cubic(xs, ys, x):
