@@ -17,22 +17,22 @@ module fe_cfgbit (D, WN, Q, QN);
   assign QN = ~state;
   specify
     // D to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.002278 pF
-    (D => Q) = (0.0805834, 0.350234);
+    (D => Q) = (0.0805891, 0.350243);
     // WN to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.002278 pF
-    (negedge WN => (Q +: D)) = (0.0768427, 0.416909);
+    (negedge WN => (Q +: D)) = (0.0768243, 0.416904);
     // D to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.004703 pF
-    (D => QN) = (0.586004, 0.336006);
+    (D => QN) = (0.586015, 0.336013);
     // WN to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.004703 pF
-    (negedge WN => (QN -: D)) = (0.654584, 0.331747);
+    (negedge WN => (QN -: D)) = (0.654577, 0.33175);
     // setup of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $setup(posedge D, posedge WN, 0.186225);
+    $setup(posedge D, posedge WN, 0.186165);
     // setup of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $setup(negedge D, posedge WN, 0.386339);
+    $setup(negedge D, posedge WN, 0.385702);
     // hold of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $hold(posedge WN, posedge D, -0.133504);
+    $hold(posedge WN, posedge D, -0.133761);
     // hold of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $hold(posedge WN, negedge D, -0.386055);
+    $hold(posedge WN, negedge D, -0.38554);
     // min_pulse_width_low of WN
-    $width(negedge WN, 3.84131);
+    $width(negedge WN, 3.84036);
   endspecify
 endmodule

@@ -17,20 +17,20 @@ module fe_xpt (A, D, WN, PD);
   bufif1 (strong0, highz1) pulldown_stack (PD, 1'b0, A & state);
   specify
     // A to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
-    (A => PD) = (0, 0, 0.00703, 0, 0, 0.20008);
+    (A => PD) = (0, 0, 0.00703, 0, 0, 0.200082);
     // D to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
-    (D => PD) = (0, 0, 0.19607, 0, 0, 0.267878);
+    (D => PD) = (0, 0, 0.19607, 0, 0, 0.267882);
     // WN to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
-    (negedge WN => (PD -: D)) = (0, 0, 0.25561, 0, 0, 0.263487);
+    (negedge WN => (PD -: D)) = (0, 0, 0.25561, 0, 0, 0.263489);
     // setup of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $setup(posedge D, posedge WN, 0.168368);
+    $setup(posedge D, posedge WN, 0.168391);
     // setup of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $setup(negedge D, posedge WN, 0.348073);
+    $setup(negedge D, posedge WN, 0.347574);
     // hold of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $hold(posedge WN, posedge D, -0.132937);
+    $hold(posedge WN, posedge D, -0.133006);
     // hold of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $hold(posedge WN, negedge D, -0.34779);
+    $hold(posedge WN, negedge D, -0.34703);
     // min_pulse_width_low of WN
-    $width(negedge WN, 3.79111);
+    $width(negedge WN, 3.79081);
   endspecify
 endmodule

@@ -9,7 +9,7 @@ module fe_inv_1 (A, Y);
   assign Y = ~A;
   specify
     // A to Y: cell_rise and cell_fall at input slew 0.0966 ns, load 0.044296 pF
-    (A => Y) = (0.181462, 0.155141);
+    (A => Y) = (0.181469, 0.155132);
   endspecify
 endmodule
 
@@ -39,23 +39,23 @@ module fe_cfgbit (D, WN, Q, QN);
   assign QN = ~state;
   specify
     // D to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.002278 pF
-    (D => Q) = (0.0805834, 0.350234);
+    (D => Q) = (0.0805891, 0.350243);
     // WN to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.002278 pF
-    (negedge WN => (Q +: D)) = (0.0768427, 0.416909);
+    (negedge WN => (Q +: D)) = (0.0768243, 0.416904);
     // D to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.004703 pF
-    (D => QN) = (0.586004, 0.336006);
+    (D => QN) = (0.586015, 0.336013);
     // WN to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.004703 pF
-    (negedge WN => (QN -: D)) = (0.654584, 0.331747);
+    (negedge WN => (QN -: D)) = (0.654577, 0.33175);
     // setup of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $setup(posedge D, posedge WN, 0.186225);
+    $setup(posedge D, posedge WN, 0.186165);
     // setup of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $setup(negedge D, posedge WN, 0.386339);
+    $setup(negedge D, posedge WN, 0.385702);
     // hold of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $hold(posedge WN, posedge D, -0.133504);
+    $hold(posedge WN, posedge D, -0.133761);
     // hold of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $hold(posedge WN, negedge D, -0.386055);
+    $hold(posedge WN, negedge D, -0.38554);
     // min_pulse_width_low of WN
-    $width(negedge WN, 3.84131);
+    $width(negedge WN, 3.84036);
   endspecify
 endmodule
 
@@ -78,21 +78,21 @@ module fe_xpt (A, D, WN, PD);
   bufif1 (strong0, highz1) pulldown_stack (PD, 1'b0, A & state);
   specify
     // A to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
-    (A => PD) = (0, 0, 0.00703, 0, 0, 0.20008);
+    (A => PD) = (0, 0, 0.00703, 0, 0, 0.200082);
     // D to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
-    (D => PD) = (0, 0, 0.19607, 0, 0, 0.267878);
+    (D => PD) = (0, 0, 0.19607, 0, 0, 0.267882);
     // WN to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
-    (negedge WN => (PD -: D)) = (0, 0, 0.25561, 0, 0, 0.263487);
+    (negedge WN => (PD -: D)) = (0, 0, 0.25561, 0, 0, 0.263489);
     // setup of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $setup(posedge D, posedge WN, 0.168368);
+    $setup(posedge D, posedge WN, 0.168391);
     // setup of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $setup(negedge D, posedge WN, 0.348073);
+    $setup(negedge D, posedge WN, 0.347574);
     // hold of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $hold(posedge WN, posedge D, -0.132937);
+    $hold(posedge WN, posedge D, -0.133006);
     // hold of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $hold(posedge WN, negedge D, -0.34779);
+    $hold(posedge WN, negedge D, -0.34703);
     // min_pulse_width_low of WN
-    $width(negedge WN, 3.79111);
+    $width(negedge WN, 3.79081);
   endspecify
 endmodule
 
