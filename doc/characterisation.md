@@ -35,36 +35,86 @@ corner share a pool of JOBS workers.
 1. The leakage run holds the inputs in every state and takes the operating point. A state's
    leakage is the power of all sources, VDD and every input held high, since gate leakage drawn
    through an input is dissipated in the cell.
-2. The max_capacitance runs drive each arc with the table's slowest input slew, 2.5074 ns, into
-   loads doubling from 0.0025 pF, one run per load, and stop at the first load past the limit.
-   max_capacitance is the load at which the slower output edge of the worst arc takes 2.5074 ns
-   from 20% to 80%, interpolated between the two loads around it. An output within that limit
-   therefore never drives an input beyond the tables. These runs read only slews, so an output
-   need not settle in them.
-3. The table run sweeps each arc over the kit's seven slews and seven loads, and over every
-   midpoint between them. The loads are the kit's own pattern scaled to the output's
-   max_capacitance (0.001 pF, then 0.078, 0.13, 0.216, 0.36, 0.6 and 1.0 times it). A share
-   that falls at or below 0.001 pF drops out, and make char stops when fewer than four loads
-   remain. A midpoint joins the table wherever linear interpolation between its neighbours
-   misses the simulated delay or slew by more than 2.5% and 1 ps, half of what signoff's arcs
-   check allows.
+2. The max_capacitance run drives each arc with the table's slowest input slew, 2.5074 ns, into
+   loads doubling from 0.0025 pF, and stops after the first load at which every arc is past
+   the limit. max_capacitance is the load at which the slower output edge of the worst arc
+   takes 2.5074 ns from 20% to 80%, interpolated between the two loads around it. An output
+   within that limit therefore never drives an input beyond the tables. This run reads only
+   slews, so an output need not settle in it.
+3. The table runs measure each arc over the kit's seven slews and seven loads, and over the
+   midpoints between them where a table bends. The loads are the kit's own pattern scaled to
+   the output's max_capacitance (0.001 pF, then 0.078, 0.13, 0.216, 0.36, 0.6 and 1.0 times
+   it). A share that falls at or below 0.001 pF drops out, and make char stops when fewer than
+   four loads remain. A midpoint joins the table wherever linear interpolation between its
+   neighbours misses the simulated delay or slew by more than 2.5% and 1 ps, half of what
+   signoff's arcs check allows.
 
 Each point of a table run drives the input with one rise and one fall, straight ramps whose 20% to
 80% part takes the table's slew, as signoff's own re-simulation does. Every output carries the
 point's load. Delays run from 50% to 50%, slews from 20% to 80%. Where several side states give
-an arc, the table takes the slowest at each point. Each window lasts until the output has settled within 2% of its rail, and make char stops
-with the cell, arc and point when one has not.
+an arc, the table takes the slowest at each point. Each window lasts until the output has
+settled within 2% of its rail, and make char stops with the cell, arc and point when one has not.
+
+### Three passes over the grid
+
+The table runs of an arc come in three passes, and every arc of one input and output shares
+their points, so that the slowest side state can be taken at each.
+
+| pass | points |
+|---|---|
+| coarse | the kit's 7 x 7 grid |
+| probe | each midpoint of one axis at each kit point of the other, where a table may bend |
+| fill | every point of the final index not simulated yet |
+
+A table may bend at a midpoint where the cubic through the four nearest kit points lies further
+from the straight line between its two neighbours than half the bend tolerance (feral/char/grid.py,
+PROBE_SHARE). The probe pass simulates those points, and a midpoint joins the index only where a
+probed point misses the line by more than the tolerance, the same rule as before. We replayed the
+probe rule on the full 13 x 13 grids that make char simulated before this rule, for every arc of
+the three cells at the three corners. At half the tolerance no midpoint that bends went
+unprobed, and at 0.7 of it two did. Three-state disables are load-independent and are measured
+at every midpoint of the slews anyway, so their own bends add slew midpoints directly.
+
+### Time steps
+
+A point's largest time step is the one the runs always used, a 25th of the shorter of the input's
+ramp and the output's expected slew, within 1 ps and 20 ps, unless the point's outputs are known
+to move more slowly. Every table run measures the steepest slope of each output, and of a
+three-state cell's bit, within the point's windows, and prints it as an edge, the 20% to 80% time
+of a straight edge as steep. An output's edges grow no steeper as its input's slew or its load
+grows, we assume, so the edges of points with no greater slew and load bound a point's own from
+below. Its step is then a twelfth of that bound, up to 40 ps, where that is longer. Within a run the bound
+comes from the points before it at the next lower slew and load, and across passes from every
+point simulated before. Each input ramp is cut into ten straight pieces, whose corners ngspice
+lands on, so the ramp stays resolved whatever the step.
+
+After each run make char compares every point's step with the one its own edge allows, which
+catches a point where the assumption fails. A point whose step was more than 5% longer is
+simulated again at the first rule's step. We take the
+steepest slope and not the 20% to 80% slew because a latch's output can follow a slow input
+through the write device and then snap as the feedback takes over. With the slew as the bound,
+fe_cfgbit's D to Q fall at fast moved by 1.3 ps (2.4%) at the slowest slew and least load.
 
 ## Energy and capacitance
 
-The internal energy of an edge is the energy drawn from VDD over its window, less the leakage read
-at the end of the window, less C V^2 of each load that VDD charges as its output rises. This is
+The internal energy of an edge is the energy drawn from VDD over its window, less the leakage,
+less C V^2 of each load that VDD charges as its output rises. The leakage is the mean supply
+current over the window's last 0.2 ns times the window's length. This is
 Liberty's convention and the one signoff's arcs check uses. A cell with several outputs loads
 them all with the point's load, as signoff's re-simulation does, and each output's tables carry
 the whole cell's energy, as signoff compares it. A power tool that adds the internal power of
 both outputs for one input edge therefore counts that energy twice. When the input rises, the
 PMOS gate returns charge to VDD, so fall_power is slightly negative at most points. Only the sum of rise_power and
 fall_power is physical for a whole cycle, and signoff compares that sum.
+
+We average the leakage over a tail because a single sample at the window's end could land on a
+spike of the supply current on a heavy load. With the old grid and steps, a run at typ whose
+steps were only 1% longer moved fe_inv_1's rise_power at 0.2517 ns and 0.001 pF by 0.41 fJ (9%),
+from one sample of 148 nA at the window's end where the other run read 26 pA. Under the same
+change of step the mean over the tail moved no entry of the three cells by more than 0.21 of the
+comparison bar below (2% or 0.02 fJ). The single samples of the tables before this change lie up
+to 1.9 fJ from the mean, at fe_xpt's enable by D at 0.4851 ns and 0.001 pF (-3.0 fJ against
+-1.1 fJ).
 
 An input's capacitance is the charge its source delivers over the edge's window, divided by VDD.
 Liberty states it at the second slew and the second load of the grid, with its range over every
@@ -123,7 +173,7 @@ times taken between 50% points. Each trial passes or fails as below.
 A search runs its trials in ngspice's control language between two ends, one that must fail and
 one that must pass. Once both hold, it bisects until they are at most 0.5 ps apart, and states
 the least x that passes. One run holds all 16 points of a table, row by row of D's slew, and
-each trial steps by at most 10 ps. A pulse narrower than WN's ramp is a notch, the two ramps
+each trial steps by a quarter of the shorter of its two ramps, within 4 ps and 20 ps. A pulse narrower than WN's ramp is a notch, the two ramps
 crossing short of 0 V.
 
 The first search of a table starts from the full bracket, which reaches 1 ns past the overlap of
