@@ -14,7 +14,7 @@ TAIL_NS = 0.2
 OVERRUN_NS = 0.05  # the tran runs past the last window, so that its end is inside
 # A table point's time step resolves the steepest part of its outputs' edges in EDGE_STEPS steps,
 # and its input's ramp in RAMP_SEGMENTS straight pieces, each a breakpoint that ngspice lands on.
-EDGE_STEPS = 12
+EDGE_STEPS = 10
 RAMP_SEGMENTS = 10
 LONGEST_STEP_NS = 0.04
 

@@ -83,7 +83,7 @@ to move more slowly. Every table run measures the steepest slope of each output,
 three-state cell's bit, within the point's windows, and prints it as an edge, the 20% to 80% time
 of a straight edge as steep. An output's edges grow no steeper as its input's slew or its load
 grows, we assume, so the edges of points with no greater slew and load bound a point's own from
-below. Its step is then a twelfth of that bound, up to 40 ps, where that is longer. Within a run the bound
+below. Its step is then a tenth of that bound, up to 40 ps, where that is longer. Within a run the bound
 comes from the points before it at the next lower slew and load, and across passes from every
 point simulated before. Each input ramp is cut into ten straight pieces, whose corners ngspice
 lands on, so the ramp stays resolved whatever the step.
