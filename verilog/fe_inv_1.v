@@ -8,6 +8,6 @@ module fe_inv_1 (A, Y);
   assign Y = ~A;
   specify
     // A to Y: cell_rise and cell_fall at input slew 0.0966 ns, load 0.044296 pF
-    (A => Y) = (0.181469, 0.155132);
+    (A => Y) = (0.181473, 0.155158);
   endspecify
 endmodule

@@ -9,7 +9,7 @@ module fe_inv_1 (A, Y);
   assign Y = ~A;
   specify
     // A to Y: cell_rise and cell_fall at input slew 0.0966 ns, load 0.044296 pF
-    (A => Y) = (0.181469, 0.155132);
+    (A => Y) = (0.181473, 0.155158);
   endspecify
 endmodule
 
@@ -78,7 +78,7 @@ module fe_xpt (A, D, WN, PD);
   bufif1 (strong0, highz1) pulldown_stack (PD, 1'b0, A & state);
   specify
     // A to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
-    (A => PD) = (0, 0, 0.00703, 0, 0, 0.200082);
+    (A => PD) = (0, 0, 0.00703, 0, 0, 0.200067);
     // D to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
     (D => PD) = (0, 0, 0.19607, 0, 0, 0.267882);
     // WN to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
