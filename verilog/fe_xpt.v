@@ -31,6 +31,6 @@ module fe_xpt (A, D, WN, PD);
     // hold of D falling to WN rising: fall_constraint at both slews 0.0966 ns
     $hold(posedge WN, negedge D, -0.34703);
     // min_pulse_width_low of WN
-    $width(negedge WN, 3.79081);
+    $width(negedge WN, 3.79124);
   endspecify
 endmodule

@@ -24,6 +24,10 @@ RESOLUTION_NS = 0.0005
 # times it moved them by up to 1.3 ps.
 TRIAL_STEPS = 4
 TRIAL_STEP_NS = (0.004, 0.02)
+# A pulse trial keeps the finer step. At this one the stated width at typ came out 1 ps short of
+# a write of 0 at the slowest WN in tests/test_char_cfgbit.py's second deck.
+PULSE_TRIAL_STEPS = 8
+PULSE_TRIAL_STEP_NS = (0.002, 0.01)
 # The bracket of a setup or hold search reaches this far beyond the ramps' overlap.
 REACH_NS = 1.0
 
@@ -500,7 +504,9 @@ def search_deck(bench, latch, searches, name):
         ramps = [ramp_ns(search.enable_slew)]
         if search.kind != "pulse":
             ramps.append(ramp_ns(search.data_slew))
-        step = min(max(min(ramps) / TRIAL_STEPS, TRIAL_STEP_NS[0]), TRIAL_STEP_NS[1]) * 1e-9
+        steps, (shortest, longest) = ((PULSE_TRIAL_STEPS, PULSE_TRIAL_STEP_NS)
+                                      if search.kind == "pulse" else (TRIAL_STEPS, TRIAL_STEP_NS))
+        step = min(max(min(ramps) / steps, shortest), longest) * 1e-9
         trial = _trial(bench, latch, search, written(search), step)
         more, printed = search_lines(search, prediction, number, f"{name}_{number}", trial)
         lines += more

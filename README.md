@@ -52,7 +52,7 @@ state of this library until the plan is built.
 | `feral-gen --all --build DIR` | what make cells writes, into DIR |
 | `feral-gen --row NAME --build DIR` | DIR/rows/row_NAME.gds and .cdl, the row that make drc and make lvs check (after --all) |
 | `make extract` | `signoff extract` of every cell and of sg13g2_inv_1 into build/extracted |
-| `make char CORNER=typ` | the Liberty of one corner (typ, slow or fast) in build/lib, and at typ the Verilog with delays in build/verilog |
+| `make char CORNER=typ` | the Liberty of one corner (typ, slow or fast) in build/lib, and at typ the Verilog with delays in build/verilog; prints the core-seconds of its ngspice runs by cell and kind, also in build/char/CORNER/profile.txt |
 | `make chars` | make char at the three corners |
 | `make block` | the ORFS platform in build/platform/feral, then the routed test block in build/block (6_final.odb, 6_final.gds); fails on any detailed-route violation and on any antenna violation that OpenROAD's check_antennas or the kit's antenna deck finds |
 | `python -m feral.char.compare OLD.lib NEW.lib [--cell NAME ...]` | each cell's worst move of each kind of table and figure between two Liberty files of make char; exits 1 when a delay or slew moves past 1% and 0.5 ps or an energy past 2% and 0.02 fJ, and 2 when a file cannot be read or the two differ in cells, pins, timings or settings |
@@ -82,7 +82,7 @@ requires the match line of the kit's LVS deck in the run folder's log.
 | feral/template.py | the row template derived from rules.py |
 | feral/draw.py, feral/cells/ | gdstk primitives and one generator per cell family |
 | feral/lef.py, feral/schematic.py, feral/gen.py | the LEF abstract with each pin's antenna areas, the CDL from the schematic, feral-gen |
-| feral/char/ | the characteriser: benches, a latch's decks and searches, a three-state output's decks, ngspice runner, Liberty and Verilog writers |
+| feral/char/ | the characteriser: benches, the passes over the grid, a latch's decks and searches, a three-state output's decks, ngspice runner, Liberty and Verilog writers, and the comparison of two Liberty files |
 | feral/pinaccess.py | the Metal2 access points of every pin, counted from the LEF |
 | feral/stretch.py | the pending rows of the specification's missed stretch rows, held to the bench's figures by tests/test_kitcmp.py |
 | feral/platform.py, platform/feral/ | the ORFS platform: its assembly in build/, and its config.mk, tracks, taps and power grid |

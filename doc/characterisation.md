@@ -173,7 +173,9 @@ times taken between 50% points. Each trial passes or fails as below.
 A search runs its trials in ngspice's control language between two ends, one that must fail and
 one that must pass. Once both hold, it bisects until they are at most 0.5 ps apart, and states
 the least x that passes. One run holds all 16 points of a table, row by row of D's slew, and
-each trial steps by a quarter of the shorter of its two ramps, within 4 ps and 20 ps. A pulse narrower than WN's ramp is a notch, the two ramps
+each trial steps by a quarter of the shorter of its two ramps, within 4 ps and 20 ps. A pulse
+trial steps by an eighth of WN's ramp, within 2 ps and 10 ps, because at the coarser step the
+stated width came out 1 ps short of a write of 0 at the slowest WN in the second deck below. A pulse narrower than WN's ramp is a notch, the two ramps
 crossing short of 0 V.
 
 The first search of a table starts from the full bracket, which reaches 1 ns past the overlap of
@@ -336,9 +338,142 @@ stops make char, and so does a latch description that names a pin that is no inp
 bracket does not hold, or a latch state that does not hold in the leakage run. A three-state
 output stops it where its pull-down draws less than 1 uA before a disable, still draws a tenth of
 that at the window's end, or where a swing of the output moves the bit off its rail. A failed run
-writes no Liberty file and removes the one an earlier run left.
+writes no Liberty file and removes the one an earlier run left. So does a max_capacitance sweep
+that stops before every arc has passed the limit.
+
+## The cost of make char
+
+make char measures the user and system time of every ngspice run it starts, and prints each
+cell's core-seconds by kind of run at the end of each corner. It writes the same table to
+build/char/CORNER/profile.txt. The architecture's budget gives make char 35 of CI's 100
+core-minutes, measured with JOBS=2 on two CPUs (taskset -c 0,1).
+
+On a clean clone of commit b8ba479 with an empty HOME, `make chars JOBS=2` under taskset -c 0,1
+took 4 min 25 s and 495 core-seconds of user and system time, 8.3 core-minutes. That includes
+the virtual environment, make cells and signoff extract, about 20 core-seconds together. The
+runs of the same clone gave this profile.
+
+| kind of run | typ | slow | fast | all |
+|---|---|---|---|---|
+| arc grids | 92.0 | 81.2 | 83.6 | 256.8 |
+| constraint searches | 60.6 | 48.2 | 36.6 | 145.4 |
+| pulse width | 7.8 | 7.6 | 4.9 | 20.3 |
+| max_capacitance | 5.8 | 5.3 | 5.1 | 16.2 |
+| three-state disables | 6.2 | 4.4 | 3.8 | 14.4 |
+| edges that change no output | 4.6 | 3.5 | 3.4 | 11.5 |
+| three-state capacitance | 1.8 | 1.6 | 1.4 | 4.8 |
+| leakage | 0.9 | 0.9 | 0.5 | 2.3 |
+| all | 179.8 | 152.7 | 139.2 | 471.7 |
+
+| cell | typ | slow | fast |
+|---|---|---|---|
+| fe_inv_1 | 5.5 | 4.5 | 4.6 |
+| fe_cfgbit | 77.5 | 72.4 | 60.1 |
+| fe_xpt | 96.7 | 75.7 | 74.6 |
+
+Before this repair, make chars on a clean clone of commit 53b45c3, run the same way, took
+13 min 57 s and 1568 core-seconds, 26.1 core-minutes. There each run's folder gives its time
+from its first file to its last, which for one thread is its CPU time.
+
+| kind of run | typ | slow | fast | all |
+|---|---|---|---|---|
+| arc grids | 320.3 | 336.4 | 389.7 | 1046.4 |
+| constraint searches | 135.9 | 125.4 | 141.5 | 402.8 |
+| pulse width | 12.6 | 12.1 | 15.7 | 40.4 |
+| max_capacitance | 10.6 | 8.2 | 13.0 | 31.8 |
+| other runs | 11.7 | 11.0 | 14.3 | 37.0 |
+| all | 491.1 | 493.0 | 574.3 | 1558.4 |
+
+The CPU time of a run varies from one run to the next on this machine. Three runs of the
+characteriser of b8ba479 at the three corners, on the same two CPUs with nothing else running,
+gave 375 s, 472 s and 537 s of ngspice in all.
+
+Five changes make the difference, each measured on the extraction of these cells.
+
+- Table runs simulate the kit grid and the probed midpoints, 49 points and a few rows, where
+  they simulated all 169 points of the grid with every midpoint (Three passes over the grid).
+- A point's time step follows its outputs' edges (Time steps). fe_cfgbit's D to Q grid at typ
+  took 34 s of CPU on the fine grid with the old step and 22 s with the new one.
+- Setup, hold and pulse searches start from a predicted bracket, and take 0.63 to 0.66 of the
+  trials (Setup, hold and pulse width).
+- Setup and hold trials step by a quarter of the shorter ramp, within 4 ps and 20 ps, where
+  they stepped by an eighth within 2 ps and 10 ps. This halved a search run's CPU time at typ.
+- One max_capacitance run per kind of arc sweeps the loads, instead of one run per load.
+
+## Comparison with the tables before the repair
+
+We compared the Liberty files of commit b8ba479 with those that make chars built on the clean
+clone of 53b45c3, at every table entry of the three cells at the three corners, with
+`python -m feral.char.compare`. A delay or slew passes when it moved by at most 1% or 0.5 ps,
+an energy by at most 2% or 0.02 fJ. The floor is for entries near zero. fall_power lies within
+1 fJ of zero at many points, where 2% is less than the noise of the energy's old measure (Energy
+and capacitance), and 0.02 fJ is 0.7% of fe_inv_1's energy for a cycle at the fastest slew and
+least load.
+
+Every table keeps today's index, with no midpoint added or dropped at any corner.
+max_capacitance and the leakage states did not move. min_pulse_width moved by at most 0.14 ps,
+and the pin capacitances and their ranges by at most 1.2% (fe_xpt's WN, the low end
+of its range at fast, 0.0083 fF), which signoff's arcs check holds within a factor of 1.35.
+
+| corner | fe_inv_1's delays | fe_cfgbit's and fe_xpt's delays | setup and hold | slews |
+|---|---|---|---|---|
+| typ | 0.04% (0.14 ps) | 0.24% (0.04 ps) | 0.65% (0.25 ps) | 0.29% (0.41 ps) |
+| slow | 0.03% (0.11 ps) | 0.09% (0.69 ps) | 0.53% (0.25 ps) | 0.52% (0.70 ps) |
+| fast | 0.04% (0.02 ps) | 0.21% (0.12 ps) | 0.84% (0.44 ps) | 0.33% (0.49 ps) |
+
+Each entry is the largest relative move of its kind at that corner, with its move in ps. The
+setup and hold entries are within the searches' resolution of 0.5 ps.
+
+The energies moved by more, because the leakage is now a mean over the window's tail (Energy
+and capacitance). To tell the two changes apart, we built a third set of Liberty files with the
+characteriser of 53b45c3 in which only the leakage's measure was changed to the new mean, at
+the three corners from the same netlists. Against that set, the Liberty files of b8ba479 pass
+at every entry.
+
+| corner | entries of 53b45c3 past the energy bar, against the mean's set | worst energy move of b8ba479 against the mean's set |
+|---|---|---|
+| typ | 64 (fe_xpt's WN fall_power at 0.174 ns, 0.175 pF: 0.235 to -0.169 fJ) | 0.011 fJ (fe_xpt) |
+| slow | 45 | 0.008 fJ |
+| fast | 109 | 0.018 fJ (fe_xpt's D fall_power at 0.6408 ns, 0.418 pF) |
+
+The delays and slews of the mean's set equal those of 53b45c3 entry for entry.
+
+## Forecast for the plan's cells
+
+The logic cells of architecture.md's Cells table, costed per corner from the profile above by
+their kinds of arc. A combinational arc costs about 5 core-seconds a corner (fe_inv_1), an arc of
+a cell with feedback about 10 (fe_cfgbit's four and fe_xpt's four), a 4 x 4 setup or hold table
+about 6, and a latch's pulse width and edges that change no output about 5 together. The counts
+of arcs and tables are ours, from each cell's pins and function; none of the new cells exists
+yet.
+
+| cell | arcs and searches | core-seconds a corner |
+|---|---|---|
+| fe_inv_1 | 1 combinational arc (measured) | 5 |
+| fe_cfgbit | 4 latch arcs, 4 tables, pulse (measured) | 70 |
+| fe_xpt | 4 three-state arcs, 4 tables, pulse (measured) | 83 |
+| fe_buf_4 | 1 combinational arc | 6 |
+| fe_tie | leakage only | 1 |
+| fe_pterm | 5 arcs to T (D1 in three side states, REQ, F), with a keeper | 50 |
+| fe_pterm_nb | as fe_pterm | 50 |
+| fe_oterm | 2 arcs (REQ, L), with a keeper | 20 |
+| fe_dly | 3 combinational arcs, one to each of D1, D2 and Y | 15 |
+| fe_c2 | 3 arcs with feedback, recovery and removal of RN | 45 |
+| fe_rtzlat | 10 arcs with feedback, 6 tables, pulse | 145 |
+| fe_mux4c | 8 combinational arcs, one side state a path | 45 |
+| all | | 535 |
+
+Three corners make 1605 core-seconds, 27 core-minutes, and make cells and signoff extract about
+1 more, within make char's 35. fe_mux4c is the risk. feral/char/logic.py gives an arc for every
+side state in which the output follows the input, which is 64 arcs for a 4:1 multiplexer (eight
+states of the other data inputs for each data input, sixteen for each select), about 380
+core-seconds a corner on its own. Its characterisation will have to pick the slowest side state
+of a path by a rule that signoff's arcs check accepts, before step 8 adds the cell.
 
 ## fe_inv_1
+
+The sections of the cells give the figures of the commits they name. The Liberty files of
+commit b8ba479 differ from those by the moves of the comparison above.
 
 These figures are those of lib/ as committed in fdf6c84. make chars on a clean clone of that commit
 built the same files, with no entry differing in signoff's rebuilt check. Delays and slews
