@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from feral.char import liberty, logic, tables, verilog
+from feral.char import grid, liberty, logic, tables, verilog
 from feral.char.bench import Bench, edges
 from feral.char.corners import CORNERS
 from feral.char.ngspice import SimulationError, parse, run
@@ -96,36 +96,39 @@ def bent_table(middle_value):
     return fine, values
 
 
+COARSE = ((1.0, 2.0), (10.0, 20.0))
+PROBED = {(1.5, 10.0)}
+
+
 def test_a_linear_table_gains_no_point():
-    fine, values = bent_table(1.6)
-    assert tables.refine(fine, [values]) == ((1.0, 2.0), (10.0, 20.0))
+    _, values = bent_table(1.6)
+    assert grid.bending(COARSE, [values], PROBED) == ([], [])
 
 
 def test_a_bend_just_past_the_limit_gains_its_point():
     # Interpolation gives 1.6; 2.5% of 1.642 is 0.04105
-    fine, values = bent_table(1.642)
-    assert tables.refine(fine, [values]) == ((1.0, 1.5, 2.0), (10.0, 20.0))
+    _, values = bent_table(1.642)
+    assert grid.bending(COARSE, [values], PROBED) == ([1.5], [])
 
 
 def test_a_bend_just_inside_the_limit_gains_none():
-    fine, values = bent_table(1.64)
-    assert tables.refine(fine, [values]) == ((1.0, 2.0), (10.0, 20.0))
+    _, values = bent_table(1.64)
+    assert grid.bending(COARSE, [values], PROBED) == ([], [])
 
 
 def test_bend_of_a_small_value_is_judged_in_ns():
-    fine = ((1.0, 1.5, 2.0), (10.0, 20.0))
-    values = {(slew, load): 0.0 for slew in fine[0] for load in fine[1]}
+    values = {(slew, load): 0.0 for slew in (1.0, 1.5, 2.0) for load in (10.0, 20.0)}
     values[(1.5, 10.0)] = 0.0009
-    assert tables.bends(fine, values, 0) == []
+    assert grid.bending(COARSE, [values], PROBED) == ([], [])
     values[(1.5, 10.0)] = 0.0011
-    assert tables.bends(fine, values, 0) == [1.5]
+    assert grid.bending(COARSE, [values], PROBED) == ([1.5], [])
 
 
 def test_bend_without_a_simulated_point_fails():
-    fine, values = bent_table(1.6)
-    del values[(1.5, 20.0)]
+    _, values = bent_table(1.6)
+    del values[(2.0, 10.0)]
     with pytest.raises(tables.TableError, match="no simulated value"):
-        tables.bends(fine, values, 0)
+        grid.bending(COARSE, [values], PROBED)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

@@ -39,39 +39,6 @@ def with_midpoints(index):
     return tuple(fine)
 
 
-def bends(fine, values, axis, tolerance_share=BEND_SHARE, tolerance_ns=BEND_NS):
-    """Midpoints of one axis where linear interpolation misses the simulated value.
-
-    fine is (slews, loads) with midpoints; values maps (slew, load) to a number for every
-    pair of fine. Returns the midpoints to keep on that axis (0 slews, 1 loads).
-    """
-    along, across = fine[axis], fine[1 - axis]
-    keep = []
-    for position in range(1, len(along) - 1, 2):
-        low, middle, high = along[position - 1], along[position], along[position + 1]
-        for other in across[::2]:
-            key = (lambda at: (at, other)) if axis == 0 else (lambda at: (other, at))
-            try:
-                start, simulated, end = values[key(low)], values[key(middle)], values[key(high)]
-            except KeyError as missing:
-                raise TableError(f"no simulated value at {missing.args[0]}") from None
-            guess = start + (end - start) * (middle - low) / (high - low)
-            if abs(guess - simulated) > max(tolerance_share * abs(simulated), tolerance_ns):
-                keep.append(middle)
-                break
-    return keep
-
-
-def refine(fine, tables):
-    """The final (slews, loads): the kit grid and every midpoint where any table bends."""
-    slews = set(fine[0][::2])
-    loads_ = set(fine[1][::2])
-    for values in tables:
-        slews.update(bends(fine, values, 0))
-        loads_.update(bends(fine, values, 1))
-    return tuple(sorted(slews)), tuple(sorted(loads_))
-
-
 def slowest(tables):
     """Pointwise largest of several tables (dicts over the same points): the worst side state."""
     tables = list(tables)

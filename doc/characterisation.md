@@ -348,28 +348,28 @@ cell's core-seconds by kind of run at the end of each corner. It writes the same
 build/char/CORNER/profile.txt. The architecture's budget gives make char 35 of CI's 100
 core-minutes, measured with JOBS=2 on two CPUs (taskset -c 0,1).
 
-On a clean clone of commit b8ba479 with an empty HOME, `make chars JOBS=2` under taskset -c 0,1
-took 4 min 25 s and 495 core-seconds of user and system time, 8.3 core-minutes. That includes
+On a clean clone of commit 4239ea0 with an empty HOME, `make chars JOBS=2` under taskset -c 0,1
+took 3 min 45 s and 420 core-seconds of user and system time, 7.0 core-minutes. That includes
 the virtual environment, make cells and signoff extract, about 20 core-seconds together. The
-runs of the same clone gave this profile.
+runs of the same clone gave this profile, in core-seconds.
 
 | kind of run | typ | slow | fast | all |
 |---|---|---|---|---|
-| arc grids | 92.0 | 81.2 | 83.6 | 256.8 |
-| constraint searches | 60.6 | 48.2 | 36.6 | 145.4 |
-| pulse width | 7.8 | 7.6 | 4.9 | 20.3 |
-| max_capacitance | 5.8 | 5.3 | 5.1 | 16.2 |
-| three-state disables | 6.2 | 4.4 | 3.8 | 14.4 |
-| edges that change no output | 4.6 | 3.5 | 3.4 | 11.5 |
-| three-state capacitance | 1.8 | 1.6 | 1.4 | 4.8 |
-| leakage | 0.9 | 0.9 | 0.5 | 2.3 |
-| all | 179.8 | 152.7 | 139.2 | 471.7 |
+| arc grids | 69.3 | 58.3 | 88.6 | 216.2 |
+| constraint searches | 39.8 | 34.4 | 43.1 | 117.3 |
+| pulse width | 9.4 | 8.8 | 9.6 | 27.8 |
+| three-state disables | 4.4 | 4.3 | 4.4 | 13.1 |
+| max_capacitance | 3.7 | 3.3 | 3.7 | 10.7 |
+| edges that change no output | 3.1 | 3.2 | 3.4 | 9.7 |
+| three-state capacitance | 1.1 | 1.2 | 1.4 | 3.7 |
+| leakage | 0.8 | 0.6 | 0.6 | 2.0 |
+| all | 131.6 | 114.0 | 154.9 | 400.5 |
 
 | cell | typ | slow | fast |
 |---|---|---|---|
-| fe_inv_1 | 5.5 | 4.5 | 4.6 |
-| fe_cfgbit | 77.5 | 72.4 | 60.1 |
-| fe_xpt | 96.7 | 75.7 | 74.6 |
+| fe_inv_1 | 3.5 | 3.4 | 3.9 |
+| fe_cfgbit | 55.3 | 50.7 | 62.4 |
+| fe_xpt | 72.7 | 59.9 | 88.7 |
 
 Before this repair, make chars on a clean clone of commit 53b45c3, run the same way, took
 13 min 57 s and 1568 core-seconds, 26.1 core-minutes. There each run's folder gives its time
@@ -385,8 +385,9 @@ from its first file to its last, which for one thread is its CPU time.
 | all | 491.1 | 493.0 | 574.3 | 1558.4 |
 
 The CPU time of a run varies from one run to the next on this machine. Three runs of the
-characteriser of b8ba479 at the three corners, on the same two CPUs with nothing else running,
-gave 375 s, 472 s and 537 s of ngspice in all.
+characteriser of commit b8ba479, which differs only in the step of the pulse trials, at the three
+corners on the same two CPUs with nothing else running, gave 375 s, 472 s and 537 s of ngspice in
+all. The last of these, with the rest of make chars, would be about 9.4 core-minutes.
 
 Five changes make the difference, each measured on the extraction of these cells.
 
@@ -402,7 +403,7 @@ Five changes make the difference, each measured on the extraction of these cells
 
 ## Comparison with the tables before the repair
 
-We compared the Liberty files of commit b8ba479 with those that make chars built on the clean
+We compared the Liberty files of commit 4239ea0 with those that make chars built on the clean
 clone of 53b45c3, at every table entry of the three cells at the three corners, with
 `python -m feral.char.compare`. A delay or slew passes when it moved by at most 1% or 0.5 ps,
 an energy by at most 2% or 0.02 fJ. The floor is for entries near zero. fall_power lies within
@@ -427,10 +428,10 @@ setup and hold entries are within the searches' resolution of 0.5 ps.
 The energies moved by more, because the leakage is now a mean over the window's tail (Energy
 and capacitance). To tell the two changes apart, we built a third set of Liberty files with the
 characteriser of 53b45c3 in which only the leakage's measure was changed to the new mean, at
-the three corners from the same netlists. Against that set, the Liberty files of b8ba479 pass
+the three corners from the same netlists. Against that set, the Liberty files of 4239ea0 pass
 at every entry.
 
-| corner | entries of 53b45c3 past the energy bar, against the mean's set | worst energy move of b8ba479 against the mean's set |
+| corner | entries of 53b45c3 past the energy bar, against the mean's set | worst energy move of 4239ea0 against the mean's set |
 |---|---|---|
 | typ | 64 (fe_xpt's WN fall_power at 0.174 ns, 0.175 pF: 0.235 to -0.169 fJ) | 0.011 fJ (fe_xpt) |
 | slow | 45 | 0.008 fJ |
@@ -440,18 +441,18 @@ The delays and slews of the mean's set equal those of 53b45c3 entry for entry.
 
 ## Forecast for the plan's cells
 
-The logic cells of architecture.md's Cells table, costed per corner from the profile above by
-their kinds of arc. A combinational arc costs about 5 core-seconds a corner (fe_inv_1), an arc of
-a cell with feedback about 10 (fe_cfgbit's four and fe_xpt's four), a 4 x 4 setup or hold table
-about 6, and a latch's pulse width and edges that change no output about 5 together. The counts
+The logic cells of architecture.md's Cells table, costed per corner by their kinds of arc. From
+the runs above, rounded up, a combinational arc costs about 5 core-seconds a corner (fe_inv_1),
+an arc of a cell with feedback about 10 (fe_cfgbit's four and fe_xpt's four), a 4 x 4 setup or
+hold table about 6, and a latch's pulse width and edges that change no output about 5 together. The counts
 of arcs and tables are ours, from each cell's pins and function; none of the new cells exists
 yet.
 
 | cell | arcs and searches | core-seconds a corner |
 |---|---|---|
-| fe_inv_1 | 1 combinational arc (measured) | 5 |
-| fe_cfgbit | 4 latch arcs, 4 tables, pulse (measured) | 70 |
-| fe_xpt | 4 three-state arcs, 4 tables, pulse (measured) | 83 |
+| fe_inv_1 | 1 combinational arc (measured, mean of the corners) | 4 |
+| fe_cfgbit | 4 latch arcs, 4 tables, pulse (measured) | 56 |
+| fe_xpt | 4 three-state arcs, 4 tables, pulse (measured) | 74 |
 | fe_buf_4 | 1 combinational arc | 6 |
 | fe_tie | leakage only | 1 |
 | fe_pterm | 5 arcs to T (D1 in three side states, REQ, F), with a keeper | 50 |
@@ -461,10 +462,12 @@ yet.
 | fe_c2 | 3 arcs with feedback, recovery and removal of RN | 45 |
 | fe_rtzlat | 10 arcs with feedback, 6 tables, pulse | 145 |
 | fe_mux4c | 8 combinational arcs, one side state a path | 45 |
-| all | | 535 |
+| all | | 511 |
 
-Three corners make 1605 core-seconds, 27 core-minutes, and make cells and signoff extract about
-1 more, within make char's 35. fe_mux4c is the risk. feral/char/logic.py gives an arc for every
+Three corners make 1533 core-seconds, 26 core-minutes, and make cells and signoff extract about
+1 more, within make char's 35. The unit costs are rounded up from the run above, and the
+slowest of the runs before it took a third more CPU, which would bring the forecast to about 35.
+fe_mux4c is the larger risk. feral/char/logic.py gives an arc for every
 side state in which the output follows the input, which is 64 arcs for a 4:1 multiplexer (eight
 states of the other data inputs for each data input, sixteen for each select), about 380
 core-seconds a corner on its own. Its characterisation will have to pick the slowest side state
@@ -473,7 +476,7 @@ of a path by a rule that signoff's arcs check accepts, before step 8 adds the ce
 ## fe_inv_1
 
 The sections of the cells give the figures of the commits they name. The Liberty files of
-commit b8ba479 differ from those by the moves of the comparison above.
+commit 4239ea0 differ from those by the moves of the comparison above.
 
 These figures are those of lib/ as committed in fdf6c84. make chars on a clean clone of that commit
 built the same files, with no entry differing in signoff's rebuilt check. Delays and slews
