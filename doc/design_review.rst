@@ -420,3 +420,13 @@ characterisation is most of the growth, 7.1 core-minutes at typ in this run, and
 6.5 there. make block took 2 min 8 s, 4.3 core-minutes of
 its 10, pytest's 484 tests 239 s, and in signoff's run the spec rows 204 s, the arcs check 133 s
 and the logic check 117 s.
+
+For the repair of the characteriser that brings make chars into its share we ran ``.ci/run`` on
+a clean clone of commit 4239ea0 with an empty HOME, under ``taskset -c 0,1`` with JOBS=2. It ended
+green (SIGNOFF OPEN) after 10 min 33 s of wall time, which is 21.1 core-minutes of the 100
+allowed, with 17 min 16 s of user and system time. By make char's own profile in that run, the
+ngspice runs of make chars took 415 core-seconds at the three corners, and pytest's 595 tests
+took 144 s. In signoff's run the spec rows took 150 s, the arcs check 101 s and the logic check
+80 s. On another clean clone of the same commit, make chars alone took 3 min 45 s and 7.0
+core-minutes of user and system time, against 13 min 57 s and 26.1 core-minutes on a clean
+clone of commit 53b45c3 before the repair. brief:budget:make_char has left signoff/pending.
