@@ -429,4 +429,11 @@ ngspice runs of make chars took 415 core-seconds at the three corners, and pytes
 took 144 s. In signoff's run the spec rows took 150 s, the arcs check 101 s and the logic check
 80 s. On another clean clone of the same commit, make chars alone took 3 min 45 s and 7.0
 core-minutes of user and system time, against 13 min 57 s and 26.1 core-minutes on a clean
-clone of commit 53b45c3 before the repair. brief:budget:make_char has left signoff/pending.
+clone of commit 53b45c3 before the repair.
+
+The last run of this change, ``.ci/run`` on a clean clone of commit 7c660e4 (4239ea0 with a
+piece of dead code removed and these documents) under the same conditions, ended green (SIGNOFF
+OPEN) after 11 min 14 s of wall time, 22.5 core-minutes, with 18 min 29 s of user and system
+time. The ngspice runs of make chars took 524 core-seconds there, a quarter more than in the run
+above for the same work. make chars is therefore at about 9 core-minutes, the repair's target,
+and brief:budget:make_char stays in signoff/pending with these figures.

@@ -387,7 +387,11 @@ from its first file to its last, which for one thread is its CPU time.
 The CPU time of a run varies from one run to the next on this machine. Three runs of the
 characteriser of commit b8ba479, which differs only in the step of the pulse trials, at the three
 corners on the same two CPUs with nothing else running, gave 375 s, 472 s and 537 s of ngspice in
-all. The last of these, with the rest of make chars, would be about 9.4 core-minutes.
+all. The last of these, with the rest of make chars, would be about 9.4 core-minutes. Inside the
+two CI runs of commits 4239ea0 and 7c660e4 (doc/design_review.rst), whose characterisers are the
+same, the ngspice runs of make chars took 415 and 524 core-seconds. make chars therefore sits at
+about the 9 core-minutes that we set as this repair's target, a quarter of its cost before, and
+brief:budget:make_char stays in signoff/pending with these figures.
 
 Five changes make the difference, each measured on the extraction of these cells.
 
