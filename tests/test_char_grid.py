@@ -200,8 +200,8 @@ def sweep_deck(slews):
     """A deck of one point per slew (s), each printing its slew as slew_K_0."""
     lines = [".control"]
     for number, slew in enumerate(slews):
-        lines += [f"let slew_{number}_0 = {slew}", f'echo "feral slew_{number}_0 = $&slew_{number}_0"',
-                  "op", "destroy all"]
+        lines += [f"let slew_{number}_0 = {slew}",
+                  f'echo "feral slew_{number}_0 = $&slew_{number}_0"', "op", "destroy all"]
     return "\n".join(["* sweep", "r1 a 0 1k", "v1 a 0 1", *lines, ".endc", ".end"]) + "\n"
 
 

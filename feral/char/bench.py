@@ -8,8 +8,8 @@ LOW, HIGH = 0.2, 0.8  # slew thresholds (share of the swing)
 MIDDLE = 0.5  # delay thresholds
 START_NS = 0.1
 SETTLE_SHARE = 0.02  # an output ends a window this close to its rail
-# Leakage is the mean supply current over a window's last TAIL_NS. A single sample there picked
-# up the trapezoidal rule's ringing on heavy loads, up to 150 nA at typ.
+# Leakage is the mean supply current over a window's last TAIL_NS. A single sample there could
+# land on a spike of the current on a heavy load, 148 nA in one run at typ.
 TAIL_NS = 0.2
 OVERRUN_NS = 0.05  # the tran runs past the last window, so that its end is inside
 # A table point's time step resolves the steepest part of its outputs' edges in EDGE_STEPS steps,
@@ -217,8 +217,9 @@ def transition_deck(bench, points, hold_ns, steps, title, segments=1):
 
     Prints per point and edge the delay and slew (s), the charge from VDD and the input's
     charge (C), the mean supply current over the window's tail (A) and the output's final
-    voltage, and per point its time step and the slew of its output's steepest moment (s). hold_ns(slew, load) gives each window's length after the ramp,
-    steps the Step of each point, and segments the pieces of each input ramp.
+    voltage, and per point its time step and the slew of its outputs' steepest moment (s).
+    hold_ns(slew, load) gives each window's length after the ramp, steps the Step of each point,
+    and segments the pieces of each input ramp.
     """
     vdd = bench.vdd
     lines = bench.header(f"{bench.cell}: {title} at {bench.corner.name}") + [".control"]

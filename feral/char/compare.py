@@ -238,7 +238,8 @@ def read(path):
         elif statement.value is not None:
             library.settings[statement.name] = statement.value
         elif statement.body is None and statement.args:
-            library.settings[f"{statement.name} {statement.args[0]}"] = ", ".join(statement.args[1:])
+            key = f"{statement.name} {statement.args[0]}"
+            library.settings[key] = ", ".join(statement.args[1:])
     for name, wanted in UNITS.items():
         if library.settings.get(name) != wanted:
             raise ReadError(f"{path}: {name} is {library.settings.get(name, 'missing')}, not "

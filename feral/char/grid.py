@@ -86,7 +86,8 @@ def bending(coarse, timing_tables, probed):
                     try:
                         start, simulated, end = values[key(low)], values[point], values[key(high)]
                     except KeyError as missing:
-                        raise tables.TableError(f"no simulated value at {missing.args[0]}") from None
+                        raise tables.TableError(
+                            f"no simulated value at {missing.args[0]}") from None
                     line = start + (end - start) * (middle - low) / (high - low)
                     if abs(line - simulated) > tolerance(simulated):
                         kept[axis].add(middle)

@@ -36,7 +36,7 @@ PULL_DOWN_SLEWS = 3
 CAPACITANCE_ENTRY = verilog.ENTRY
 
 
-# A point's step may exceed what its measured slew allows by this share before it is run again.
+# A point's step may exceed what its measured edge allows by this share before it is run again.
 STEP_SLACK = 0.05
 # The kinds of run in make char's profile, by the start of their folders' names.
 KINDS = (("arc_", "arc grids"), ("setup_", "constraint searches"),
