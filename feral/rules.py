@@ -147,6 +147,20 @@ PTERM_BALANCE_PMOS_WIDTH = Choice(0.30, "XMQ1, XMQ2, XMQ4 and XMQ5: one width, a
                                         "an uncontacted node")
 PTERM_BALANCE_NMOS_WIDTH = Choice(0.30, "XMQ3 and XMQ6: the balancing networks' pull-downs")
 
+# fe_oterm device sizes (cells/fe_oterm.spice); the sizing of the slice may change them
+OTERM_PRECHARGE_WIDTH = Choice(0.70, "XMP1: precharges L while REQ is 0")
+OTERM_PRECHARGE_LENGTH = Choice(0.13, "XMP1: precharges L while REQ is 0")
+OTERM_KEEPER_WIDTH = Choice(0.15, "XMP2: keeper of L, weak so that one crosspoint wins")
+OTERM_KEEPER_LENGTH = Choice(0.50, "XMP2: keeper of L, long so that it stays weak")
+OTERM_INVERSE_PMOS_WIDTH = Choice(0.50, "XMPR: its rise of REQN gates Y off in precharge")
+OTERM_INVERSE_NMOS_WIDTH = Choice(0.30, "XMNR: pull-down of REQ's local inverse")
+OTERM_INVERSE_LENGTH = Choice(0.13, "XMPR and XMNR: one length, as they share a gate")
+OTERM_NOR_PMOS_WIDTH = Choice(1.00, "XMPN and XMPL: one width, as they share an uncontacted node")
+OTERM_NOR_REQN_NMOS_WIDTH = Choice(0.50, "XMNN: pulls Y down while REQ is 0")
+OTERM_NOR_L_NMOS_WIDTH = Choice(0.50, "XMNL: pulls Y down while L is 1")
+OTERM_NOR_REQN_LENGTH = Choice(0.13, "XMPN and XMNN: one length, as they share a gate")
+OTERM_NOR_L_LENGTH = Choice(0.13, "XMPL and XMNL: one length, as they share a gate")
+
 # Layer map: name -> (GDS layer, datatype)
 LAYERS = {
     "Activ": (1, 0),
