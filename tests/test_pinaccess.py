@@ -39,7 +39,7 @@ def test_fe_inv_1_matches_the_template_table():
     assert found[("fe_inv_1", "A")] == [(0.24, 1.26), (0.72, 1.26)]
     assert found[("fe_inv_1", "Y")] == [(1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10)]
     assert {cell for cell, _ in found} == {"fe_inv_1", "fe_cfgbit", "fe_xpt", "fe_pterm",
-                                           "fe_pterm_nb"}
+                                           "fe_pterm_nb", "fe_oterm"}
 
 
 # Hand comparison with doc/cells.md, "Pin access"
@@ -81,6 +81,17 @@ def test_fe_pterm_nb_matches_its_plan():
     assert found[("fe_pterm_nb", "D1")] == [(5.04, 1.26), (5.52, 1.26)]
     assert found[("fe_pterm_nb", "T")] == [(7.44, 0.84), (7.44, 1.26), (7.44, 1.68), (7.44, 2.10)]
     assert sorted(pin for cell, pin in found if cell == "fe_pterm_nb") == ["D1", "F", "REQ", "T"]
+
+
+# fe_oterm's positions, worked out from its layout plan: REQ's bar on the second Metal2 track
+# from the middle track to the fourth, L's wire on the fourth track from its drains to the NOR's
+# gate, and Y's column under the last Metal2 track above its jog
+def test_fe_oterm_matches_its_plan():
+    found = points(FERAL_LEF)
+    assert found[("fe_oterm", "REQ")] == [(0.72, 1.26), (0.72, 1.68)]
+    assert found[("fe_oterm", "L")] == [(1.68, 1.68), (2.16, 1.68), (2.64, 1.68)]
+    assert found[("fe_oterm", "Y")] == [(3.60, 1.26), (3.60, 1.68), (3.60, 2.10)]
+    assert sorted(pin for cell, pin in found if cell == "fe_oterm") == ["L", "REQ", "Y"]
 
 
 def test_metal2_tracks_of_a_three_site_cell():
@@ -217,6 +228,9 @@ def test_committed_lef_report(capsys):
                    "fe_pterm_nb D1 2 (5.04, 1.26) (5.52, 1.26)\n"
                    "fe_pterm_nb F 2 (1.68, 0.42) (1.68, 0.84)\n"
                    "fe_pterm_nb T 4 (7.44, 0.84) (7.44, 1.26) (7.44, 1.68) (7.44, 2.10)\n"
+                   "fe_oterm REQ 2 (0.72, 1.26) (0.72, 1.68)\n"
+                   "fe_oterm L 3 (1.68, 1.68) (2.16, 1.68) (2.64, 1.68)\n"
+                   "fe_oterm Y 3 (3.60, 1.26) (3.60, 1.68) (3.60, 2.10)\n"
                    "pins with fewer than two access points:\n"
                    "  none\n"
                    "worst pin: fe_cfgbit D 2\n")

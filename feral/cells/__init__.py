@@ -1,6 +1,6 @@
 """Cell generators by name."""
 
-from feral.cells import cfgbit, fill, inv, pterm, tap, xpt
+from feral.cells import cfgbit, fill, inv, oterm, pterm, tap, xpt
 
 GENERATORS = {
     "fe_inv_1": inv.build,
@@ -9,6 +9,7 @@ GENERATORS = {
     "fe_xpt": xpt.build,
     "fe_pterm": pterm.build,
     "fe_pterm_nb": pterm.build_nb,
+    "fe_oterm": oterm.build,
     **fill.GENERATORS,
 }
 
