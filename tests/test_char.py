@@ -2,6 +2,7 @@
 
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -9,7 +10,7 @@ from feral.char import grid, liberty, logic, tables, verilog
 from feral.char.bench import Bench, edges
 from feral.char.corners import CORNERS
 from feral.char.ngspice import SimulationError, parse, run
-from feral.char.run import CharError, characterise, main
+from feral.char.run import CharError, characterise, input_pins, main
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -474,3 +475,58 @@ def test_unread_edge_that_moves_the_output_fails(final, fails):
     else:
         (passive, edge), = unread_edges(pterm_bench(), "T", False, figures, found)
         assert edge.capacitance == pytest.approx(1e-15 / 1.2)
+
+
+# A line that the cell's keeper drives against the source: fe_oterm's L
+OTERM_LIMIT = 0.2663
+
+
+def oterm_grid(rise_at_slowest, rise_at_entry=4.2e-15):
+    """One L to Y arc on three slews: the fastest, the entry slew and the slowest."""
+    arc = logic.Arc("L", "Y", (("REQ", True),), "negative_unate")
+    slews = (tables.SLEWS[0], tables.SLEWS[1], tables.SLEWS[-1])
+    loads = tables.loads(OTERM_LIMIT)[:3]
+    rises = {slews[0]: 4.3e-15, slews[1]: rise_at_entry, slews[2]: rise_at_slowest}
+    falls = {slews[0]: 4.6e-15, slews[1]: 5.4e-15, slews[2]: 16.0e-15}
+    points = [(arc, slew, load) for slew in slews for load in loads]
+    found = [[SimpleNamespace(input_edge="rise", capacitance=rises[slew]),
+              SimpleNamespace(input_edge="fall", capacitance=falls[slew])]
+             for _, slew, _ in points]
+    return {arc: ((slews, loads), points, found)}
+
+
+def oterm_pins(name, pin, grids):
+    job = SimpleNamespace(name=name, bench=SimpleNamespace(inputs=[pin], passed=()))
+    return input_pins(job, grids, {(name, "Y"): OTERM_LIMIT})
+
+
+def test_kept_line_is_taken_at_the_entry_slew_only():
+    (line,) = oterm_pins("fe_oterm", "L", oterm_grid(rise_at_slowest=-3.8e-15))
+    assert (line.rise_capacitance, line.fall_capacitance) == (pytest.approx(4.2e-3),
+                                                              pytest.approx(5.4e-3))
+    assert line.rise_range == (pytest.approx(4.2e-3), pytest.approx(4.2e-3))
+    assert line.fall_range == (pytest.approx(5.4e-3), pytest.approx(5.4e-3))
+
+
+def test_input_that_is_not_kept_keeps_every_slew_and_fails_on_a_charge_of_the_wrong_sign():
+    (line,) = oterm_pins("fe_pterm", "L", oterm_grid(rise_at_slowest=1.0e-15))
+    assert line.rise_range == (pytest.approx(1.0e-3), pytest.approx(4.3e-3))
+    with pytest.raises(CharError, match="input L draws a charge of the wrong sign"):
+        oterm_pins("fe_pterm", "L", oterm_grid(rise_at_slowest=-3.8e-15))
+
+
+def test_kept_line_with_a_charge_of_the_wrong_sign_at_the_entry_slew_fails():
+    with pytest.raises(CharError, match="input L draws a charge of the wrong sign"):
+        oterm_pins("fe_oterm", "L", oterm_grid(rise_at_slowest=4.0e-15, rise_at_entry=-1e-16))
+
+
+def test_kept_line_that_is_no_input_fails(tmp_path, kit, monkeypatch):
+    from feral.char.run import CellJob
+    import feral.char.run as run_module
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "fe_oterm.spice").write_text((ROOT / "cells" / "fe_oterm.spice").read_text())
+    assert CellJob("fe_oterm", CORNERS["typ"], tmp_path, kit).bench.inputs == ["REQ", "L"]
+    monkeypatch.setattr(run_module, "KEPT_LINES", {"fe_oterm": ("Y",)})
+    with pytest.raises(CharError, match="KEPT_LINES names Y, which is no input"):
+        CellJob("fe_oterm", CORNERS["typ"], tmp_path, kit)

@@ -6,6 +6,7 @@ FUNCTIONS = {
     "fe_inv_1": {"Y": "!A"},
     "fe_pterm": {"T": "D1 & (!REQ | F)"},
     "fe_pterm_nb": {"T": "D1 & (!REQ | F)"},
+    "fe_oterm": {"Y": "REQ & !L"},
 }
 
 # Inputs that reach no output, with the level each keeps in the arcs. Only the balancing network
@@ -24,6 +25,16 @@ LATCHES = {
     "fe_xpt": Latch(enable="!WN", data_in="D", outputs={}, nodes={"Q": "IQ", "QN": "IQN"},
                     three_state={"PD": ThreeState(function="0", off="!(IQ & A)")},
                     held={"A": True}),
+}
+
+# Lines that a keeper inside the cell drives while a source moves them in the arcs. fe_oterm's
+# keeper conducts into L whenever Y is 0: as L rises it feeds the source from the moment Y falls,
+# and as L falls it adds to the charge until Y rises. The slower the ramp, the more of that
+# current the source carries, and at the slowest slew, 2.5 ns, L's rise draws a charge of the
+# wrong sign at typ. A kept line's capacitance and its ranges are therefore taken at the entry
+# slew.
+KEPT_LINES = {
+    "fe_oterm": ("L",),
 }
 
 # Cells without logic appear with area and supply pins, as the kit's fill cells do.

@@ -18,7 +18,7 @@ from feral.char import latch as latches
 from feral.char import grid, liberty, logic, tables, verilog
 from feral.char import tristate
 from feral.char.bench import Step
-from feral.char.cells import FUNCTIONS, LATCHES, PHYSICAL, SETTLE_NS, UNREAD
+from feral.char.cells import FUNCTIONS, KEPT_LINES, LATCHES, PHYSICAL, SETTLE_NS, UNREAD
 from feral.char.corners import CORNERS
 from feral.char.ngspice import SimulationError, run
 
@@ -177,6 +177,10 @@ class CellJob:
         self.three_state = self.latch.three_state if self.latch else {}
         self.bench = benches.Bench(name, ports, inputs, outputs, netlist.resolve(), corner, kit,
                                    passed, tuple(self.three_state))
+        strays = [pin for pin in KEPT_LINES.get(name, ()) if pin not in inputs]
+        if strays:
+            raise CharError(f"{name}: KEPT_LINES names {', '.join(strays)}, which is no input "
+                            f"(feral/char/cells.py)")
         for pin in inputs:
             reached = any(arc.pin == pin for arcs in self.arcs.values() for arc in arcs)
             if reached == (pin in self.unread):
@@ -503,7 +507,8 @@ def input_pins(job, grids, limits, passive=()):
 
     An arc's entry is at the second load. An input that charges an output's load through a
     write device counts at the least load only, since its charge grows with every load of the
-    cell. Edges that change no output count at the entry slew.
+    cell. A line that a keeper drives against the source counts at the entry slew only (KEPT_LINES
+    in feral/char/cells.py). Edges that change no output count at the entry slew.
     """
     pins = []
     entry_slew = tables.SLEWS[CAPACITANCE_ENTRY[0]]
@@ -518,13 +523,14 @@ def input_pins(job, grids, limits, passive=()):
 
         # An input that charges an output through a write device is judged at the least load
         passed = any(arc.pin == related and arc.output in job.bench.passed for arc in grids)
+        kept = related in KEPT_LINES.get(job.name, ())
         for arc, (index, points, found) in grids.items():
             if arc.pin != related:
                 continue
             entry_load = (index[1][0] if passed else
                           tables.loads(limits[(job.name, arc.output)])[CAPACITANCE_ENTRY[1]])
             for (_, slew, load), pair in zip(points, found):
-                if passed and load != entry_load:
+                if passed and load != entry_load or kept and slew != entry_slew:
                     continue
                 for edge in pair:
                     take(edge, (slew, load) == (entry_slew, entry_load))
