@@ -37,9 +37,10 @@ def test_every_drawn_logic_cell_is_placed():
 
 
 def test_a_dynamic_line_is_read_as_an_input():
-    pins = block.signal_pins(["fe_pterm", "fe_pterm_nb"])
+    pins = block.signal_pins(["fe_pterm", "fe_pterm_nb", "fe_oterm"])
     assert pins == {"fe_pterm": (["REQ", "D1", "D2", "F"], ["T"]),
-                    "fe_pterm_nb": (["REQ", "D1", "F"], ["T"])}
+                    "fe_pterm_nb": (["REQ", "D1", "F"], ["T"]),
+                    "fe_oterm": (["REQ", "L"], ["Y"])}
 
 
 def test_every_driven_net_is_read_or_an_output():
@@ -402,14 +403,16 @@ GATE_AREA_A = 0.13 * (0.70 + 1.05)
 # Gate area of each input pin by hand, from the schematics: WN is the write PMOS, 0.13 x 1.05,
 # D reaches only diffusion, and fe_xpt's A is the stack's lower NMOS, 0.13 x 0.50. fe_pterm's REQ
 # reaches XMP1, XMN1, XMPR, XMNR and N1's XMQ1, its D1 the NAND's XMPB and XMNB and the networks'
-# XMQ3 and XMQ6, D2 N2's XMQ4, and F only diffusion.
+# XMQ3 and XMQ6, D2 N2's XMQ4, and F only diffusion. fe_oterm's REQ reaches XMP1, XMPR and
+# XMNR, and its L the NOR's XMPL and XMNL.
 GATE_AREAS = {("fe_inv_1", "A"): GATE_AREA_A, ("fe_cfgbit", "WN"): 0.13 * 1.05, ("fe_cfgbit", "D"): 0.0,
               ("fe_xpt", "A"): 0.13 * 0.50, ("fe_xpt", "WN"): 0.13 * 1.05, ("fe_xpt", "D"): 0.0,
               ("fe_pterm", "REQ"): 0.13 * (0.50 + 0.50 + 0.30 + 0.30 + 0.30),
               ("fe_pterm", "D1"): 0.13 * (0.30 + 0.70 + 0.30 + 0.30),
               ("fe_pterm", "D2"): 0.13 * 0.30, ("fe_pterm", "F"): 0.0,
               ("fe_pterm_nb", "REQ"): 0.13 * (0.50 + 0.50 + 0.30 + 0.30),
-              ("fe_pterm_nb", "D1"): 0.13 * (0.30 + 0.70), ("fe_pterm_nb", "F"): 0.0}
+              ("fe_pterm_nb", "D1"): 0.13 * (0.30 + 0.70), ("fe_pterm_nb", "F"): 0.0,
+              ("fe_oterm", "REQ"): 0.13 * (0.70 + 0.50 + 0.30), ("fe_oterm", "L"): 0.13 * (1.00 + 0.50)}
 
 
 def test_openroad_weighs_every_gate_of_the_routed_block(tmp_path):
