@@ -104,7 +104,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   alterparam s2=$&sense2
   alterparam s3=$&sense3
   reset
-  tran 200p $coarse_stop
+  tran 50p $coarse_stop
   wrdata term_coarse_$index v(aux) v(req) v(x1) v(x2) v(x3) v(lit1) v(lit2) v(lit3) v(xand1.q) v(xand2.q) v(xand3.q) v(t) v(y)
 end
 .endc
