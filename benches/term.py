@@ -21,7 +21,7 @@ HALF = 0.5
 GATE_PS = 200.0
 FINE_COLUMNS = ("v(aux)", "v(req)", "v(x1)", "v(x2)", "v(x3)", "v(lit1)", "v(lit2)", "v(lit3)",
                 "v(xand1.q)", "v(xand2.q)", "v(xand3.q)", "v(xhead.x1)", "v(d1)", "v(t)",
-                "v(y)", "v(done)")
+                "v(l)", "v(y)", "v(done)")
 COARSE_COLUMNS = ("v(aux)", "v(req)", "v(x1)", "v(x2)", "v(x3)", "v(lit1)", "v(lit2)", "v(lit3)",
                   "v(xand1.q)", "v(xand2.q)", "v(xand3.q)", "v(t)", "v(y)")
 

@@ -84,7 +84,7 @@ reset
 tran 5p $fine_stop
 set wr_singlescale
 set wr_vecnames
-wrdata term_fine.txt v(aux) v(req) v(x1) v(x2) v(x3) v(lit1) v(lit2) v(lit3) v(xand1.q) v(xand2.q) v(xand3.q) v(xhead.x1) v(d1) v(t) v(y) v(done)
+wrdata term_fine.txt v(aux) v(req) v(x1) v(x2) v(x3) v(lit1) v(lit2) v(lit3) v(xand1.q) v(xand2.q) v(xand3.q) v(xhead.x1) v(d1) v(t) v(l) v(y) v(done)
 
 * Coarse pass: the 27 configurations, each with its eight vectors
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26

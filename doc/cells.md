@@ -436,6 +436,139 @@ commit d844d97. F's capacitance includes X1's while the foot conducts. F rising 
 the foot, a threshold below F, until the NAND trips and the keeper takes over, which makes it the
 slowest arc.
 
+## fe_oterm
+
+fe_oterm is the head of one OR-plane output column. The OR crosspoints, fe_xpt with their PD pins
+on the line L, pull L down in evaluate where their term T is 1, and fe_oterm turns L into the
+output Y. L is also the complement that the output latch takes.
+
+| pin | direction | meaning |
+|---|---|---|
+| REQ | input | 0 precharges L, 1 evaluates |
+| L | input | the OR-plane line, which the head precharges and keeps |
+| Y | output | Y = REQ & !L |
+
+### Circuit
+
+XMP1 precharges L while REQ is 0, and the keeper XMP2, gated by Y, holds L high in evaluate until
+a crosspoint wins against it. A local inverter makes REQN from REQ, and the NOR of L and REQN
+gives Y. Y is therefore 0 all through precharge, whatever L does, and Liberty, the model and the
+transistors agree on Y = REQ & !L (C1). The inverse reaches the NOR one gate after REQ falls,
+before anything that the precharge starts can reach L (S5).
+
+The keeper holds only a high L. Once a crosspoint has pulled L down, Y is 1 and the keeper is
+off, and L stays low because T keeps its crosspoint on until the precharge.
+
+| device | W x L (um) | role | reason |
+|---|---|---|---|
+| XMP1 | 0.70 x 0.13 | precharge of L, gate REQ | restores the largest L load within the precharge |
+| XMP2 | 0.15 x 0.50 | keeper of L, gate Y | weak, so that one crosspoint wins against it |
+| XMPR, XMNR | 0.50 and 0.30 x 0.13 | local inverse of REQ | its rise gates Y off at the start of the precharge |
+| XMPN | 1.00 x 0.13 | NOR pull-up, gate REQN, at the supply side | wide, since Y rises through two PMOS in series |
+| XMPL | 1.00 x 0.13 | NOR pull-up, gate L, at the output side | L comes last, so it sits at the output |
+| XMNN, XMNL | 0.50 x 0.13 each | NOR pull-downs, gates REQN and L | XMNN clears Y at the start of every precharge |
+
+### Layout
+
+feral/cells/oterm.py draws the cell in 8 sites, 11.2896 um2, on draw.py's gate-column primitive.
+Five gate columns run left to right: REQ for the inverse, REQ for XMP1 alone, Y for the keeper
+alone, REQN for the NOR's XMNN and XMPN, and L for XMNL and XMPL. The NMOS row runs REQN, XMNR,
+VSS, XMNN, Y, XMNL and VSS, and the PMOS row REQN, XMPR, VDD, XMP1, L, XMP2, VDD, XMPN, the
+uncontacted node NY, XMPL and Y. L is the drain column of XMP1 and XMP2 with a wire on the fourth
+track to its gate under XMPL, and Y a column at the right side. Every size is a Choice in rules.py
+(OTERM_*), and tests/test_oterm_layout.py holds the limits where the wiring stops fitting: the
+keeper at most 0.32 um wide and at least 0.335 um long.
+
+### Liberty and model
+
+make char characterises Y = REQ & !L with L driven from a source, as signoff's logic check drives
+it, so L is an input in Liberty, LEF and Verilog. The model drives L as the silicon does and more
+weakly than a crosspoint (pull1 against strong0): to 1 while REQ is 0, and in evaluate to its last
+resolved value, so a pull-down that lets go leaves L at the model's weak 0. tests/test_oterm_model.py
+checks it with a crosspoint's pull-down and with every input vector that signoff drives.
+
+The keeper conducts into L whenever Y is 0, so a source that moves L fights it. As the source
+raises L at the slowest slew, the keeper feeds the source from the moment Y falls and the charge
+comes out with the wrong sign. make char therefore takes L's capacitance at the entry slew
+(KEPT_LINES in feral/char/cells.py). With REQ at 0 and L held at 0 by a source, XMP1 and the
+keeper draw about 160 uA at typ, which gives the state !REQ&!L its leakage of 191 uW, and the mean
+leakage says nothing of a block, where no source holds L low in precharge. The same fight makes
+REQ's internal power negative, from -0.6 fJ at the Verilog's table point to about -0.2 pJ at
+the slowest slew, because the characteriser takes the leakage off as a step where the input
+crosses half the supply while the fight current changes over the whole ramp. signoff's arcs check
+passes at the point it picks, and the figure stands in signoff/pending.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| REQ capacitance (fF) | 2.51 | | |
+| L capacitance (fF) | 4.98 | 4.60 | 5.46 |
+| REQ to Y, rise and fall (ns) | 0.244, 0.175 | | |
+| L to Y, rise and fall (ns) | 0.202, 0.130 | | |
+
+The delays are the Verilog model's, at an input slew of 0.0966 ns and 20.8 fF. L's capacitance
+includes the keeper's current at its fall, 5.1 to 12.3 fF over the loads at typ, against about
+4.2 fF of the line's own.
+
+## The single-term slice
+
+The single-term slice is the PLA paper's elementary cell (section 2): three inputs, one AND term
+and one OR term. It is where the dynamic cells meet their races, so benches/term.sp holds the
+locked rows term_function, term_share_margin and term_d1_margin and our own row term_or_margin.
+signoff runs it on the extracted cells at all five corners, and benches/term.py, which signoff
+runs after each run of the deck, judges the waveforms that the deck writes.
+
+| part | instances | load |
+|---|---|---|
+| AND plane | fe_pterm, and three fe_xpt on F, one for each input with its own bit | 11.4 fF on F: three fe_xpt with their bits clear and 9 fF of wire |
+| OR plane | one fe_xpt on L, driven by T, its bit set | 32.5 fF on L: nine fe_xpt with their bits set and 15 fF of wire |
+| output | fe_oterm | 5 fF on Y, a latch input and its wire |
+| delay | fe_dly, with REQ on A; D1 and D2 drive fe_pterm | none besides fe_pterm |
+
+With its three crosspoints set, F carries exactly the largest F load of fe_pterm (Figures the
+rules need), and L always carries the largest L load. The bits are set by initial condition,
+since writing them is the business of the cfgbit rows. REQ, the inputs and the literals come from
+sources, with 50 ps ramps. Each cycle starts with a precharge of 1 ns. The inputs count from 000
+to 111, one vector a cycle, and change halfway through the precharge. A literal is 0 in
+precharge, rises 0.25 ns after REQ (the latest arrival that we assume until fe_rtzlat measures
+it, S2) and falls with REQ. Each input's crosspoint reads x or its complement, or its bit is
+clear, which makes the 27 literal configurations of the row.
+
+The deck runs in four steps at each corner.
+
+1. A DC sweep gives the switching point of fe_pterm's NAND, the X1 at which X2 equals X1, with
+   REQ and D1 high. X1 is driven through its flattened name by a source behind a 1 ohm
+   resistor, which becomes 1e15 ohm for the transients that follow.
+2. One evaluate sets the length of the evaluate for this corner: until fe_dly's Y has risen
+   through half the supply, and 0.2 ns more.
+3. The fine pass, at most 5 ps a step, runs three cycles with all three bits set, each
+   crosspoint reading its own input: vector 000 turns no crosspoint on, and 001 and 010 one
+   each.
+4. The coarse pass, at most 50 ps a step, runs the eight vectors of each of the 27
+   configurations.
+
+The judge reads the rows' figures from these waveforms.
+
+| figure | row | taken from |
+|---|---|---|
+| errors | term_function | every cycle of the coarse pass. At the end of each evaluate, the moment REQ falls through 90% of the supply, T and Y must lie within 10% of the rail of the configured term's value. In each precharge Y must fall through half the supply within 200 ps of REQ doing so and never rise again by more than 10% of VDD above the lowest level it has reached, and T and Y must be within 10% of VSS when REQ rises again. |
+| share_margin_mv | term_share_margin | the fine pass's evaluates with no crosspoint on: the lowest X1 from REQ's rise to its fall, less the switching point |
+| d1_margin_ps | term_d1_margin | the fine pass's evaluates with one crosspoint on: D1 through half the supply less X1 through 10% of VDD, the least of them, which is the slowest discharge |
+| or_margin_ps | term_or_margin | the fine pass's evaluates with no crosspoint on, where T pulls L down: fe_dly's Y through half the supply less the last rise of fe_oterm's Y through 90% of the supply |
+
+A configuration that is missing or repeated, an evaluate too many or too few, a run without an
+evaluate for one of the margins, and a file or line that the judge cannot read all make the judge
+fail, and signoff with it.
+
+Y's fall in precharge passes two gates, fe_oterm's local inverse of REQ and its NOR, which take
+63 ps at fast to 142 ps at slow together. We allow 200 ps, which lies below the fall of a Y that
+REQ does not gate. With the gates of the NOR's XMNN and XMPN on VSS instead of REQN, Y falls only
+as the precharge restores L, 268 ps after REQ at fast and 445 ps at typ on the schematics, and
+the judge counts eight errors in the first configuration. tests/test_term_bench.py runs that case.
+
+At a step of 200 ps the coarse pass let the OR crosspoint's bit flip at fast during the second
+evaluate, in the integration and not in the circuit: at 50 ps and at 10 ps the bit held, with Q
+never below 1.26 V. The coarse pass therefore steps at most 50 ps.
+
 ## Pin access
 
 feral/pinaccess.py counts the Metal2 access points of every signal pin from the LEF, and make
