@@ -88,6 +88,9 @@ M1_C = Rule(0.0, "M1.c", "min", "5.16", "Metal1 enclosure of Cont")
 M1_C1 = Rule(0.05, "M1.c1", "min", "5.16", "Metal1 endcap enclosure of Cont")
 M1_D = Rule(0.09, "M1.d", "min", "5.16", "Metal1 area (um2)")
 M1_E = Rule(0.22, "M1.e", "min", "5.16", "Metal1 space next to a line wider than 0.3 um")
+M1_E_W = Rule(0.30, "M1.e_w", "exact", "5.16", "Metal1 width above which M1.e applies")
+M1_E_CR = Rule(1.0, "M1.e_cr", "exact", "5.16",
+               "parallel run of Metal1 lines above which M1.e applies")
 
 # Via1 and Metal2
 V1_A = Rule(0.19, "V1.a", "exact", "5.19", "Via1 width")
@@ -160,6 +163,28 @@ OTERM_NOR_REQN_NMOS_WIDTH = Choice(0.50, "XMNN: pulls Y down while REQ is 0")
 OTERM_NOR_L_NMOS_WIDTH = Choice(0.50, "XMNL: pulls Y down while L is 1")
 OTERM_NOR_REQN_LENGTH = Choice(0.13, "XMPN and XMNN: one length, as they share a gate")
 OTERM_NOR_L_LENGTH = Choice(0.13, "XMPL and XMNL: one length, as they share a gate")
+# fe_dly device sizes (cells/fe_dly.spice), named by the node each device drives; the slice bench
+# may change them
+DELAY_FIRST_PMOS_WIDTH = Choice(0.70, "XMP1: the quick rise of FIRST in precharge")
+DELAY_FIRST_NMOS_WIDTH = Choice(0.15, "XMN1: narrow, for the slow fall of FIRST that sets the D1 delay")
+DELAY_FIRST_NMOS_LENGTH = Choice(1.20, "XMN1: long, for the slow fall of FIRST that sets the D1 delay")
+DELAY_FIRST_CAPACITOR_WIDTH = Choice(0.70, "XMC1: MOS capacitor on FIRST, the widest NMOS of the row")
+DELAY_FIRST_CAPACITOR_LENGTH = Choice(2.00, "XMC1: MOS capacitor on FIRST, which slows its fall")
+DELAY_D1_PMOS_WIDTH = Choice(0.70, "XMP2: the first pair's output inverter, which drives D1")
+DELAY_D1_NMOS_WIDTH = Choice(0.40, "XMN2: the first pair's output inverter, which drives D1")
+DELAY_FAST_PMOS_WIDTH = Choice(0.30, "XMP3: the fast pair's first inverter, small and quick")
+DELAY_FAST_NMOS_WIDTH = Choice(0.15, "XMN3: the fast pair's first inverter, small and quick")
+DELAY_D2_PMOS_WIDTH = Choice(0.30, "XMP4: the fast pair's second inverter, which drives D2")
+DELAY_D2_NMOS_WIDTH = Choice(0.15, "XMN4: the fast pair's second inverter, which drives D2")
+DELAY_TAIL_PMOS_WIDTH = Choice(0.70, "XMP5: the quick rise of TAIL in precharge")
+DELAY_TAIL_NMOS_WIDTH = Choice(0.15, "XMN5: narrow, for the slow fall of TAIL that sets the rest of "
+                                     "the matched delay")
+DELAY_TAIL_NMOS_LENGTH = Choice(1.00, "XMN5: long, for the slow fall of TAIL that sets the rest of "
+                                      "the matched delay")
+DELAY_TAIL_CAPACITOR_WIDTH = Choice(0.70, "XMC2: MOS capacitor on TAIL, the widest NMOS of the row")
+DELAY_TAIL_CAPACITOR_LENGTH = Choice(2.00, "XMC2: MOS capacitor on TAIL, which slows its fall")
+DELAY_Y_PMOS_WIDTH = Choice(0.70, "XMP6: the tail's output inverter, which drives Y")
+DELAY_Y_NMOS_WIDTH = Choice(0.40, "XMN6: the tail's output inverter, which drives Y")
 
 # Layer map: name -> (GDS layer, datatype)
 LAYERS = {

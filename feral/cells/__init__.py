@@ -1,6 +1,6 @@
 """Cell generators by name."""
 
-from feral.cells import cfgbit, fill, inv, oterm, pterm, tap, xpt
+from feral.cells import cfgbit, dly, fill, inv, oterm, pterm, tap, xpt
 
 GENERATORS = {
     "fe_inv_1": inv.build,
@@ -10,6 +10,7 @@ GENERATORS = {
     "fe_pterm": pterm.build,
     "fe_pterm_nb": pterm.build_nb,
     "fe_oterm": oterm.build,
+    "fe_dly": dly.build,
     **fill.GENERATORS,
 }
 
