@@ -412,7 +412,8 @@ GATE_AREAS = {("fe_inv_1", "A"): GATE_AREA_A, ("fe_cfgbit", "WN"): 0.13 * 1.05, 
               ("fe_pterm", "D2"): 0.13 * 0.30, ("fe_pterm", "F"): 0.0,
               ("fe_pterm_nb", "REQ"): 0.13 * (0.50 + 0.50 + 0.30 + 0.30),
               ("fe_pterm_nb", "D1"): 0.13 * (0.30 + 0.70), ("fe_pterm_nb", "F"): 0.0,
-              ("fe_oterm", "REQ"): 0.13 * (0.70 + 0.50 + 0.30), ("fe_oterm", "L"): 0.13 * (1.00 + 0.50)}
+              ("fe_oterm", "REQ"): 0.13 * (0.70 + 0.50 + 0.30), ("fe_oterm", "L"): 0.13 * (1.00 + 0.50),
+              ("fe_dly", "A"): 0.13 * 0.70 + 1.20 * 0.15}
 
 
 def test_openroad_weighs_every_gate_of_the_routed_block(tmp_path):

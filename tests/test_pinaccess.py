@@ -39,7 +39,7 @@ def test_fe_inv_1_matches_the_template_table():
     assert found[("fe_inv_1", "A")] == [(0.24, 1.26), (0.72, 1.26)]
     assert found[("fe_inv_1", "Y")] == [(1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10)]
     assert {cell for cell, _ in found} == {"fe_inv_1", "fe_cfgbit", "fe_xpt", "fe_pterm",
-                                           "fe_pterm_nb", "fe_oterm"}
+                                           "fe_pterm_nb", "fe_oterm", "fe_dly"}
 
 
 # Hand comparison with doc/cells.md, "Pin access"
@@ -92,6 +92,18 @@ def test_fe_oterm_matches_its_plan():
     assert found[("fe_oterm", "L")] == [(1.68, 1.68), (2.16, 1.68), (2.64, 1.68)]
     assert found[("fe_oterm", "Y")] == [(3.60, 1.26), (3.60, 1.68), (3.60, 2.10)]
     assert sorted(pin for cell, pin in found if cell == "fe_oterm") == ["L", "REQ", "Y"]
+
+
+# fe_dly's positions, worked out from its layout plan: A's bar on the middle track over the two
+# Metal2 tracks right of its gate contact, D1 widened over the track left of its drains from the
+# middle track to the upper one, and D2 and Y widened over the nearest track along their drains
+def test_fe_dly_matches_its_plan():
+    found = points(FERAL_LEF)
+    assert found[("fe_dly", "A")] == [(1.20, 1.26), (1.68, 1.26)]
+    assert found[("fe_dly", "D1")] == [(4.56, 1.26), (4.56, 1.68)]
+    assert found[("fe_dly", "D2")] == [(6.48, 0.84), (6.48, 1.26), (6.48, 1.68), (6.48, 2.10)]
+    assert found[("fe_dly", "Y")] == [(11.28, 0.84), (11.28, 1.26), (11.28, 1.68), (11.28, 2.10)]
+    assert sorted(pin for cell, pin in found if cell == "fe_dly") == ["A", "D1", "D2", "Y"]
 
 
 def test_metal2_tracks_of_a_three_site_cell():
@@ -231,6 +243,10 @@ def test_committed_lef_report(capsys):
                    "fe_oterm REQ 2 (0.72, 1.26) (0.72, 1.68)\n"
                    "fe_oterm L 3 (1.68, 1.68) (2.16, 1.68) (2.64, 1.68)\n"
                    "fe_oterm Y 3 (3.60, 1.26) (3.60, 1.68) (3.60, 2.10)\n"
+                   "fe_dly A 2 (1.20, 1.26) (1.68, 1.26)\n"
+                   "fe_dly D1 2 (4.56, 1.26) (4.56, 1.68)\n"
+                   "fe_dly D2 4 (6.48, 0.84) (6.48, 1.26) (6.48, 1.68) (6.48, 2.10)\n"
+                   "fe_dly Y 4 (11.28, 0.84) (11.28, 1.26) (11.28, 1.68) (11.28, 2.10)\n"
                    "pins with fewer than two access points:\n"
                    "  none\n"
                    "worst pin: fe_cfgbit D 2\n")
