@@ -530,3 +530,76 @@ def test_kept_line_that_is_no_input_fails(tmp_path, kit, monkeypatch):
     monkeypatch.setattr(run_module, "KEPT_LINES", {"fe_oterm": ("Y",)})
     with pytest.raises(CharError, match="KEPT_LINES names Y, which is no input"):
         CellJob("fe_oterm", CORNERS["typ"], tmp_path, kit)
+# A cell with three outputs of one input: fe_dly's D1, D2 and Y all follow A
+def dly_job(tmp_path, kit):
+    from feral.char.run import CellJob
+    extracted = tmp_path / "extracted"
+    extracted.mkdir(exist_ok=True)
+    (extracted / "fe_dly.spice").write_text((ROOT / "cells" / "fe_dly.spice").read_text())
+    return CellJob("fe_dly", CORNERS["typ"], tmp_path, kit)
+
+
+def test_each_output_of_the_delay_line_has_one_arc_from_a(tmp_path, kit):
+    job = dly_job(tmp_path, kit)
+    assert job.bench.outputs == ["D1", "D2", "Y"]
+    assert {output: [(arc.pin, arc.side, arc.sense) for arc in arcs]
+            for output, arcs in job.arcs.items()} == {
+        output: [("A", (), "positive_unate")] for output in ("D1", "D2", "Y")}
+
+
+def dly_bench():
+    return Bench("fe_dly", ["A", "D1", "D2", "Y", "VDD", "VSS"], ["A"], ["D1", "D2", "Y"],
+                 Path("fe_dly.spice"), CORNERS["typ"], Path("kit"))
+
+
+def dly_figures(**ends):
+    """Printed figures of one point of A to D1: A rises and every output rises, then A falls and
+    every output falls. VDD gives 20 fJ in the first window and 30 fJ in the second, with no
+    leakage."""
+    figures = {"lead_0": 0.0,
+               "delay_0_0": 1e-9, "slew_0_0": 50e-12, "charge_0_0": -20e-15 / 1.2,
+               "leak_0_0": 0.0, "input_0_0": -3e-15, "final_0_0": 1.2,
+               "delay_0_1": 0.2e-9, "slew_0_1": 40e-12, "charge_0_1": -30e-15 / 1.2,
+               "leak_0_1": 0.0, "input_0_1": 3e-15, "final_0_1": 0.0}
+    for pin in ("D2", "Y"):
+        figures[f"end_{pin}_0_0"] = ends.get(f"{pin}_rise", 1.2)
+        figures[f"end_{pin}_0_1"] = ends.get(f"{pin}_fall", 0.0)
+    return figures
+
+
+def test_edge_of_one_output_takes_off_every_rising_load():
+    arc = logic.Arc("A", "D1", (), "positive_unate")
+    rise, fall = edges(dly_bench(), [(arc, 0.06, 0.002)], dly_figures(), lambda slew, load: 1.0)[0]
+    # D1, D2 and Y each carry 2 fF, and VDD charges all three as A rises
+    assert rise.energy == pytest.approx(20e-15 - 3 * 2e-15 * 1.44, rel=1e-6, abs=0)
+    assert fall.energy == pytest.approx(30e-15, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("ends", [{"Y_rise": 1.17}, {"D2_fall": 0.03}])
+def test_another_output_that_has_not_settled_fails(ends):
+    arc = logic.Arc("A", "D1", (), "positive_unate")
+    with pytest.raises(ValueError, match="not settled at a rail"):
+        edges(dly_bench(), [(arc, 0.06, 0.002)], dly_figures(**ends), lambda slew, load: 1.0)
+
+
+def test_another_output_settled_just_inside_the_limit_passes():
+    arc = logic.Arc("A", "D1", (), "positive_unate")
+    assert edges(dly_bench(), [(arc, 0.06, 0.002)], dly_figures(Y_rise=1.177, D2_fall=0.023),
+                 lambda slew, load: 1.0)
+
+
+def test_specify_has_a_path_to_each_of_three_outputs():
+    rise = [[1, 2, 3], [4, 5, 6], [7, 8, 9]]
+    fall = [[11, 12, 13], [14, 15, 16], [17, 18, 19]]
+    made = {name: liberty.Table(name, tables.SLEWS[:3], tables.loads(0.5)[:3], values)
+            for name, values in (("cell_rise", rise), ("cell_fall", fall),
+                                 ("rise_transition", rise), ("fall_transition", fall),
+                                 ("rise_power", rise), ("fall_power", fall))}
+    outputs = [liberty.Output(pin, "A", 0.5, 0.001, [liberty.Timing("A", "positive_unate", **made)])
+               for pin in ("D1", "D2", "Y")]
+    model = ("module fe_dly (A, D1, D2, Y);\n  input A;\n  output D1, D2, Y;\n"
+             "  buf (D1, A);\n  buf (D2, A);\n  buf (Y, A);\nendmodule\n")
+    text = verilog.with_delays(model, liberty.Cell("fe_dly", 35.28, outputs=outputs),
+                               "models/fe_dly.v", "lib/x.lib")
+    assert [line.strip() for line in text.splitlines() if "=>" in line] == [
+        "(A => D1) = (5, 15);", "(A => D2) = (5, 15);", "(A => Y) = (5, 15);"]

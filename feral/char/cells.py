@@ -7,6 +7,7 @@ FUNCTIONS = {
     "fe_pterm": {"T": "D1 & (!REQ | F)"},
     "fe_pterm_nb": {"T": "D1 & (!REQ | F)"},
     "fe_oterm": {"Y": "REQ & !L"},
+    "fe_dly": {"D1": "A", "D2": "A", "Y": "A"},
 }
 
 # Inputs that reach no output, with the level each keeps in the arcs. Only the balancing network
@@ -48,7 +49,14 @@ PHYSICAL = {
 # Time (ns) that an input's arcs wait for their output besides the window that the output's drive
 # sets. fe_pterm's F charges X1 through the foot, which follows it a threshold below, until the
 # NAND trips and the keeper takes over: 1.23 ns from F rising to T at the slow corner.
+# fe_dly's A reaches Y through the whole matched delay, and every output carries the point's
+# load: after extraction, at the slow corner with the fastest slew and 1 fF on each output, Y ends
+# within 2% of VDD 3.6 ns after A starts, 2.5 ns past the window that Y's drive sets. The window
+# waits longer, until the slowly falling TAIL has turned the output inverter's NMOS off: at 4 ns
+# that inverter still draws 1.2 uA, which the window's tail would count as leakage, 5 fJ off the
+# edge's energy, and at 6 ns the supply draws 4 nA against a leakage of 0.8 nA.
 SETTLE_NS = {
     ("fe_pterm", "F"): 2.0,
     ("fe_pterm_nb", "F"): 2.0,
+    ("fe_dly", "A"): 5.0,
 }
