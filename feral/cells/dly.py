@@ -286,10 +286,11 @@ def draw(name):
     left = placement.left_of
     right = placement.right_of
 
-    def link(net, *nodes):
+    def link(net, *nodes, pin=False):
         """One Metal1 column over the contacts of nodes in both rows."""
         box = RowCell.enclosed([contact for node in nodes for contact in node.contacts], 0)
-        return wiring.rect(net, box.left, box.bottom - M1_C1, box.right, box.top + M1_C1)
+        return (wiring.pin if pin else wiring.rect)(net, box.left, box.bottom - M1_C1, box.right,
+                                                    box.top + M1_C1)
 
     for half in (first, tail):
         draw_half(wiring, index, half, link)
@@ -320,7 +321,7 @@ def draw(name):
     # track under the next column to the gate of the next stage
     outputs = {}
     for net, column, following in (("D1", "first_output", "fast"), ("D2", "d2", "tail_pmos")):
-        drains = link(net, right(index[column], "nmos"), right(index[column], "pmos"))
+        drains = link(net, right(index[column], "nmos"), right(index[column], "pmos"), pin=True)
         x = t.snap(gates[column].right + GAT_B + CNT_D)
         contact = wiring.poly_contact(net, x, middle, f"{net}'s gate contact beside its drains")
         wiring.pin(net, drains.left, contact.bottom, contact.right, contact.top)
@@ -332,7 +333,7 @@ def draw(name):
 
     # Y: the tail's output drains
     outputs["Y"] = link("Y", right(index["tail_output"], "nmos"),
-                        right(index["tail_output"], "pmos"))
+                        right(index["tail_output"], "pmos"), pin=True)
 
     # Access: each output's column widened over a Metal2 track, the whole column where that
     # keeps clear of the other nets, else from the middle track to the upper one
