@@ -1,4 +1,4 @@
-// fe_dly: the PLA's matched delay; D1, D2 and Y follow A, with the delays of the specify block
+// fe_dly: the PLA's matched delay; D1, D2 and Y follow A
 `timescale 1ns / 1ps
 module fe_dly (A, D1, D2, Y);
   input A;
