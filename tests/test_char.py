@@ -531,7 +531,7 @@ def test_kept_line_that_is_no_input_fails(tmp_path, kit, monkeypatch):
     with pytest.raises(CharError, match="KEPT_LINES names Y, which is no input"):
         CellJob("fe_oterm", CORNERS["typ"], tmp_path, kit)
 # A cell with three outputs of one input: fe_dly's D1, D2 and Y all follow A
-def dly_job(tmp_path, kit):
+def delay_job(tmp_path, kit):
     from feral.char.run import CellJob
     extracted = tmp_path / "extracted"
     extracted.mkdir(exist_ok=True)
@@ -540,19 +540,19 @@ def dly_job(tmp_path, kit):
 
 
 def test_each_output_of_the_delay_line_has_one_arc_from_a(tmp_path, kit):
-    job = dly_job(tmp_path, kit)
+    job = delay_job(tmp_path, kit)
     assert job.bench.outputs == ["D1", "D2", "Y"]
     assert {output: [(arc.pin, arc.side, arc.sense) for arc in arcs]
             for output, arcs in job.arcs.items()} == {
         output: [("A", (), "positive_unate")] for output in ("D1", "D2", "Y")}
 
 
-def dly_bench():
+def delay_bench():
     return Bench("fe_dly", ["A", "D1", "D2", "Y", "VDD", "VSS"], ["A"], ["D1", "D2", "Y"],
                  Path("fe_dly.spice"), CORNERS["typ"], Path("kit"))
 
 
-def dly_figures(**ends):
+def delay_figures(**ends):
     """Printed figures of one point of A to D1: A rises and every output rises, then A falls and
     every output falls. VDD gives 20 fJ in the first window and 30 fJ in the second, with no
     leakage."""
@@ -569,7 +569,7 @@ def dly_figures(**ends):
 
 def test_edge_of_one_output_takes_off_every_rising_load():
     arc = logic.Arc("A", "D1", (), "positive_unate")
-    rise, fall = edges(dly_bench(), [(arc, 0.06, 0.002)], dly_figures(), lambda slew, load: 1.0)[0]
+    rise, fall = edges(delay_bench(), [(arc, 0.06, 0.002)], delay_figures(), lambda slew, load: 1.0)[0]
     # D1, D2 and Y each carry 2 fF, and VDD charges all three as A rises
     assert rise.energy == pytest.approx(20e-15 - 3 * 2e-15 * 1.44, rel=1e-6, abs=0)
     assert fall.energy == pytest.approx(30e-15, rel=1e-6, abs=0)
@@ -579,12 +579,12 @@ def test_edge_of_one_output_takes_off_every_rising_load():
 def test_another_output_that_has_not_settled_fails(ends):
     arc = logic.Arc("A", "D1", (), "positive_unate")
     with pytest.raises(ValueError, match="not settled at a rail"):
-        edges(dly_bench(), [(arc, 0.06, 0.002)], dly_figures(**ends), lambda slew, load: 1.0)
+        edges(delay_bench(), [(arc, 0.06, 0.002)], delay_figures(**ends), lambda slew, load: 1.0)
 
 
 def test_another_output_settled_just_inside_the_limit_passes():
     arc = logic.Arc("A", "D1", (), "positive_unate")
-    assert edges(dly_bench(), [(arc, 0.06, 0.002)], dly_figures(Y_rise=1.177, D2_fall=0.023),
+    assert edges(delay_bench(), [(arc, 0.06, 0.002)], delay_figures(Y_rise=1.177, D2_fall=0.023),
                  lambda slew, load: 1.0)
 
 
