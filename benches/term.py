@@ -290,11 +290,17 @@ def read_switching(folder):
     return value
 
 
+class CircuitError(Exception):
+    """The slice did not do what a margin is measured on, so that margin has no value."""
+
+
 @dataclass
 class Margins:
-    share_mv: float
-    d1_ps: float
-    or_ps: float
+    """Each margin, or None with the reason in failures."""
+    share_mv: float = None
+    d1_ps: float = None
+    or_ps: float = None
+    failures: tuple = ()
 
 
 def conducting(waves, when):
@@ -313,35 +319,64 @@ def settling(waves, phase, end):
     return rises[-1]
 
 
+def one_rise(waves, name, label, phase):
+    rises = waves.crossings(name, HALF * waves.vdd, True, start=phase.start, stop=phase.stop)
+    if len(rises) != 1:
+        raise CircuitError(f"{waves.source}: {label} rises {len(rises)} times in the evaluate at "
+                           f"{phase.start:.4e} s")
+    return rises[0]
+
+
+def share_margin(waves, phases, switching):
+    """Lowest X1 less the switching point, in V, over the evaluates with no crosspoint on."""
+    return min(waves.lowest("v(xhead.x1)", phase.start, phase.stop) - switching
+               for phase in phases)
+
+
+def d1_margin(waves, phases):
+    """D1 at half the supply less X1 at 10% of VDD, in s, over the evaluates with one crosspoint on."""
+    margins = []
+    for phase in phases:
+        d1 = one_rise(waves, "v(d1)", "D1", phase)
+        falls = waves.crossings("v(xhead.x1)", LOW * waves.vdd, False, start=phase.start,
+                                stop=phase.stop)
+        if not falls:
+            raise CircuitError(f"{waves.source}: X1 is not discharged in the evaluate at "
+                               f"{phase.start:.4e} s, where one crosspoint conducts")
+        margins.append(d1 - falls[0])
+    return min(margins)
+
+
+def or_margin(waves, phases):
+    """fe_dly's Y at half the supply less Y settled, in s, over the evaluates that pull L down."""
+    return min(one_rise(waves, "v(done)", "fe_dly's Y", phase)
+               - settling(waves, phase, end_of_evaluate(waves, phase)) for phase in phases)
+
+
 def judge_margins(waves, switching):
-    """The least share, D1 and OR margins over the evaluates that each margin reads."""
-    vdd = waves.vdd
-    half, tenth, high = HALF * vdd, LOW * vdd, HIGH * vdd
-    shares, d1s, ors = [], [], []
+    """The least share, D1 and OR margins over the evaluates that each margin reads.
+
+    A run without an evaluate for a margin fails; a margin whose waveform the slice does not
+    produce is left without a value, with its reason.
+    """
+    by_count = {0: [], 1: []}
     for phase in evaluates(waves):
-        end = end_of_evaluate(waves, phase)
-        count = conducting(waves, end)
-        rises = waves.crossings("v(d1)", half, True, start=phase.start, stop=phase.stop)
-        if len(rises) != 1:
-            raise JudgeError(f"{waves.source}: D1 rises {len(rises)} times in the evaluate at "
-                             f"{phase.start:.4e} s")
-        if count == 0:
-            shares.append(waves.lowest("v(xhead.x1)", phase.start, phase.stop) - switching)
-            done = waves.crossings("v(done)", half, True, start=phase.start, stop=phase.stop)
-            if len(done) != 1:
-                raise JudgeError(f"{waves.source}: fe_dly's Y rises {len(done)} times in the "
-                                 f"evaluate at {phase.start:.4e} s")
-            ors.append(done[0] - settling(waves, phase, end))
-        elif count == 1:
-            falls = waves.crossings("v(xhead.x1)", tenth, False, start=phase.start, stop=phase.stop)
-            if not falls:
-                raise JudgeError(f"{waves.source}: X1 is not discharged in the evaluate at "
-                                 f"{phase.start:.4e} s, where one crosspoint conducts")
-            d1s.append(rises[0] - falls[0])
-    for name, found in (("share", shares), ("D1", d1s), ("OR", ors)):
-        if not found:
+        count = conducting(waves, end_of_evaluate(waves, phase))
+        if count in by_count:
+            by_count[count].append(phase)
+    for name, count in (("share and OR", 0), ("D1", 1)):
+        if not by_count[count]:
             raise JudgeError(f"{waves.source}: no evaluate for the {name} margin")
-    return Margins(min(shares) * 1e3, min(d1s) * 1e12, min(ors) * 1e12)
+    margins, failures = {}, []
+    for name, measure, scale in (
+            ("share_mv", lambda: share_margin(waves, by_count[0], switching), 1e3),
+            ("d1_ps", lambda: d1_margin(waves, by_count[1]), 1e12),
+            ("or_ps", lambda: or_margin(waves, by_count[0]), 1e12)):
+        try:
+            margins[name] = measure() * scale
+        except CircuitError as error:
+            failures.append(str(error))
+    return Margins(**margins, failures=tuple(failures))
 
 
 def main(argv=None):
@@ -362,9 +397,13 @@ def main(argv=None):
     for error in errors[:20]:
         print(f"term error: {error}")
     print(f"errors = {len(errors)}")
-    print(f"share_margin_mv = {margins.share_mv:.1f}")
-    print(f"d1_margin_ps = {margins.d1_ps:.1f}")
-    print(f"or_margin_ps = {margins.or_ps:.1f}")
+    # A margin without a value is left unprinted, and signoff fails its row for the missing figure
+    for failure in margins.failures:
+        print(f"term margin not measured: {failure}")
+    for name, value in (("share_margin_mv", margins.share_mv), ("d1_margin_ps", margins.d1_ps),
+                        ("or_margin_ps", margins.or_ps)):
+        if value is not None:
+            print(f"{name} = {value:.1f}")
     return 0
 
 

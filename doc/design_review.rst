@@ -35,9 +35,13 @@ of the other findings belong to parts that are not built yet.
      - The row measures the slowest evaluate that discharges X1 (one crosspoint on, the
        latest literal, the largest F load), from X1 falling through 10% of VDD to D1
        crossing 50%. The evaluate that leaves X1 high is held by term_share_margin.
-     - The spec rows term_d1_margin and term_share_margin on the single-term slice, whose
-       bench step 6 builds. Not built yet. Both rows stand in signoff/pending. S2 adds the
-       literal's arrival time to term_d1_margin.
+     - The spec rows term_d1_margin and term_share_margin on the single-term slice,
+       benches/term.sp, met at five corners after extraction: the D1 margin is 166 ps at
+       fast and more elsewhere, the share margin 124 mV at sf and more elsewhere
+       (doc/cells.md, The single-term slice). benches/term.py takes the D1 margin from the
+       evaluates where one crosspoint conducts, and tests/test_term_bench.py holds it within
+       15 ps of a second deck that simulates the two sides apart. S2 adds the literal's
+       arrival time, which the bench assumes at 0.25 ns until step 8.
    * - R2
      - high
      - In the block only three-state pull-downs drive F and L, so Icarus sees z. A true term
@@ -91,8 +95,9 @@ of the other findings belong to parts that are not built yet.
      - The spec rows cfgbit_* through benches/cfgbit.sp, built at step 4 and met at five
        corners and over 30 samples at fs (doc/cells.md). Sizing fe_cfgbit at fs found the
        output NMOS's length as the lever that holds the write of 0 under mismatch. The rows
-       term_* (fe_pterm at step 5, the slice bench at step 6) are not built yet and stand in
-       signoff/pending.
+       term_function, term_share_margin, term_d1_margin, term_or_margin and dly_fast_pair
+       run on the single-term slice at five corners (step 6) and are met. The D1 margin is
+       least at fast, where fe_dly's first pair was sized, and the share margin at sf.
    * - R7
      - high
      - CI must end within 60 minutes. make char and make block at 10 minutes each on 8 cores
@@ -234,9 +239,11 @@ given in its row. doc/cells.md carries the rules as requirements on those parts.
      - A row of the project's own in signoff/feral.toml, at five corners. With the largest
        L load, stated in doc/cells.md, fe_oterm's Y settles before the delayed request from
        fe_dly opens the output latch, with a positive margin.
-     - Not built yet. fe_oterm, fe_dly and the single-term bench come at step 6, and the
-       routed L nets are held to the stated load at steps 9 and 10. Pending key
-       brief:case:S3_or_plane_vs_matched_delay.
+     - Built at step 6. term_or_margin in signoff/feral.toml is met at five corners on the
+       single-term slice, with 34.4 fF on L: 124 ps at fast, the least. The slice puts 5 fF
+       on fe_oterm's Y, our estimate of an fe_rtzlat data input until step 8 draws it, and
+       the routed L nets are held to the stated load at steps 9 and 10. Pending key
+       brief:case:S3_output_latch_load.
    * - S4
      - high
      - The checker's complement of p. p reaches the checker straight from fe_oterm, and its
@@ -280,8 +287,13 @@ given in its row. doc/cells.md carries the rules as requirements on those parts.
        revised plan keeps T's pulse, which the balance needs (C2), and gates fe_oterm's
        output instead, Y = NOR(L, !REQ), so Y and check stay 0 through every precharge
        (C1). The single-term bench fails if Y rises at any time in precharge.
-     - Not built yet. fe_oterm with the gate and the single-term bench come at step 6,
-       and make sim at step 9. Pending key brief:case:S5_precharge_term_pulse.
+     - Built at step 6. fe_oterm draws the gate, and benches/term.py counts an error in
+       any precharge where the slice's Y falls later than 200 ps after REQ or rises again by
+       more than 10% of VDD (doc/cells.md, The single-term slice). term_function is met at
+       five corners. tests/test_term_bench.py ties the NOR's REQN inputs off and sees the
+       errors. On the slice as drawn, T does not pulse in precharge at all, because fe_dly
+       brings D1 down before X1 passes the NAND's switching point. make sim checks check at
+       step 9.
 
 Findings C1 to C5 of the revised plan
 -------------------------------------
@@ -308,8 +320,8 @@ they concern is built yet, so each row names the step that will cover it.
        REQ arc the cell does not have.
      - fe_oterm draws the gate, Y = NOR(L, !REQ) from a local inverse of REQ, so Liberty,
        model and transistors agree.
-     - signoff logic on fe_oterm, drawn at step 6. Not built yet. The cell stands in
-       signoff/pending.
+     - signoff logic on fe_oterm, drawn at step 6, passes at typ and slow, with Liberty and
+       the model.
    * - C2
      - high
      - Gating T in fe_pterm removes T's pulse at the start of precharge and the OR-plane
@@ -320,9 +332,10 @@ they concern is built yet, so each row names the step that will cover it.
      - fe_pterm keeps the paper's INV2, T = D1 & (!REQ | F). The precharge gating moves
        into fe_oterm (C1), which still keeps check at 0 through every precharge (S5).
      - fe_pterm (step 5) draws INV2, and signoff's logic check holds its transistors to
-       T = D1 & (!REQ | F) at typ and slow, with Liberty and the model. The spec rows
-       balance_* and term_function and the single-term bench's test that Y never rises in
-       precharge come at step 6 and stand in signoff/pending.
+       T = D1 & (!REQ | F) at typ and slow, with Liberty and the model. term_function and
+       its test that Y never rises in precharge are met on the slice. The balance rows stand
+       in signoff/pending. On the slice as drawn T does not pulse in precharge, since D1
+       falls first, so the study that builds them has to look at that pulse again.
    * - C3
      - high
      - In Icarus only three-state pull-downs drive L, so L is z whenever its output is 0.
@@ -333,8 +346,9 @@ they concern is built yet, so each row names the step that will cover it.
        crosspoints (pull1 against strong0). fe_oterm drives L to 1 in precharge and holds
        it in evaluate, and fe_pterm drives F to 0 in precharge. No net a cell reads is z.
      - make sim on the clean copy and the fault pla_output_flip (step 9), with the models
-       of fe_pterm (step 5) and fe_oterm (step 6). Not built yet. make sim and the fault
-       stand in signoff/pending. fe_xpt's model (step 4) drives PD with strong0 and floats it
+       of fe_pterm (step 5) and fe_oterm (step 6). tests/test_oterm_model.py checks fe_oterm's
+       drive of L with a crosspoint's pull-down. make sim and the fault stand in
+       signoff/pending. fe_xpt's model (step 4) drives PD with strong0 and floats it
        otherwise, the crosspoints' half of the fix, and signoff's logic check passes it.
    * - C4
      - high
@@ -358,8 +372,8 @@ they concern is built yet, so each row names the step that will cover it.
      - The project's own spec row lit_clear_margin (step 8) and demo_vectors (step 9).
        Not built yet. Pending keys brief:row:lit_clear_margin and brief:row:demo_vectors.
 
-The plan also adds term_or_margin, the project's own row for S3, at step 6. It stands in
-signoff/pending under brief:row:term_or_margin.
+The plan also adds term_or_margin, the project's own row for S3, at step 6. It is met at five
+corners (S3).
 
 Findings D1 to D5 of the head's sizing
 --------------------------------------
@@ -391,7 +405,8 @@ come with step 6.
      - benches/pterm_sizing.sp, run at five corners on the extracted cells (doc/cells.md,
        fe_pterm). Each line holds three set and three clear crosspoints and the routed
        wire, 17.2 fF in all, and the share margin is 148 mV at sf and more elsewhere.
-       term_share_margin on the slice comes at step 6 and stands in signoff/pending.
+       term_share_margin on the slice, with the same load, is 124 mV at sf, where fe_dly's D1
+       comes later than the sizing bench's.
    * - D2
      - high
      - The sweep took the lowest X1 before D1, the locked row over the whole evaluate.
@@ -403,7 +418,8 @@ come with step 6.
        doc/cells.md, and fe_dly's first pair is sized to it.
      - benches/pterm_sizing.sp raises D1 20 ps after the slowest discharge of X1 and takes
        the lowest X1 until REQ falls. doc/cells.md gives the D1 delay at five corners, 517
-       to 778 ps. fe_dly and term_d1_margin come at step 6 and stand in signoff/pending.
+       to 778 ps. fe_dly's first pair gives D1 later at every corner, and term_d1_margin on
+       the slice is met with 166 ps at fast, the least.
    * - D3
      - medium
      - The work order said a crosspoint turning on after D1 costs time and never the result.
@@ -412,9 +428,9 @@ come with step 6.
      - A literal after D1 corrupts L whatever the keeper does. The keeper only has to let a
        crosspoint win, and term_d1_margin and the literal timing exclude late literals.
      - benches/pterm_sizing.sp shows that one crosspoint 0.5 ns after D1 pulls X1 to 0
-       against the keeper at five corners. The exclusion of late literals is
-       term_d1_margin's (step 6) and the literal timing's (step 8), both in
-       signoff/pending.
+       against the keeper at five corners. term_d1_margin excludes a literal later than the
+       0.25 ns the slice assumes, and is met. The literal timing of step 8 stands in
+       signoff/pending as brief:case:S2_literal_arrival.
    * - D4
      - medium
      - A unit test was to hold the share margin against VDD x C_X1 / (C_X1 + C_F) from the

@@ -68,7 +68,7 @@ def test_widest_pmos_builds_and_one_step_wider_fails(monkeypatch, choice):
 
 
 @pytest.mark.parametrize("choice, sites", [
-    ("DELAY_FIRST_NMOS_LENGTH", (24, 29)), ("DELAY_FIRST_CAPACITOR_LENGTH", (22, 28)),
+    ("DELAY_FIRST_NMOS_LENGTH", (24, 29)), ("DELAY_FIRST_CAPACITOR_LENGTH", (22, 27)),
     ("DELAY_TAIL_NMOS_LENGTH", (24, 29)), ("DELAY_TAIL_CAPACITOR_LENGTH", (22, 27))])
 def test_lengths_of_the_slice_bench_build(monkeypatch, choice, sites):
     widths = []

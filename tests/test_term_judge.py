@@ -106,12 +106,15 @@ class Slice:
         return term.Waves("drawn", times, data)
 
     def write(self, path, columns=term.COARSE_COLUMNS):
-        waves = self.waves(columns)
-        lines = [" ".join(["time", *columns])]
-        for index, when in enumerate(waves.time):
-            lines.append(" ".join(f"{value:.9e}" for value in
-                                  [when, *(waves.columns[name][index] for name in columns)]))
-        Path(path).write_text("\n".join(lines) + "\n")
+        write_waves(path, self.waves(columns), columns)
+
+
+def write_waves(path, waves, columns):
+    lines = [" ".join(["time", *columns])]
+    for index, when in enumerate(waves.time):
+        lines.append(" ".join(f"{value:.9e}" for value in
+                              [when, *(waves.columns[name][index] for name in columns)]))
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def interpolate(points, when):
@@ -282,12 +285,45 @@ def test_or_margin_is_negative_for_an_output_after_the_delay_line():
     assert margins.or_ps == pytest.approx((1025e-12 - 1290e-12) * 1e12)
 
 
-def test_an_undischarged_x1_with_a_crosspoint_on_fails():
+def test_an_undischarged_x1_with_a_crosspoint_on_leaves_the_d1_margin_without_a_value():
     one = Slice((1, 1, 1), (0, 0, 0), cycles=3)
     waves = one.waves(term.FINE_COLUMNS)
     waves.columns["v(xhead.x1)"] = [VDD] * len(waves.time)
-    with pytest.raises(term.JudgeError, match="not discharged"):
-        term.judge_margins(waves, 0.5)
+    margins = term.judge_margins(waves, 0.5)
+    assert margins.d1_ps is None
+    assert len(margins.failures) == 1 and "not discharged" in margins.failures[0]
+    assert margins.share_mv == pytest.approx(700.0) and margins.or_ps is not None
+
+
+def test_a_delay_line_that_never_rises_leaves_the_or_margin_without_a_value():
+    one = Slice((1, 1, 1), (0, 0, 0), cycles=3)
+    waves = one.waves(term.FINE_COLUMNS)
+    waves.columns["v(done)"] = [0.0] * len(waves.time)
+    margins = term.judge_margins(waves, 0.5)
+    assert margins.or_ps is None and margins.d1_ps is not None
+    assert "fe_dly's Y rises 0 times" in margins.failures[0]
+
+
+def test_d1_rising_twice_leaves_the_d1_margin_without_a_value():
+    one = Slice((1, 1, 1), (0, 0, 0), cycles=3)
+    waves = one.waves(term.FINE_COLUMNS)
+    start = one.evaluate_start(1)
+    waves.columns["v(d1)"] = [VDD if start + 0.9e-9 < when < start + 1.0e-9
+                              or start + 1.2e-9 < when < start + EVALUATE else 0.0
+                              for when in waves.time]
+    margins = term.judge_margins(waves, 0.5)
+    assert margins.d1_ps is None and "D1 rises 2 times" in margins.failures[0]
+
+
+def test_main_leaves_out_a_margin_it_cannot_measure(tmp_path, capsys):
+    write_run(tmp_path)
+    waves = Slice((1, 1, 1), (0, 0, 0), cycles=3).waves(term.FINE_COLUMNS)
+    waves.columns["v(xhead.x1)"] = [VDD] * len(waves.time)
+    write_waves(tmp_path / term.FINE, waves, term.FINE_COLUMNS)
+    assert term.main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "errors = 0" in printed and "share_margin_mv = " in printed
+    assert "d1_margin_ps" not in printed and "X1 is not discharged" in printed
 
 
 def test_a_fine_run_without_a_discharging_evaluate_fails():

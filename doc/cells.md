@@ -19,6 +19,8 @@ these numbers from the rules.
 | fe_xpt | PD is pulled to 0 while A and the stored bit are both 1, and floats otherwise. The bit is fe_cfgbit's. | A, D, WN (inputs), PD (three-state output) | 8 | 11.2896 | sg13g2_dlhq_1 and sg13g2_nand2_1 | 38.1024 |
 | fe_pterm | product-term head: T = D1 & (!REQ \| F), with the balancing networks N1 and N2 | REQ, D1, D2, F (inputs), T (output) | 21 | 29.6352 | none | none |
 | fe_pterm_nb | fe_pterm without N1 and N2 | REQ, D1, F (inputs), T (output) | 16 | 22.5792 | none | none |
+| fe_oterm | OR-plane output head: Y = REQ & !L, with L precharged and kept | REQ, L (inputs), Y (output) | 8 | 11.2896 | none | none |
+| fe_dly | the PLA's matched delay: D1, D2 and Y follow A | A (input), D1, D2, Y (outputs) | 25 | 35.28 | sg13g2_dlygate4sd1_1, by delay per area | 14.5152 |
 | fe_tap | NWell tie to VDD and substrate tie to VSS | none | 2 | 2.8224 | none (every kit cell carries its own ties) | none |
 | fe_fill_1 | rails and wells only | none | 1 | 1.4112 | sg13g2_fill_1 | 1.8144 |
 | fe_fill_2 | rails and wells only | none | 2 | 2.8224 | sg13g2_fill_2 | 3.6288 |
@@ -461,7 +463,7 @@ off, and L stays low because T keeps its crosspoint on until the precharge.
 
 | device | W x L (um) | role | reason |
 |---|---|---|---|
-| XMP1 | 0.70 x 0.13 | precharge of L, gate REQ | restores the largest L load within the precharge |
+| XMP1 | 0.70 x 0.13 | precharge of L, gate REQ | restores the largest L load to 90% of VDD within 0.80 ns of REQ falling at every corner, with L and the crosspoint fighting while T falls |
 | XMP2 | 0.15 x 0.50 | keeper of L, gate Y | weak, so that one crosspoint wins against it |
 | XMPR, XMNR | 0.50 and 0.30 x 0.13 | local inverse of REQ | its rise gates Y off at the start of the precharge |
 | XMPN | 1.00 x 0.13 | NOR pull-up, gate REQN, at the supply side | wide, since Y rises through two PMOS in series |
@@ -508,6 +510,96 @@ passes at the point it picks, and the figure stands in signoff/pending.
 The delays are the Verilog model's, at an input slew of 0.0966 ns and 20.8 fF. L's capacitance
 includes the keeper's current at its fall, 5.1 to 12.3 fF over the loads at typ, against about
 4.2 fF of the line's own.
+
+## fe_dly
+
+fe_dly is the PLA's matched delay. A takes the PLA's request REQ. D1 rises once every product
+term has evaluated (the D1 race), D2 follows D1 through a fast pair and closes N2's window in
+fe_pterm, and Y follows on through the rest of the matched delay, once the OR plane has settled.
+
+| pin | direction | meaning |
+|---|---|---|
+| A | input | the PLA's request |
+| D1 | output | A delayed past the slowest product term; fe_pterm's D1 |
+| D2 | output | D1 delayed by the fast pair; fe_pterm's D2 |
+| Y | output | A delayed past the OR plane; the request to the output latches |
+
+### Circuit
+
+Each slow half is an inverter whose NMOS is long and narrow and whose output node carries an NMOS
+capacitor, followed by an ordinary inverter. The rise of D1 and of Y is therefore an NMOS-limited
+fall of a heavy node, which follows the product term's NMOS discharge over the corners, and their
+fall in precharge is quick. Between the halves, two small inverters make the fast pair.
+
+We sized the halves on the single-term slice with fe_oterm's and fe_dly's schematics and the
+other cells extracted. An inverter pair with a 1.0 um long NMOS spread from 0.66 to 1.72 times
+its typical delay over the corners, against 0.87 to 1.31 for the D1 delay that fe_pterm needs
+(fe_pterm, The F load and the sizing). That delay holds a fixed 0.25 ns for the latest literal,
+so the fast corner binds. We sized the first pair for about 110 ps of D1 margin there on the
+schematics. The late D1 that this gives at slow and sf costs little share margin, since X1 sinks
+only about 4 mV for each further 100 ps: at sf, on fe_pterm's sizing bench, the margin is 148 mV
+with D1 at 0.73 ns and 124 mV at 1.48 ns. For the tail we tried three sizes.
+
+| XMN5 length (um) | XMC2 length (um) | least OR margin on the schematics (ps) | at |
+|---|---|---|---|
+| 1.2 | 2.0 | 177 | fast |
+| 1.2 | 1.5 | 64 | fs |
+| 1.0 | 2.0 | 92 | fs |
+| 1.0 | 1.5 | -22 | slow |
+
+We took 1.0 um and 2.0 um.
+
+| device | W x L (um) | role | reason |
+|---|---|---|---|
+| XMP1 | 0.70 x 0.13 | first pair, pull-up of FIRST | quick rise of FIRST, and so a quick fall of D1, in precharge |
+| XMN1 | 0.15 x 1.20 | first pair, pull-down of FIRST, gate A | the slow fall that sets the D1 delay |
+| XMC1 | 0.70 x 2.00 | MOS capacitor on FIRST | most of FIRST's charge |
+| XMP2, XMN2 | 0.70 and 0.40 x 0.13 | first pair's output inverter | drives D1 into every head of the PLA |
+| XMP3, XMN3 | 0.50 and 0.30 x 0.13 | fast pair | quick; at 0.30 and 0.15 um the fall of the pair was 0.71 of the first pair's at sf |
+| XMP4, XMN4 | 0.50 and 0.30 x 0.13 | fast pair, drives D2 | as XMP3 and XMN3 |
+| XMP5 | 0.70 x 0.13 | tail, pull-up of TAIL | quick fall of Y in precharge |
+| XMN5 | 0.15 x 1.00 | tail, pull-down of TAIL, gate D2 | the slow fall that sets the rest of the matched delay |
+| XMC2 | 0.70 x 2.00 | MOS capacitor on TAIL | most of TAIL's charge |
+| XMP6, XMN6 | 0.70 and 0.40 x 0.13 | tail's output inverter | drives Y into the output latches' control |
+
+### Layout
+
+feral/cells/dly.py draws the cell in 25 sites, 35.28 um2, on draw.py's gate-column primitive. The
+NMOS row sets the width, with three strips: FIRST, XMN1, VSS, XMC1, VSS, XMN2 and D1; FAST, XMN3,
+VSS, XMN4 and D2; TAIL, XMN5, VSS, XMC2, VSS, XMN6 and Y. XMP1 and XMP5 sit over the left ends of
+XMN1 and XMN5, each joined to its NMOS by a vertical poly line, and the other PMOS devices share a
+poly column with their NMOS. The PMOS row over the capacitors is empty, since moving PMOS devices
+there would not narrow the cell. FIRST and TAIL each run from a column at the left of their half
+along the 1.68 um track to a gate contact at the capacitor's end, and a poly line carries them on to
+the output inverter. Every size is a Choice in rules.py (DELAY_*), and every Choice builds, from
+22 to 29 sites, over 0.15 to 0.70 um for NMOS widths, 0.15 to 1.05 um for PMOS widths and 0.5 to
+3.0 um for the long devices' lengths.
+
+A PMOS capacitor in the empty PMOS row would save about two sites. On the schematic at typ a PMOS
+capacitor of 1.05 x 2.6 um in place of each NMOS one gives the same delays in a placement of 23
+sites, without its wiring. It follows the corners differently, and we did not draw it.
+
+### Liberty and model
+
+make char characterises D1 = A, D2 = A and Y = A, and the model is three buffers. Each output
+table carries the same load on all three outputs, so A to Y assumes D2 as heavily loaded as Y: at
+typ with 30 fF on D1 and Y, A to Y takes 3.04 ns with 30 fF on D2 and 2.74 ns with 1 fF. In a PLA
+D2 drives only fe_pterm's D2 pins, and the tables are that much pessimistic. As for the other
+cells with more than one output, each output's energy is the whole cell's. A's arcs wait 5 ns
+(SETTLE_NS), since at slow with the fastest slew Y is within 2% of VDD only after 3.6 ns.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| A capacitance (fF) | 3.90 | 3.70 | 4.16 |
+| A to D1, rise and fall (ns) | 1.380, 0.340 | | |
+| A to D2, rise and fall (ns) | 1.600, 0.550 | | |
+| A to Y, rise and fall (ns) | 3.055, 1.075 | | |
+| leakage (pW) | 1257 | 1490 | 4361 |
+
+The delays are the Verilog model's, at an input slew of 0.0966 ns and about 30 fF on every
+output. Against sg13g2_dlygate4sd1_1 at the same slew and load, 0.235 ns rise and 0.245 ns fall
+in 14.5152 um2 from the kit's typical Liberty file, fe_dly delays A to Y by 3.055 ns in
+35.28 um2, 86.6 ps per um2 on the rise that times the PLA against 16.2 ps per um2.
 
 ## The single-term slice
 
@@ -596,6 +688,13 @@ has at least two.
 | fe_pterm_nb | D1 | 2 | (5.04, 1.26), (5.52, 1.26) |
 | fe_pterm_nb | F | 2 | (1.68, 0.42), (1.68, 0.84) |
 | fe_pterm_nb | T | 4 | (7.44, 0.84), (7.44, 1.26), (7.44, 1.68), (7.44, 2.10) |
+| fe_oterm | REQ | 2 | (0.72, 1.26), (0.72, 1.68) |
+| fe_oterm | L | 3 | (1.68, 1.68), (2.16, 1.68), (2.64, 1.68) |
+| fe_oterm | Y | 3 | (3.60, 1.26), (3.60, 1.68), (3.60, 2.10) |
+| fe_dly | A | 2 | (1.20, 1.26), (1.68, 1.26) |
+| fe_dly | D1 | 2 | (4.56, 1.26), (4.56, 1.68) |
+| fe_dly | D2 | 4 | (6.48, 0.84), (6.48, 1.26), (6.48, 1.68), (6.48, 2.10) |
+| fe_dly | Y | 4 | (11.28, 0.84), (11.28, 1.26), (11.28, 1.68), (11.28, 2.10) |
 
 We planned fe_cfgbit's and fe_xpt's positions by hand before drawing them, and
 tests/test_pinaccess.py holds the count from the LEF to them. Two pins' Metal2 landings on one
@@ -637,6 +736,13 @@ that pin, so a device drawn at another size than the schematic's stops the build
 | fe_pterm_nb | D1 | 0.13, 0.13 x (0.30 + 0.70) | none | |
 | fe_pterm_nb | F | none | 0.191 | |
 | fe_pterm_nb | T | none | 0.51, 0.34 x (1.00 + 0.50) | |
+| fe_oterm | REQ | 0.195, 0.13 x (0.70 + 0.50 + 0.30) | none | |
+| fe_oterm | L | 0.195, 0.13 x (1.00 + 0.50) | 0.2485 | |
+| fe_oterm | Y | 0.075, 0.50 x 0.15 | 0.53 | |
+| fe_dly | A | 0.271, 0.13 x 0.70 + 1.20 x 0.15 | none | |
+| fe_dly | D1 | 0.104, 0.13 x (0.50 + 0.30) | 0.374, 0.34 x (0.70 + 0.40) | |
+| fe_dly | D2 | 0.241, 0.13 x 0.70 + 1.00 x 0.15 | 0.287 | |
+| fe_dly | Y | none | 0.374, 0.34 x (0.70 + 0.40) | |
 
 The drain Activ of fe_inv_1 reaches 0.34 um from the gate, Cnt.f + Cnt.a + Cnt.c, the same
 length as the kit inverter's.
@@ -651,8 +757,6 @@ design change recorded here. The step is that of architecture.md's order of work
 |---|---|---|---|---|
 | fe_buf_4 | X = A, with four times fe_inv_1's drive | A, X | sg13g2_buf_4 (14.5152) | 7 |
 | fe_tie | HI = 1 and LO = 0, with no gate on a rail | HI, LO | sg13g2_tiehi and sg13g2_tielo (14.5152 together) | 7 |
-| fe_oterm | OR-plane output head with precharge PMOS on the output line L, keeper, and Y = NOR(L, !REQ) from a local inverse of REQ. L is the complement the output latch takes. | REQ, L, Y | none | 6 |
-| fe_dly | delay line from A (the PLA's REQ) to D1 through two inverters, D1 to D2 through the fast pair, on to Y as the matched delay | A, D1, D2, Y | sg13g2_dlygate4sd1_1, by delay per area (14.5152) | 6 |
 | fe_c2 | Muller C-element with active-low reset | A, B, RN, Y | none | 7 |
 | fe_rtzlat | return-to-zero latch fed by a PLA (the PLA paper, Figure 7c). It registers only while EN and REQ are 1, and returns Q and QN to 0 while REQ and ACK are 0. | D, DN, EN, REQ, ACK, Q, QN | none | 8 |
 | fe_mux4c | configured 4:1 routing mux, with a static select from two fe_cfgbit, a pass-gate tree and a restoring output | D0, D1, D2, D3, S0, S1, Y | sg13g2_mux4_1 (38.1024) | 8 |
@@ -674,7 +778,8 @@ The PLA's cells meet in a routed block instead of a hand-drawn array, so their t
 are not fixed by abutment. The rules below hold between them. They come from architecture.md
 (Logic of the dynamic cells, Design constraints between the PLA cells, The PLA demonstrator) and
 the PLA paper's section 2, and they take in the cases S1 to S5 and the findings C1 to C5 of
-doc/design_review.rst. Each is a requirement on parts not built yet.
+doc/design_review.rst. The single-term slice (above) holds those of fe_pterm, fe_oterm and fe_dly
+at five corners. The rest are requirements on parts not built yet.
 
 ### Functions of the head cells
 
@@ -755,8 +860,8 @@ five corners on the slices.
 | figure | used by | value |
 |---|---|---|
 | largest F load of fe_pterm (crosspoints per term and wire capacitance) | charge sharing, term_share_margin, term_d1_margin, xpt_function, the routed F nets | 17.2 fF: six fe_xpt with their literals low, three with the bit set (1.94 fF each) and three clear (0.79 fF each) as tests/test_xpt.py reads them from the extracted cell, and 9 fF of routed wire from the routed test block (fe_pterm, The F load and the sizing). benches/xpt.sp, written before fe_pterm was drawn, loads its lines with the plan's 10 fF of wire and 20 fF for X1, together 0.6 fF less than the 9 fF and the 21.6 fF of X1 now measured at typ. |
-| D1 delay, from REQ to D1 at half the supply | fe_dly's first pair, term_d1_margin | 594 ps at typ, 778 at slow, 517 at fast, 523 at fs and 751 at sf (fe_pterm, The F load and the sizing) |
-| largest L load of fe_oterm (ten OR crosspoints and wire capacitance) | term_or_margin, the routed L nets | to be stated (step 6) |
+| D1 delay, from REQ to D1 at half the supply | fe_dly's first pair, term_d1_margin | at least 594 ps at typ, 778 at slow, 517 at fast, 523 at fs and 751 at sf (fe_pterm, The F load and the sizing). fe_dly gives more at every corner (The single-term slice). |
+| largest L load of fe_oterm (ten OR crosspoints and wire capacitance) | term_or_margin, the routed L nets | 34.4 fF: ten fe_xpt with their bits set (1.94 fF each) and 15 fF of routed wire. The wire is worked out as F's: ten fe_xpt of 3.84 um in a row and 2 um to the head span 40.4 um, the block's detour of 1.076 makes 43.5 um, and at OpenRCX's 0.223 fF/um times Magic's 1.47 that is 14.3 fF, which we round up. In a PLA an output column crosses ten term rows and runs shorter. |
 | latest literal rise after REQ and literal fall time, fe_rtzlat with ten crosspoints and the routed wire, at each corner | term_d1_margin's bench, lit_clear_margin, the routed block | to be measured (step 8). Until then fe_pterm's sizing assumes a literal that starts to rise 0.25 ns after REQ at every corner. |
 
 ## Changes to the planned interface
