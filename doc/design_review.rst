@@ -453,8 +453,10 @@ come with step 6.
        their fault). term_function is judged at the coarse step on a slice with capacitor
        loads and bits set by initial condition, and the margins run the binding cycles at
        the fine step.
-     - The slice bench and its time come at step 6. Not built yet. The rows stand in
-       signoff/pending.
+     - benches/term.sp judges term_function at a 50 ps step and the margins in three cycles
+       at a 5 ps step, on the extracted cells with capacitor loads and bits set by initial
+       condition. It took 226 core-seconds at five corners, and with the fault's second run
+       the term rows take about 8 core-minutes (CI time, step 6).
 
 CI time
 -------
@@ -551,3 +553,14 @@ were) under the same conditions, ended green (SIGNOFF OPEN) after 19 min 54 s of
 time, 39.8 core-minutes, with 32.8 core-minutes of user and system time. make test took 1194 s.
 The ngspice runs of make chars took 1245 core-seconds there, a third more than in the run above
 for the same work, 693 of them for the two new cells.
+
+For fe_oterm, fe_dly and the single-term slice (step 6) we ran ``.ci/run`` on a clean clone of
+commit 92ec016 with an empty HOME, under ``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOFF
+OPEN) after 28 min 20 s of wall time, which is 56.7 core-minutes of the 100 allowed. By the files'
+times in that clone, make chars took 13 min 38 s (27.3 core-minutes of make char's 35), make
+block about 1 minute, pytest's 927 tests 254 s and signoff run 9 min 6 s (18.2 core-minutes of
+its 45). By make char's profile the ngspice runs of make chars took 1552 core-seconds, 80 of them
+for fe_oterm and 333 for fe_dly. The slice's bench took 226 core-seconds at the five corners in
+five runs of ``signoff sim`` of the same commit on one core each, and the fault foot_node_cut runs it again after
+make cells in its copy, so the term rows and their fault take about 8 core-minutes of the 15 that
+architecture.md gives them.

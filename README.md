@@ -101,9 +101,8 @@ requires the match line of the kit's LVS deck in the run folder's log.
 ## CI
 
 `.ci/run` checks that the machine's EDA tools are present, installs what is missing from Debian,
-runs `make test` and prints signoff/pending. On a clean clone of commit 1eb1fbf with an empty HOME,
-under `taskset -c 0,1` with JOBS=2, it ended green in 16 min 16 s, 32.5 core-minutes of the 100 the
-plan allows, with 26.6 core-minutes of user and system time. The ngspice runs of make chars took
-15.5 core-minutes of make char's 35 in that run, and 20.8 in a later run of commit 56e2800, which
-ended green in 19 min 54 s, 39.8 core-minutes (doc/characterisation.md). doc/design_review.rst
+runs `make test` and prints signoff/pending. On a clean clone of commit 92ec016 with an empty HOME,
+under `taskset -c 0,1` with JOBS=2, it ended green in 28 min 20 s, 56.7 core-minutes of the 100 the
+plan allows. make chars took 27.3 core-minutes of make char's 35 in that run and signoff run 18.2
+of its 45 (doc/characterisation.md). doc/design_review.rst
 records the run of each step.

@@ -507,7 +507,9 @@ passes at the point it picks, and the figure stands in signoff/pending.
 | REQ to Y, rise and fall (ns) | 0.244, 0.175 | | |
 | L to Y, rise and fall (ns) | 0.202, 0.130 | | |
 
-The delays are the Verilog model's, at an input slew of 0.0966 ns and 20.8 fF. L's capacitance
+The figures are those of lib/ and verilog/ as committed in 92ec016, from make chars on the
+extracted cells of the same commit. The delays are the Verilog model's, at an input slew of
+0.0966 ns and 20.8 fF. L's capacitance
 includes the keeper's current at its fall, 5.1 to 12.3 fF over the loads at typ, against about
 4.2 fF of the line's own.
 
@@ -596,8 +598,8 @@ cells with more than one output, each output's energy is the whole cell's. A's a
 | A to Y, rise and fall (ns) | 3.055, 1.075 | | |
 | leakage (pW) | 1257 | 1490 | 4361 |
 
-The delays are the Verilog model's, at an input slew of 0.0966 ns and about 30 fF on every
-output. Against sg13g2_dlygate4sd1_1 at the same slew and load, 0.235 ns rise and 0.245 ns fall
+The figures are those of lib/ and verilog/ as committed in 92ec016. The delays are the Verilog
+model's, at an input slew of 0.0966 ns and about 30 fF on every output. Against sg13g2_dlygate4sd1_1 at the same slew and load, 0.235 ns rise and 0.245 ns fall
 in 14.5152 um2 from the kit's typical Liberty file, fe_dly delays A to Y by 3.055 ns in
 35.28 um2, 86.6 ps per um2 on the rise that times the PLA against 16.2 ps per um2.
 
@@ -649,17 +651,66 @@ The judge reads the rows' figures from these waveforms.
 
 A configuration that is missing or repeated, an evaluate too many or too few, a run without an
 evaluate for one of the margins, and a file or line that the judge cannot read all make the judge
-fail, and signoff with it.
+fail, and signoff with it. A margin whose waveform the slice does not produce, an X1 that does not
+fall with a crosspoint on, or a D1 or fe_dly's Y that does not rise once, is printed as a reason
+and left without a figure, and signoff fails its row for the missing figure. The function's
+errors still print, so a broken head fails term_function as well.
 
 Y's fall in precharge passes two gates, fe_oterm's local inverse of REQ and its NOR, which take
 63 ps at fast to 142 ps at slow together. We allow 200 ps, which lies below the fall of a Y that
 REQ does not gate. With the gates of the NOR's XMNN and XMPN on VSS instead of REQN, Y falls only
-as the precharge restores L, 268 ps after REQ at fast and 445 ps at typ on the schematics, and
-the judge counts eight errors in the first configuration. tests/test_term_bench.py runs that case.
+as the precharge restores L, 268 ps after REQ at fast and 445 ps at typ with fe_oterm's and
+fe_dly's schematics and the other cells extracted, and the judge counts eight errors in the first
+configuration. tests/test_term_bench.py runs that case.
 
 At a step of 200 ps the coarse pass let the OR crosspoint's bit flip at fast during the second
 evaluate, in the integration and not in the circuit: at 50 ps and at 10 ps the bit held, with Q
 never below 1.26 V. The coarse pass therefore steps at most 50 ps.
+
+### Results
+
+The rows below come from signoff run on the extracted cells of commit 92ec016, in its CI run
+(doc/design_review.rst, CI time), and every one is met at all five corners.
+
+| corner | term_function (errors) | term_share_margin (mV) | term_d1_margin (ps) | term_or_margin (ps) | dly_fast_pair |
+|---|---|---|---|---|---|
+| typ | 0 | 178.2 | 446.0 | 176.0 | 0.557 |
+| slow | 0 | 162.3 | 1025.3 | 302.3 | 0.595 |
+| fast | 0 | 189.5 | 166.1 | 124.1 | 0.527 |
+| fs | 0 | 227.6 | 266.1 | 125.7 | 0.528 |
+| sf | 0 | 123.9 | 731.7 | 280.1 | 0.598 |
+
+The fine pass of the same runs gives the slice's timeline, each time from REQ at half the supply
+in the evaluate with no crosspoint on, except X1's fall, which is the slower of the two
+evaluates with one crosspoint on.
+
+| corner | switching point (V) | lowest X1 (V) | X1 at 10% (ps) | D1 (ps) | T (ps) | L at half (ps) | Y settled (ps) | fe_dly's Y (ps) | evaluate (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.534 | 0.712 | 576 | 1028 | 1247 | 1541 | 1802 | 1978 | 2.18 |
+| slow | 0.468 | 0.631 | 763 | 1798 | 2228 | 2725 | 3155 | 3458 | 3.66 |
+| fast | 0.590 | 0.780 | 499 | 670 | 796 | 992 | 1157 | 1281 | 1.49 |
+| fs | 0.560 | 0.788 | 503 | 773 | 923 | 1136 | 1356 | 1481 | 1.69 |
+| sf | 0.504 | 0.628 | 736 | 1475 | 1814 | 2258 | 2548 | 2828 | 3.03 |
+
+D1 comes 166 ps (fast) to 1025 ps (slow) after X1 has fallen, where the row asks for 20 ps. The
+D1 race binds at fast because the latest literal is a fixed 0.25 ns, while fe_dly's delay
+shrinks with the corner, and fe_dly's late D1 at slow and sf costs little share margin. T takes
+a long time to rise after D1, 126 ps at fast to 430 ps at slow, since X1 sits at the
+charge-shared level and drives the NAND's lower NMOS with little overdrive until the keeper
+restores it.
+
+In precharge, Y falls through half the supply 63 ps (fast) to 142 ps (slow) after REQ, and L is
+back at 90% of VDD 335 ps (fast) to 801 ps (slow) after REQ, within the slice's 1 ns precharge.
+T does not pulse at the start of a precharge on this slice: fe_dly brings D1 down before X1
+passes the NAND's switching point, and T stays below 4 mV after every false evaluate. The
+balance of N1 and N2 was planned around that pulse (C2), so the balance study of step 6 has to
+look at it again.
+
+The planted fault foot_node_cut (tests/faults/foot_node_cut.patch) cuts the node between
+fe_pterm's foot and F in the schematic and the layout alike. On that copy term_function counts
+304 errors at typ: the 152 evaluates of the 27 configurations whose term is false leave T and Y
+at 1. benches/term.py then finds no discharge of X1 for term_d1_margin and prints no figure for
+it, and signoff fails that row too.
 
 ## Pin access
 

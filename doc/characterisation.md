@@ -5,8 +5,8 @@ corner, and writes them as one Liberty file. We characterise build/extracted/CEL
 netlist that `signoff extract` writes and that signoff's arcs check simulates again, with the
 kit's own ngspice models of the corner. At the typical corner make char also writes the Verilog
 models with specify delays. Every cell drawn so far is characterised. fe_inv_1 has logic,
-fe_cfgbit is a latch, fe_xpt is a latch with a three-state output, and fe_pterm and fe_pterm_nb
-have logic around a dynamic node.
+fe_cfgbit is a latch, fe_xpt is a latch with a three-state output, fe_pterm, fe_pterm_nb and
+fe_oterm have logic around a dynamic node, and fe_dly has three outputs of one input.
 
     make char CORNER=typ      # or slow, fast; JOBS workers, one ngspice thread each
     make chars                # the three corners, as make test and make all run them
@@ -475,8 +475,9 @@ The logic cells of architecture.md's Cells table, costed per corner by their kin
 the runs above, rounded up, a combinational arc costs about 5 core-seconds a corner (fe_inv_1),
 an arc of a cell with feedback about 10 (fe_cfgbit's four and fe_xpt's four), a 4 x 4 setup or
 hold table about 6, and a latch's pulse width and edges that change no output about 5 together. The counts
-of arcs and tables are ours, from each cell's pins and function. Of the new cells only fe_pterm and
-fe_pterm_nb exist yet, and their rows are measured.
+of arcs and tables are ours, from each cell's pins and function. Of the new cells fe_pterm,
+fe_pterm_nb, fe_oterm and fe_dly exist, and their rows are measured, fe_oterm's and fe_dly's in the
+CI run of commit 92ec016 (doc/design_review.rst).
 
 | cell | arcs and searches | core-seconds a corner |
 |---|---|---|
@@ -487,18 +488,19 @@ fe_pterm_nb exist yet, and their rows are measured.
 | fe_tie | leakage only | 1 |
 | fe_pterm | 5 arcs to T (D1 in three side states, REQ, F), with a keeper (measured) | 112 |
 | fe_pterm_nb | as fe_pterm (measured) | 75 |
-| fe_oterm | 2 arcs (REQ, L), with a keeper | 20 |
-| fe_dly | 3 combinational arcs, one to each of D1, D2 and Y | 15 |
+| fe_oterm | 2 arcs (REQ, L), with a keeper (measured) | 27 |
+| fe_dly | 3 combinational arcs, one to each of D1, D2 and Y, 5 ns windows (measured) | 111 |
 | fe_c2 | 3 arcs with feedback, recovery and removal of RN | 45 |
 | fe_rtzlat | 10 arcs with feedback, 6 tables, pulse | 145 |
 | fe_mux4c | 8 combinational arcs, one side state a path | 45 |
-| all | | 598 |
+| all | | 701 |
 
-Three corners make 1794 core-seconds, 30 core-minutes, and make cells and signoff extract about
-1 more, within make char's 35. The unit costs are rounded up from the runs above, and the
-slowest of the runs before them took a third more CPU, which would bring the forecast to about
-40. The forecast for the two heads was 50 core-seconds a corner each, and they took 112 and 75, so
-fe_oterm, whose keeper and line are like fe_pterm's, may cost more than its 20.
+Three corners make 2103 core-seconds, 35 core-minutes, and make cells and signoff extract about
+1 more, at make char's 35. The unit costs are rounded up from the runs above, and the
+slowest of the runs before them took a third more CPU. fe_dly took seven times its forecast,
+because each of its three outputs takes a table of its own and A's arcs wait 5 ns at every point.
+In the CI run of 92ec016, make chars took 27.3 core-minutes with the cells drawn so far, and the
+cells still to come add about 730 core-seconds at the rates above.
 brief:budget:make_char stays in signoff/pending with these figures.
 fe_mux4c is the larger risk. feral/char/logic.py gives an arc for every
 side state in which the output follows the input, which is 64 arcs for a 4:1 multiplexer (eight
@@ -701,6 +703,26 @@ falls as the foot discharges X1 into F, which the source holds at 0, and rises a
 The largest leakage is a state with REQ at 0 and F driven to 1. In signoff's run of that tree
 both cells passed logic at typ and slow, liberty, and every arcs item, their capacitances, three
 leakage states and the energy of T and of D2 among them.
+
+## fe_oterm and fe_dly
+
+fe_oterm's function is Y = REQ & !L, with L driven from a source as in signoff's logic check. Its
+keeper conducts into L whenever Y is 0. As the source raises L at the slowest slew, the keeper
+feeds the source from the moment Y falls, and L's rise drew a charge of the wrong sign at typ,
+which stopped make char. feral/char/cells.py therefore lists L in KEPT_LINES, and make char takes
+a kept line's capacitance and its range at the entry slew only. A listed pin that is no input
+stops make char. The same fight makes REQ's internal power negative, because the leakage comes
+off as a step where REQ crosses half the supply while the current into the source that holds L at
+0 changes over the whole ramp. That figure stands in signoff/pending as brief:char:fe_oterm_req_power.
+
+fe_dly has three outputs of one input, D1, D2 and Y, each with one arc from A. Every output
+carries the same load in each table point, an edge takes off the C V^2 of every output that
+rises, and it fails when another output has not settled within 2% of a rail at the end of its
+window. At slow with the fastest slew Y settles 3.6 ns after A, and feral/char/cells.py gives A's
+arcs 5 ns in SETTLE_NS. With 3 ns the window ended while TAIL was still turning XMN6 off, whose
+current then counted as leakage and put the rise energy off by up to about 5 fJ.
+
+doc/cells.md gives both cells' figures.
 
 ## Against the kit
 
