@@ -167,9 +167,10 @@ def level(value, vdd):
 
 
 def configuration(waves, when):
-    """Bits and literal senses of the three inputs: a literal that reads x's complement has sense 1."""
+    """Bits and literal senses of the three inputs at one time: a literal that reads x's
+    complement has sense 1."""
     vdd = waves.vdd
-    bits = tuple(int(waves.at(f"v(xand{index}.q)", waves.time[0]) > HALF * vdd) for index in (1, 2, 3))
+    bits = tuple(int(waves.at(f"v(xand{index}.q)", when) > HALF * vdd) for index in (1, 2, 3))
     senses = []
     for index in (1, 2, 3):
         literal = waves.at(f"v(lit{index})", when) > HALF * vdd
@@ -238,15 +239,16 @@ def judge_function(waves):
     phases = evaluates(waves)
     if len(phases) != VECTORS:
         raise JudgeError(f"{waves.source}: {len(phases)} evaluates, expected {VECTORS}")
-    first_end = end_of_evaluate(waves, phases[0])
-    bits, senses = configuration(waves, first_end)
+    # The bits as set by initial condition; a bit that flips later shows as an error
+    bits = configuration(waves, waves.time[0])[0]
+    senses = configuration(waves, end_of_evaluate(waves, phases[0]))[1]
     errors, seen = [], set()
     for phase in phases:
         end = end_of_evaluate(waves, phase)
         inputs = vector(waves, end)
         seen.add(inputs)
         if configuration(waves, end) != (bits, senses):
-            errors.append(f"{end:.4e} s: literals or bits are not those of the first evaluate")
+            errors.append(f"{end:.4e} s: bits or literal senses are not those configured")
         expected = term_value(bits, senses, inputs)
         for name in ("v(t)", "v(y)"):
             got = level(waves.at(name, end), vdd)

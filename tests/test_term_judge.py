@@ -156,6 +156,14 @@ def test_configuration_is_read_from_bits_and_literals():
     assert len(verdict.vectors) == 8
 
 
+def test_a_bit_that_flips_during_the_run_is_wrong():
+    waves = Slice((1, 0, 1), (1, 0, 0)).waves(term.COARSE_COLUMNS)
+    flip = PRECHARGE + 4 * CYCLE
+    waves.columns["v(xand3.q)"] = [VDD if when < flip else 0.0 for when in waves.time]
+    errors = term.judge_function(waves).errors
+    assert len(errors) == 4 and all("bits or literal senses" in error for error in errors)
+
+
 def test_term_value_of_a_literal_and_its_complement():
     assert term.term_value((1, 0, 0), (1, 0, 0), (1, 0, 0)) == 1
     assert term.term_value((1, 0, 0), (1, 0, 0), (0, 0, 0)) == 0
