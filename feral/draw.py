@@ -109,7 +109,7 @@ class RowCell:
 
     def metal2_tracks(self):
         """x of the Metal2 tracks over this cell."""
-        return [t.snap(t.METAL2_OFFSET + index * t.METAL2_PITCH) for index in range(self.sites)]
+        return t.metal2_tracks(t.snap(self.sites * t.SITE_WIDTH))
 
 
 
@@ -509,7 +509,7 @@ class Placement:
         contact = Box(t.snap(x), t.snap(y - CNT_A / 2), t.snap(x + CNT_A), t.snap(y + CNT_A / 2))
         pad = self.pad(contact)
         for box in self.activ():
-            if _apart(pad, box) < GAT_D or _apart(contact, box) < CNT_E:
+            if distance(pad, box) < GAT_D or distance(contact, box) < CNT_E:
                 raise ValueError(f"{cell.name}: {what} at y = {t.snap(y)} um comes within Gat.d or "
                                  f"Cnt.e of Activ at ({box.left}, {box.bottom})")
         return contact
@@ -521,8 +521,12 @@ class Placement:
                    t.snap(contact.right + CNT_D), t.snap(contact.top + CNT_D))
 
 
-def _apart(first, second):
+def distance(first, second):
     """Distance between two boxes, corner to corner; 0 where they touch or overlap."""
+    for box in (first, second):
+        if box.left > box.right or box.bottom > box.top:
+            raise ValueError(f"box ({box.left}, {box.bottom}) to ({box.right}, {box.top}) is "
+                             f"inside out")
     dx = max(0, second.left - first.right, first.left - second.right)
     dy = max(0, second.bottom - first.top, first.bottom - second.top)
     return t.snap(math.hypot(dx, dy))

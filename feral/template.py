@@ -40,6 +40,12 @@ METAL1_TRACKS = [snap(TRACK_PITCH * k) for k in range(1, int(TRACKS))]
 METAL2_OFFSET = snap(SITE_WIDTH / 2)
 METAL2_PITCH = SITE_WIDTH
 
+
+def metal2_tracks(width):
+    """x of the Metal2 tracks left of width, from a cell's left side."""
+    count = max(0, -(-snap(width - METAL2_OFFSET) // METAL2_PITCH))
+    return [snap(METAL2_OFFSET + index * METAL2_PITCH) for index in range(int(count))]
+
 # Vertical device budget
 POLY_EDGE_MARGIN = snap(GAT_B / 2)
 NMOS_BOTTOM = snap(POLY_EDGE_MARGIN + GAT_C)

@@ -32,3 +32,10 @@ def test_tap_pitch_is_whole_sites_within_latch_up():
     assert t.TAP_PITCH_MAX <= 2 * LU_A
     sites = t.TAP_PITCH_MAX / SITE_WIDTH
     assert sites == pytest.approx(round(sites))
+
+
+def test_metal2_tracks_stop_left_of_the_width():
+    assert t.metal2_tracks(1.44) == [0.24, 0.72, 1.20]
+    assert t.metal2_tracks(1.20) == [0.24, 0.72]
+    assert t.metal2_tracks(1.205) == [0.24, 0.72, 1.20]
+    assert t.metal2_tracks(0.24) == []

@@ -1,10 +1,9 @@
 """fe_dly: the PLA's matched delay, two slow halves around a fast pair (cells/fe_dly.spice)."""
 
-import math
 from dataclasses import dataclass
 
 from feral import template as t
-from feral.draw import Box, Break, Column, Contact, Placement, RowCell
+from feral.draw import Box, Break, Column, Contact, Placement, RowCell, distance
 from feral.rules import (
     CNT_A, CNT_D, DELAY_D1_NMOS_WIDTH, DELAY_D1_PMOS_WIDTH, DELAY_D2_NMOS_WIDTH,
     DELAY_D2_PMOS_WIDTH, DELAY_FAST_NMOS_WIDTH, DELAY_FAST_PMOS_WIDTH,
@@ -143,7 +142,7 @@ def d2_shift(placement, index):
     drains = RowCell.enclosed([contact for row in ("nmos", "pmos")
                                for contact in placement.right_of(index["d2"], row).contacts], 0)
     clear = t.snap(d2.right - CNT_D + M1_B + VIA_SIDE)
-    track = next(track for track in metal2_tracks(placement.width + t.METAL2_PITCH)
+    track = next(track for track in t.metal2_tracks(t.snap(placement.width + t.METAL2_PITCH))
                  if t.snap(track - clear) >= 0)
     contact = t.snap(d2.right + GAT_B + CNT_D + CNT_A)
     reach = max(t.snap(track + VIA_SIDE), drains.right, contact)
@@ -152,23 +151,6 @@ def d2_shift(placement, index):
     tail = min(placement.left_of(index["tail_nmos"], "nmos").column.left,
                placement.left_of(index["tail_pmos"], "pmos").column.left)
     return max(0, t.snap(reach + space - tail))
-
-
-def metal2_tracks(width):
-    """x of the Metal2 tracks over a width from the cell's left side."""
-    count = int(round((width - t.METAL2_OFFSET) / t.METAL2_PITCH)) + 1
-    return [t.snap(t.METAL2_OFFSET + number * t.METAL2_PITCH) for number in range(count)]
-
-
-def distance(first, second):
-    """Distance between two boxes, corner to corner; 0 where they touch or overlap."""
-    for box in (first, second):
-        if box.left > box.right or box.bottom > box.top:
-            raise ValueError(f"box ({box.left}, {box.bottom}) to ({box.right}, {box.top}) is "
-                             f"inside out")
-    dx = max(0, second.left - first.right, first.left - second.right)
-    dy = max(0, second.bottom - first.top, first.bottom - second.top)
-    return t.snap(math.hypot(dx, dy))
 
 
 class Wiring:

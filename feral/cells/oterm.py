@@ -1,9 +1,8 @@
 """fe_oterm: the OR-plane output head, Y = NOR(L, !REQ) with precharge and keeper on L."""
 
-import math
 
 from feral import template as t
-from feral.draw import SHARED, Box, Column, Contact, Placement, RowCell
+from feral.draw import SHARED, Box, Column, Contact, Placement, RowCell, distance
 from feral.rules import (
     CNT_A, CNT_C, CNT_E, GAT_D, M1_A, M1_B, M1_C1, OTERM_INVERSE_LENGTH,
     OTERM_INVERSE_NMOS_WIDTH, OTERM_INVERSE_PMOS_WIDTH, OTERM_KEEPER_LENGTH, OTERM_KEEPER_WIDTH,
@@ -133,7 +132,7 @@ def draw():
     # Overlap the strip: with only an edge in common, the LEF writer's union left them apart
     drop = cell.rect("GatPoly", precharge.left, pad.bottom, precharge.right, precharge.bottom)
     for box in placement.activ():
-        if min(_distance(strip, box), _distance(drop, box)) < GAT_D:
+        if min(distance(strip, box), distance(drop, box)) < GAT_D:
             raise ValueError(f"{NAME}: REQ's poly strip comes within Gat.d of Activ at "
                              f"({box.left}, {box.bottom})")
     bound = t.snap(link.right + M1_B + VIA_SIDE)
@@ -177,9 +176,3 @@ def draw():
     apart(l_drop, y_column, "L's gate contact and Y's column")
     apart(l_drop, y_drain, "L's gate contact and Y's NMOS drain")
     return cell
-
-
-def _distance(first, second):
-    dx = max(0, second.left - first.right, first.left - second.right)
-    dy = max(0, second.bottom - first.top, first.bottom - second.top)
-    return t.snap(math.hypot(dx, dy))
