@@ -16,7 +16,7 @@ from feral.char.ngspice import FAILURE, spiceinit  # noqa: E402
 
 # Each bench's cell and the figures it prints; the schematics of other cells it holds, as drawn
 BENCHES = {
-    "cfgbit": ("fe_cfgbit", ("write_ns", "write_errors", "disturb_errors")),
+    "cfgbit": ("fe_cfgbit", ("write_ns", "write_errors", "disturb_errors"), ("fe_xpt",)),
     "xpt": ("fe_xpt", ("errors", "fall_11_ns", "lowest_10", "lowest_01", "lowest_00")),
     "pterm_sizing": ("fe_pterm", ("switching_v", "share_margin_mv", "d1_ps", "keeper_x1_v"),
                      ("fe_xpt",)),
@@ -38,8 +38,10 @@ def schematic(cell, sizes):
     return text
 
 
-def deck(bench, corner, sizes, seed, kit):
-    section, vdd, temp = CORNERS[corner]
+def deck(bench, corner, sizes, seed, kit, vdd=None, temp=None):
+    section, corner_vdd, corner_temp = CORNERS[corner]
+    vdd = corner_vdd if vdd is None else vdd
+    temp = corner_temp if temp is None else temp
     models = kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     cells = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
@@ -81,6 +83,8 @@ def main(argv=None):
     parser.add_argument("--corner", choices=CORNERS, required=True)
     parser.add_argument("--samples", type=int, default=0,
                         help="mismatch samples, each with its own ngspice seed from 1")
+    parser.add_argument("--vdd", type=float, help="supply in V, in place of the corner's")
+    parser.add_argument("--temp", type=float, help="temperature in C, in place of the corner's")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("sizes", nargs="*", help="DEVICE.w=UM or DEVICE.l=UM, such as XMPF.l=0.4")
     args = parser.parse_intermixed_args(argv)
@@ -94,11 +98,14 @@ def main(argv=None):
     seeds = range(1, args.samples + 1) if args.samples else [0]
     with tempfile.TemporaryDirectory() as folder:
         def one(seed):
-            return simulate(deck(args.bench, args.corner, sizes, seed, kit), BENCHES[args.bench][1],
-                            Path(folder) / str(seed), kit)
+            return simulate(deck(args.bench, args.corner, sizes, seed, kit, args.vdd, args.temp),
+                            BENCHES[args.bench][1], Path(folder) / str(seed), kit)
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             results = list(pool.map(one, seeds))
-    print(f"{args.bench} {args.corner} {' '.join(args.sizes) or 'as drawn'}: {len(results)} runs, "
+    where = "".join(f" {value:g} {unit}" for value, unit in ((args.vdd, "V"), (args.temp, "C"))
+                    if value is not None)
+    print(f"{args.bench} {args.corner}{where} {' '.join(args.sizes) or 'as drawn'}: "
+          f"{len(results)} runs, "
           f"{SUMMARIES[args.bench](results)}")
     return 0
 

@@ -4,7 +4,7 @@ term: the single-term slice, with fe_pterm, fe_oterm and fe_dly on their largest
 * Three fe_xpt on F, one for each input with its own bit, and an OR-plane fe_xpt on L driven by T.
 * F and L carry the rest of their largest loads as capacitors: three crosspoints with their bits
 * clear and the wire on F, nine with their bits set and the wire on L. Bits are set by .ic.
-.param f_rest=11.4f l_rest=32.5f y_load=5f latest_literal=0.25n ramp=50p
+.param f_rest=11.1f l_rest=31.8f y_load=5f latest_literal=0.25n ramp=50p
 * Configuration: bit b and literal sense s of each input; a set bit with s = 1 reads the complement
 .param b1=1 b2=1 b3=1 s1=0 s2=0 s3=0
 * Phase lengths, set for each corner by the first pass of the control block

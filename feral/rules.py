@@ -121,12 +121,13 @@ NMOS_WIDTH_MAX = Choice(0.70, "widest NMOS of one device row; sets the NWell edg
 INV_1_SITES = Choice(3, "fe_inv_1: source, gate and drain contacts with Act.b to both sides")
 TAP_SITES = Choice(2, "fe_tap: a tie with its pSD kept pSD.b/2 inside the outline")
 FILL_SITES = (Choice(1, "fe_fill_1"), Choice(2, "fe_fill_2"), Choice(4, "fe_fill_4"))
-CFGBIT_SITES = Choice(6, "fe_cfgbit: seven diffusion columns with a 0.70 um feedback gate")
-XPT_SITES = Choice(8, "fe_xpt: fe_cfgbit's six sites and the pull-down stack under two more")
+CFGBIT_SITES = Choice(7, "fe_cfgbit: the bit, and its write stack beyond the write device's diffusion")
+XPT_SITES = Choice(8, "fe_xpt: fe_cfgbit's seven sites and the pull-down stack under its own NMOS room and one more")
 
 # Channel lengths beyond the minimum (doc/cells.md)
-CFGBIT_FEEDBACK_LENGTH = Choice(0.70, "fe_cfgbit feedback PMOS: loses to the write device writing 0")
-CFGBIT_OUTPUT_NMOS_LENGTH = Choice(0.60, "fe_cfgbit output NMOS: keeps the trip point above the weak 0")
+CFGBIT_FEEDBACK_LENGTH = Choice(0.63, "fe_cfgbit feedback PMOS: weak, and spans the NMOS row's lengths so Q's contacts line up")
+CFGBIT_FEEDBACK_NMOS_LENGTH = Choice(0.30, "fe_cfgbit feedback NMOS: loses to the write device writing 1")
+CFGBIT_OUTPUT_NMOS_LENGTH = Choice(0.40, "fe_cfgbit output NMOS: loses to the write stack writing 0")
 
 # Device widths beyond a row's template (doc/cells.md)
 XPT_PULLDOWN_WIDTH = Choice(0.50, "fe_xpt pull-down NMOS: the widest that lets Q's gate wire pass above it")

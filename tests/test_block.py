@@ -400,13 +400,15 @@ FERAL_LEF = ROOT / "build" / "lef" / "feral.lef"
 INVERTER_GDS = ROOT / "build" / "cells" / "fe_inv_1.gds"
 # fe_inv_1's gate area on A by hand: L x (Wn + Wp) of cells/fe_inv_1.spice, um^2
 GATE_AREA_A = 0.13 * (0.70 + 1.05)
-# Gate area of each input pin by hand, from the schematics: WN is the write PMOS, 0.13 x 1.05,
-# D reaches only diffusion, and fe_xpt's A is the stack's lower NMOS, 0.13 x 0.50. fe_pterm's REQ
+# Gate area of each input pin by hand, from the schematics: WN is the write PMOS, 0.13 x 0.69, and
+# the write stack's XMPA, 0.13 x 0.15, D the stack's XMPB, 0.13 x 0.15, and fe_xpt's A is the
+# pull-down's lower NMOS, 0.13 x 0.50. fe_pterm's REQ
 # reaches XMP1, XMN1, XMPR, XMNR and N1's XMQ1, its D1 the NAND's XMPB and XMNB and the networks'
 # XMQ3 and XMQ6, D2 N2's XMQ4, and F only diffusion. fe_oterm's REQ reaches XMP1, XMPR and
 # XMNR, and its L the NOR's XMPL and XMNL.
-GATE_AREAS = {("fe_inv_1", "A"): GATE_AREA_A, ("fe_cfgbit", "WN"): 0.13 * 1.05, ("fe_cfgbit", "D"): 0.0,
-              ("fe_xpt", "A"): 0.13 * 0.50, ("fe_xpt", "WN"): 0.13 * 1.05, ("fe_xpt", "D"): 0.0,
+GATE_AREAS = {("fe_inv_1", "A"): GATE_AREA_A, ("fe_cfgbit", "WN"): 0.13 * (0.69 + 0.15),
+              ("fe_cfgbit", "D"): 0.13 * 0.15, ("fe_xpt", "A"): 0.13 * 0.50,
+              ("fe_xpt", "WN"): 0.13 * (0.69 + 0.15), ("fe_xpt", "D"): 0.13 * 0.15,
               ("fe_pterm", "REQ"): 0.13 * (0.50 + 0.50 + 0.30 + 0.30 + 0.30),
               ("fe_pterm", "D1"): 0.13 * (0.30 + 0.70 + 0.30 + 0.30),
               ("fe_pterm", "D2"): 0.13 * 0.30, ("fe_pterm", "F"): 0.0,

@@ -1,4 +1,4 @@
-"""benches/cfgbit.sp against a second deck, and on two broken bits that it must count."""
+"""benches/cfgbit.sp against a second deck, and on three broken bits that it must count."""
 
 import math
 import re
@@ -12,7 +12,7 @@ BENCH = ROOT / "benches" / "cfgbit.sp"
 EXTRACTED = ROOT / "build" / "extracted"
 VDD = 1.2
 BAND = 0.1
-FIGURES = ("write_ns", "write_errors", "disturb_errors")
+FIGURES = ("write_ns", "write_errors", "disturb_errors", "xpt_write_ns", "xpt_write_errors")
 # Same cell and drivers, so only the time steps and the order of the writes differ
 SECOND_DECK_TOLERANCE = 0.02
 
@@ -21,11 +21,12 @@ def header(cfgbit):
     """Models, temperature, vdd and the cells: what signoff gives a deck at typ_1p20V_25C."""
     models = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     inverter = EXTRACTED / "sg13g2_inv_1.spice"
-    for netlist in (cfgbit, inverter):
+    crosspoint = EXTRACTED / "fe_xpt.spice"
+    for netlist in (cfgbit, inverter, crosspoint):
         if not netlist.is_file():
             pytest.fail(f"{netlist} is missing: run `make extract`")
     return (f".lib {models} mos_tt\n.temp 25\n.param vdd={VDD}\n"
-            f".include {inverter}\n.include {cfgbit}\n")
+            f".include {inverter}\n.include {cfgbit}\n.include {crosspoint}\n")
 
 
 def printed(log):
@@ -104,3 +105,9 @@ def test_strong_feedback_fails_the_write_of_0(kit, tmp_path, cases):
 def test_write_gate_on_d_flips_the_stored_1(kit, tmp_path, cases):
     bench = printed(run_bench(tmp_path / "bench", cases / "cfgbit_write_gate_on_d.spice"))
     assert bench["disturb_errors"] == 1
+
+
+def test_stack_dropped_fails_the_write_of_0(kit, tmp_path, cases):
+    bench = printed(run_bench(tmp_path / "bench", cases / "cfgbit_stack_dropped.spice"))
+    assert bench["write_errors"] == 1
+    assert bench["disturb_errors"] == 0

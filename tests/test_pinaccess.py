@@ -45,19 +45,19 @@ def test_fe_inv_1_matches_the_template_table():
 # Hand comparison with doc/cells.md, "Pin access"
 def test_fe_cfgbit_matches_the_cells_table():
     found = points(FERAL_LEF)
-    assert found[("fe_cfgbit", "D")] == [(0.24, 2.10), (0.72, 2.52)]
-    assert found[("fe_cfgbit", "WN")] == [(0.24, 0.84), (0.24, 1.26)]
-    assert found[("fe_cfgbit", "Q")] == [(1.20, 1.26), (1.68, 1.26)]
-    assert found[("fe_cfgbit", "QN")] == [(2.64, 0.84), (2.64, 1.26), (2.64, 1.68), (2.64, 2.10)]
+    assert found[("fe_cfgbit", "D")] == [(2.64, 1.68), (2.64, 2.10)]
+    assert found[("fe_cfgbit", "WN")] == [(2.64, 0.42), (2.64, 0.84)]
+    assert found[("fe_cfgbit", "Q")] == [(0.72, 1.26), (1.20, 1.26), (1.68, 1.26)]
+    assert found[("fe_cfgbit", "QN")] == [(0.24, 0.84), (0.24, 1.26), (0.24, 1.68), (0.24, 2.10)]
     assert sorted(pin for cell, pin in found if cell == "fe_cfgbit") == ["D", "Q", "QN", "WN"]
 
 
 def test_fe_xpt_matches_the_cells_table():
     found = points(FERAL_LEF)
-    assert found[("fe_xpt", "A")] == [(0.24, 1.26), (0.24, 1.68), (0.24, 2.10)]
-    assert found[("fe_xpt", "D")] == [(1.20, 2.10), (1.68, 2.52)]
-    assert found[("fe_xpt", "WN")] == [(0.72, 1.68), (1.20, 1.26)]
-    assert found[("fe_xpt", "PD")] == [(0.72, 0.42), (0.72, 0.84), (1.20, 0.42)]
+    assert found[("fe_xpt", "A")] == [(3.60, 1.26), (3.60, 1.68)]
+    assert found[("fe_xpt", "D")] == [(2.64, 1.68), (2.64, 2.10)]
+    assert found[("fe_xpt", "WN")] == [(3.12, 0.84), (3.12, 1.26)]
+    assert found[("fe_xpt", "PD")] == [(2.64, 0.42), (2.64, 0.84)]
     assert sorted(pin for cell, pin in found if cell == "fe_xpt") == ["A", "D", "PD", "WN"]
 
 
@@ -223,14 +223,14 @@ def test_committed_lef_report(capsys):
     assert (code, err) == (0, "")
     assert out == ("fe_inv_1 A 2 (0.24, 1.26) (0.72, 1.26)\n"
                    "fe_inv_1 Y 4 (1.20, 0.84) (1.20, 1.26) (1.20, 1.68) (1.20, 2.10)\n"
-                   "fe_cfgbit D 2 (0.24, 2.10) (0.72, 2.52)\n"
-                   "fe_cfgbit WN 2 (0.24, 0.84) (0.24, 1.26)\n"
-                   "fe_cfgbit Q 2 (1.20, 1.26) (1.68, 1.26)\n"
-                   "fe_cfgbit QN 4 (2.64, 0.84) (2.64, 1.26) (2.64, 1.68) (2.64, 2.10)\n"
-                   "fe_xpt A 3 (0.24, 1.26) (0.24, 1.68) (0.24, 2.10)\n"
-                   "fe_xpt D 2 (1.20, 2.10) (1.68, 2.52)\n"
-                   "fe_xpt WN 2 (0.72, 1.68) (1.20, 1.26)\n"
-                   "fe_xpt PD 3 (0.72, 0.42) (0.72, 0.84) (1.20, 0.42)\n"
+                   "fe_cfgbit D 2 (2.64, 1.68) (2.64, 2.10)\n"
+                   "fe_cfgbit WN 2 (2.64, 0.42) (2.64, 0.84)\n"
+                   "fe_cfgbit Q 3 (0.72, 1.26) (1.20, 1.26) (1.68, 1.26)\n"
+                   "fe_cfgbit QN 4 (0.24, 0.84) (0.24, 1.26) (0.24, 1.68) (0.24, 2.10)\n"
+                   "fe_xpt A 2 (3.60, 1.26) (3.60, 1.68)\n"
+                   "fe_xpt D 2 (2.64, 1.68) (2.64, 2.10)\n"
+                   "fe_xpt WN 2 (3.12, 0.84) (3.12, 1.26)\n"
+                   "fe_xpt PD 2 (2.64, 0.42) (2.64, 0.84)\n"
                    "fe_pterm REQ 2 (1.20, 1.68) (1.68, 1.68)\n"
                    "fe_pterm D1 3 (6.96, 1.26) (7.44, 1.26) (7.92, 1.26)\n"
                    "fe_pterm D2 3 (6.48, 2.10) (6.48, 2.52) (6.96, 2.10)\n"

@@ -16,23 +16,23 @@ module fe_cfgbit (D, WN, Q, QN);
   assign Q = state;
   assign QN = ~state;
   specify
-    // D to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.002278 pF
-    (D => Q) = (0.0805891, 0.350243);
-    // WN to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.002278 pF
-    (negedge WN => (Q +: D)) = (0.0768243, 0.416904);
-    // D to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.004703 pF
-    (D => QN) = (0.586015, 0.336013);
-    // WN to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.004703 pF
-    (negedge WN => (QN -: D)) = (0.654577, 0.33175);
+    // D to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.003666 pF
+    (D => Q) = (0.0914372, 0.28548);
+    // WN to Q: cell_rise and cell_fall at input slew 0.0966 ns, load 0.003666 pF
+    (negedge WN => (Q +: D)) = (0.0881104, 0.315616);
+    // D to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.005686 pF
+    (D => QN) = (0.343024, 0.328437);
+    // WN to QN: cell_rise and cell_fall at input slew 0.0966 ns, load 0.005686 pF
+    (negedge WN => (QN -: D)) = (0.373178, 0.323123);
     // setup of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $setup(posedge D, posedge WN, 0.186165);
+    $setup(posedge D, posedge WN, 0.179353);
     // setup of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $setup(negedge D, posedge WN, 0.385702);
+    $setup(negedge D, posedge WN, 0.235248);
     // hold of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $hold(posedge WN, posedge D, -0.133761);
+    $hold(posedge WN, posedge D, -0.134525);
     // hold of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $hold(posedge WN, negedge D, -0.38554);
+    $hold(posedge WN, negedge D, -0.234496);
     // min_pulse_width_low of WN
-    $width(negedge WN, 3.84127);
+    $width(negedge WN, 2.83319);
   endspecify
 endmodule

@@ -16,21 +16,21 @@ module fe_xpt (A, D, WN, PD);
   // Strong, so that it wins over the weaker drive of the head cells on the line
   bufif1 (strong0, highz1) pulldown_stack (PD, 1'b0, A & state);
   specify
-    // A to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
-    (A => PD) = (0, 0, 0.00703, 0, 0, 0.200067);
-    // D to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
-    (D => PD) = (0, 0, 0.19607, 0, 0, 0.267882);
-    // WN to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022799 pF
-    (negedge WN => (PD -: D)) = (0, 0, 0.25561, 0, 0, 0.263489);
+    // A to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022815 pF
+    (A => PD) = (0, 0, 0.00705, 0, 0, 0.201223);
+    // D to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022815 pF
+    (D => PD) = (0, 0, 0.17462, 0, 0, 0.270046);
+    // WN to PD: three_state_disable cell_rise (0 to z) and three_state_enable cell_fall (z to 0) at input slew 0.0966 ns, load 0.022815 pF
+    (negedge WN => (PD -: D)) = (0, 0, 0.20355, 0, 0, 0.264676);
     // setup of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $setup(posedge D, posedge WN, 0.168391);
+    $setup(posedge D, posedge WN, 0.168134);
     // setup of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $setup(negedge D, posedge WN, 0.347574);
+    $setup(negedge D, posedge WN, 0.213476);
     // hold of D rising to WN rising: rise_constraint at both slews 0.0966 ns
-    $hold(posedge WN, posedge D, -0.133006);
+    $hold(posedge WN, posedge D, -0.133765);
     // hold of D falling to WN rising: fall_constraint at both slews 0.0966 ns
-    $hold(posedge WN, negedge D, -0.34703);
+    $hold(posedge WN, negedge D, -0.212724);
     // min_pulse_width_low of WN
-    $width(negedge WN, 3.79124);
+    $width(negedge WN, 2.78953);
   endspecify
 endmodule

@@ -16,14 +16,14 @@ xdelayed req d1 d2 f_delayed t_delayed aux 0 fe_pterm
 xdelayed1 lit 0 aux f_delayed aux 0 fe_xpt
 xdelayed2 low 0 aux f_delayed aux 0 fe_xpt
 xdelayed3 low 0 aux f_delayed aux 0 fe_xpt
-cf_delayed f_delayed 0 11.4f
+cf_delayed f_delayed 0 11.1f
 
 * Discharge side
 xheld req low aux f_held t_held aux 0 fe_pterm
 xheld1 lit 0 aux f_held aux 0 fe_xpt
 xheld2 low 0 aux f_held aux 0 fe_xpt
 xheld3 low 0 aux f_held aux 0 fe_xpt
-cf_held f_held 0 11.4f
+cf_held f_held 0 11.1f
 
 .ic v(xdelayed1.q)={vdd} v(xdelayed1.qn)=0 v(xdelayed2.q)={vdd} v(xdelayed2.qn)=0 v(xdelayed3.q)={vdd}
 + v(xdelayed3.qn)=0 v(xheld1.q)={vdd} v(xheld1.qn)=0 v(xheld2.q)={vdd} v(xheld2.qn)=0
