@@ -2,15 +2,15 @@ Design review
 =============
 
 This is the project's table of review findings. The first table holds the findings of the
-plan's design review, R1 to R12, the second the cases S1 to S5 of a second reading of the
-plan, the third the findings C1 to C5 of the review of the revised plan, and the fourth the
+plan's design review, R1 to R12, with R13, found after step 6, the second the cases S1 to S5
+of a second reading of the plan, the third the findings C1 to C5 of the review of the revised plan, and the fourth the
 findings D1 to D5 of the review of the head's sizing. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where that test is not built yet, the row names the step
 of the order of work in architecture.md that will build it, and the item stands in
 signoff/pending until then.
 
-Findings R1 to R12
+Findings R1 to R13
 ------------------
 
 R4 and R8 are built at step 1 and covered now, and step 2 adds lib/ and verilog/ to R4 and the
@@ -93,8 +93,8 @@ of the other findings belong to parts that are not built yet.
        and term rows run at five corners, the bit's mismatch is sampled at fs, and fe_dly's
        first pair is sized where the D1 margin is least.
      - The spec rows cfgbit_* through benches/cfgbit.sp, built at step 4 and met at five
-       corners and over 30 samples at fs (doc/cells.md). Sizing fe_cfgbit at fs found the
-       output NMOS's length as the lever that holds the write of 0 under mismatch. The rows
+       corners and over 30 samples at fs (doc/cells.md). The corners still missed the bit's
+       weakest point (R13). The rows
        term_function, term_share_margin, term_d1_margin, term_or_margin and dly_fast_pair
        run on the single-term slice at five corners (step 6) and are met. The D1 margin is
        least at fast, where fe_dly's first pair was sized, and the share margin at sf.
@@ -156,6 +156,12 @@ of the other findings belong to parts that are not built yet.
        corner only and the balance rows at the three Liberty corners, each with its reason
        in the locked file.
      - The measured CI run, recorded under `CI time`_.
+   * - R13
+     - high
+     - The write device's weak 0 stayed above the output inverter's trip point at 1.08 V and
+       -40 C, which no corner pairs.
+     - A write stack on QN. Writes run at both ends of both ranges.
+     - cfgbit_write_range, xpt_write_range, cfgbit_write_mismatch_cold
 
 Cases S1 to S5 of the second review
 -----------------------------------
@@ -240,7 +246,7 @@ given in its row. doc/cells.md carries the rules as requirements on those parts.
        L load, stated in doc/cells.md, fe_oterm's Y settles before the delayed request from
        fe_dly opens the output latch, with a positive margin.
      - Built at step 6. term_or_margin in signoff/feral.toml is met at five corners on the
-       single-term slice, with 34.4 fF on L: 124 ps at fast, the least. The slice puts 5 fF
+       single-term slice, with 33.7 fF on L: 133 ps at fast, the least. The slice puts 5 fF
        on fe_oterm's Y, our estimate of an fe_rtzlat data input until step 8 draws it, and
        the routed L nets are held to the stated load at steps 9 and 10. Pending key
        brief:case:S3_output_latch_load.
@@ -404,9 +410,10 @@ come with step 6.
        estimate was redone, about 20 fF on X1 for 100 mV with D1 300 ps after REQ.
      - benches/pterm_sizing.sp, run at five corners on the extracted cells (doc/cells.md,
        fe_pterm). Each line holds three set and three clear crosspoints and the routed
-       wire, 17.2 fF in all, and the share margin is 148 mV at sf and more elsewhere.
-       term_share_margin on the slice, with the same load, is 124 mV at sf, where fe_dly's D1
-       comes later than the sizing bench's.
+       wire, 17.2 fF in all with the crosspoints of commit d844d97, and the share margin was
+       148 mV at sf and more elsewhere. term_share_margin on the slice, with the 16.7 fF of
+       today's crosspoints, is 134.9 mV at sf, where fe_dly's D1 comes later than the sizing
+       bench's.
    * - D2
      - high
      - The sweep took the lowest X1 before D1, the locked row over the whole evaluate.

@@ -105,14 +105,14 @@ Metal1 enclosure inside the pin and its Metal2 landing at Mn.b from every other 
 |---|---|---|---|---|
 | fe_inv_1 | A | 2 | (0.24, 1.26), (0.72, 1.26) | 0 of 64 |
 | fe_inv_1 | Y | 4 | (1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10) | 0 of 64 |
-| fe_cfgbit | D | 2 | (0.24, 2.10), (0.72, 2.52) | 0 of 64 |
-| fe_cfgbit | WN | 2 | (0.24, 0.84), (0.24, 1.26) | 0 of 64 |
-| fe_cfgbit | Q | 2 | (1.20, 1.26), (1.68, 1.26) | 0 of 64 |
-| fe_cfgbit | QN | 4 | (2.64, 0.84), (2.64, 1.26), (2.64, 1.68), (2.64, 2.10) | 0 of 64 |
-| fe_xpt | A | 3 | (0.24, 1.26), (0.24, 1.68), (0.24, 2.10) | 0 of 64 |
-| fe_xpt | D | 2 | (1.20, 2.10), (1.68, 2.52) | 0 of 64 |
-| fe_xpt | WN | 2 | (0.72, 1.68), (1.20, 1.26) | 0 of 64 |
-| fe_xpt | PD | 3 | (0.72, 0.42), (0.72, 0.84), (1.20, 0.42) | 0 of 64 |
+| fe_cfgbit | D | 2 | (2.64, 1.68), (2.64, 2.10) | 0 of 46 |
+| fe_cfgbit | WN | 2 | (2.64, 0.42), (2.64, 0.84) | 0 of 46 |
+| fe_cfgbit | Q | 3 | (0.72, 1.26), (1.20, 1.26), (1.68, 1.26) | 0 of 46 |
+| fe_cfgbit | QN | 4 | (0.24, 0.84), (0.24, 1.26), (0.24, 1.68), (0.24, 2.10) | 0 of 46 |
+| fe_xpt | A | 2 | (3.60, 1.26), (3.60, 1.68) | 0 of 46 |
+| fe_xpt | D | 2 | (2.64, 1.68), (2.64, 2.10) | 0 of 46 |
+| fe_xpt | WN | 2 | (3.12, 0.84), (3.12, 1.26) | 0 of 46 |
+| fe_xpt | PD | 2 | (2.64, 0.42), (2.64, 0.84) | 0 of 46 |
 | fe_pterm | REQ | 2 | (1.20, 1.68), (1.68, 1.68) | 0 of 64 |
 | fe_pterm | D1 | 3 | (6.96, 1.26), (7.44, 1.26), (7.92, 1.26) | 0 of 64 |
 | fe_pterm | D2 | 3 | (6.48, 2.10), (6.48, 2.52), (6.96, 2.10) | 0 of 64 |
@@ -123,15 +123,16 @@ Metal1 enclosure inside the pin and its Metal2 landing at Mn.b from every other 
 | fe_pterm_nb | F | 2 | (1.68, 0.42), (1.68, 0.84) | 0 of 64 |
 | fe_pterm_nb | T | 4 | (7.44, 0.84), (7.44, 1.26), (7.44, 1.68), (7.44, 2.10) | 0 of 64 |
 
-The last column comes from make block on commit d844d97, with 64 instances of each logic cell.
+The last column comes from make block on commit d844d97, with 64 instances of each logic cell,
+and for fe_cfgbit and fe_xpt from make block on the tree of commit 3dc94b0, with 46 of each.
 The points agree with those worked out from the shapes in doc/template.md and doc/cells.md. OpenROAD also uses
 (1.20, 0.42) and (1.20, 2.52) on Y, because it lets a via's own Metal1 reach past the end of the
 pin (by 0.005 um at the bottom and 0.04 um at the top), which our count does not.
 
 Our count takes a point on the Metal1 tracks next to the rails, at y = 0.42 and 2.52, as any
 other. Under a TopMetal1 strap the power grid's stacked vias leave no room for such a point's
-Metal2 landing, so there a pin keeps only its other points. fe_cfgbit's D and fe_xpt's D keep one,
-and fe_xpt's PD one (doc/cells.md, fe_xpt).
+Metal2 landing, so there a pin keeps only its other points. fe_cfgbit's WN and fe_xpt's PD keep
+one (doc/cells.md, fe_xpt).
 
 ## Antennas
 
@@ -170,8 +171,8 @@ calculation gives.
 The DEF wire reaches half its width past each end, hence 600.2 um. With the Metal1 of the pin,
 the deck's cumulative ratio is 528.38. A second test compares the gate area of every net of the
 routed block with the inputs on that net in the netlist, each times its gate area by hand: 0.2275
-um^2 for fe_inv_1's A, 0.1365 um^2 for the WN of fe_cfgbit and fe_xpt, 0.065 um^2 for fe_xpt's A
-and none for D.
+um^2 for fe_inv_1's A, 0.1092 um^2 for the WN of fe_cfgbit and fe_xpt, 0.0195 um^2 for their D
+and 0.065 um^2 for fe_xpt's A.
 
 ORFS would repair antennas after global route and after detailed route by placing diodes, but
 FERAL has no diode cell yet. repair_antennas then only warns (GRT-0246, no diode with LEF class

@@ -15,7 +15,7 @@ these numbers from the rules.
 | cell | function | pins besides VDD and VSS | width (sites) | area (um2) | kit counterpart | kit area (um2) |
 |---|---|---|---|---|---|---|
 | fe_inv_1 | Y = !A | A (input), Y (output) | 3 | 4.2336 | sg13g2_inv_1 | 5.4432 |
-| fe_cfgbit | Q takes D while WN is 0 and holds while WN is 1 | D, WN (inputs), Q, QN (outputs) | 6 | 8.4672 | sg13g2_dlhq_1 | 30.8448 |
+| fe_cfgbit | Q takes D while WN is 0 and holds while WN is 1 | D, WN (inputs), Q, QN (outputs) | 7 | 9.8784 | sg13g2_dlhq_1 | 30.8448 |
 | fe_xpt | PD is pulled to 0 while A and the stored bit are both 1, and floats otherwise. The bit is fe_cfgbit's. | A, D, WN (inputs), PD (three-state output) | 8 | 11.2896 | sg13g2_dlhq_1 and sg13g2_nand2_1 | 38.1024 |
 | fe_pterm | product-term head: T = D1 & (!REQ \| F), with the balancing networks N1 and N2 | REQ, D1, D2, F (inputs), T (output) | 21 | 29.6352 | none | none |
 | fe_pterm_nb | fe_pterm without N1 and N2 | REQ, D1, F (inputs), T (output) | 16 | 22.5792 | none | none |
@@ -29,9 +29,9 @@ these numbers from the rules.
 Areas are width times 2.94 um, and the kit's are taken from the SIZE of each cell in
 sg13g2_stdcell.lef, where rows are 3.78 um high. fe_inv_1 uses the whole device budget, with
 Wn = 0.70 um and Wp = 1.05 um against sg13g2_inv_1's 0.74 um and 1.12 um, and takes 0.778 of
-the kit cell's area. The fills take the same share of theirs. fe_cfgbit takes 0.275 of
-sg13g2_dlhq_1's area, against the goal cfgbit_area_ratio of 0.30, and fe_xpt 0.296 of
-sg13g2_dlhq_1 and sg13g2_nand2_1 together, against xpt_area_ratio's 0.30.
+the kit cell's area. The fills take the same share of theirs. fe_cfgbit takes 0.320 of
+sg13g2_dlhq_1's area and misses the goal cfgbit_area_ratio of 0.30 (fe_cfgbit, Layout). fe_xpt
+takes 0.296 of sg13g2_dlhq_1 and sg13g2_nand2_1 together, against xpt_area_ratio's 0.30.
 
 Every drawn cell has Liberty at the three corners of the Liberty files and a Verilog model with
 the typical delays, both written by make char from the extracted netlist. doc/characterisation.md
@@ -44,103 +44,136 @@ that pitch from rules.py.
 
 ## fe_cfgbit
 
-fe_cfgbit is the five-transistor memory cell of "An Asynchronous FPGA THx2 Programmable Cell for
-Mitigating Side-Channel Attacks" (Emmert, Perumalla and Concha), section III: two cross-coupled
-inverters and a PMOS write device, written while WN is low. It holds the configuration of every
-crosspoint and of the routing mux, so it is the library's densest and most repeated cell.
+fe_cfgbit is the configuration bit: the five-transistor memory cell of "An Asynchronous FPGA THx2
+Programmable Cell for Mitigating Side-Channel Attacks" (Emmert, Perumalla and Concha), section
+III, two cross-coupled inverters and a PMOS write device written while WN is low, with a write
+stack of two more PMOS. It holds the configuration of every crosspoint and of the routing mux,
+so it is the library's densest and most repeated cell.
 
 ### Circuit
 
 XMPW joins D to Q while WN is 0. Q drives the output inverter, XMPO and XMNO, whose output is QN,
-and QN drives the feedback inverter, XMPF and XMNF, which holds Q. Q therefore equals D after a
-write, and QN is its complement from the output inverter.
+and QN drives the feedback inverter, XMPF and XMNF, which holds Q. The write stack, XMPA and XMPB
+in series from QN to VDD, conducts while WN and D are both 0. Q therefore equals D after a write,
+and QN is its complement.
 
-A PMOS passes a strong 1 and a weak 0. Pulling Q down, XMPW stops conducting near its threshold,
-which the body effect raises, since its NWell stays at VDD while its source falls. A 0 is written
-only if Q falls below the output inverter's trip point before XMPF holds it up, and the trip point
-of an inverter with a weak NMOS sits about one PMOS threshold below VDD. At fs (1.32 V, -40 C) the
-PMOS thresholds are highest, so the weak 0 is highest and the margin least, and we sized the cell
-there.
+A PMOS passes a strong 1 and a weak 0. In a write of 1, XMPW pulls Q up against XMNF, and the
+output inverter then pulls QN down. In a write of 0, XMPW pulls Q down only to about its own
+threshold, which the body effect raises, since its NWell stays at VDD while its source falls.
+That is 0.6 to 0.7 V when cold. An inverter's trip point lies at most about one PMOS threshold
+below VDD, so at 1.08 V and -40 C the weak 0 stays above the output inverter's trip point, and
+the five devices alone leave the bit at 1. The stack therefore writes the 0 from the other side.
+It pulls QN up against XMNO, whose gate XMPW has already pulled down, and once QN passes the
+feedback inverter's trip point, XMNF takes Q the rest of the way to 0. Neither write then needs
+a node to cross a trip point that falls with the supply. Each is a ratio instead, XMPW against
+XMNF for a 1 and the stack against XMNO for a 0.
+
+Both ratios pit PMOS against NMOS, so they are least favourable at fs, where the PMOS are slow
+and the NMOS fast. benches/sizes.py runs benches/cfgbit.sp on the schematic with other sizes,
+each sample with the kit's mismatch models and its own ngspice seed. We ran it at fs, 1.08 V and
+-40 C on the sizes below and on five changes, and two of the weakened bits at four more points
+of the range. A write that fails reads as 1.86 ns, when the bench's probe gives up.
+
+| sizes | runs at fs, 1.08 V, -40 C | runs with a failed write | slowest write (ns) |
+|---|---|---|---|
+| as drawn | 60, seeds 1 to 60 | 0 | 0.339 |
+| XMNF 0.13 um long | 60, seeds 1 to 60 | 52 | 1.861 |
+| XMPW 0.50 um wide | 60, seeds 1 to 60 | 8 | 1.861 |
+| XMNO 0.30 um long | 60, seeds 1 to 60 | 0 | 0.360 |
+| XMNO 0.13 um long | 60, seeds 1 to 60 | 0 | 0.381 |
+| XMNO and XMNF 0.13 um long, XMPF 0.19 um long | 60, seeds 1 to 60 | 56 | 1.861 |
+
+With XMNF at 0.13 um, 5 of 60 samples fail at ss with 1.08 V and either -40 C or 125 C, 13 at fs
+with 1.08 V and 125 C, and 5 at tt with 1.08 V and -40 C. With XMPW at 0.50 um, none fails at
+those four points. As drawn, the slowest write over 60 samples takes 0.330 ns at ss with 1.08 V
+and -40 C, 0.332 ns with 1.08 V and 125 C, 0.283 ns at fs with 1.08 V and 125 C, 0.241 ns at tt
+with 1.08 V and -40 C, 0.202 ns at sf with 1.08 V and -40 C and 0.178 ns at fs with 1.32 V and
+-40 C. The write is therefore weakest at fs with 1.08 V and -40 C, and the project's own rows
+cfgbit_write_mismatch_cold and xpt_write_mismatch_cold sample the bit's mismatch there, besides
+the specification's cfgbit_write_mismatch at fs with 1.32 V.
 
 | device | W x L (um) | role | reason |
 |---|---|---|---|
-| XMPW | 1.05 x 0.13 | write device, D to Q, gate WN | the widest PMOS the row holds, to pull Q furthest down |
-| XMPF | 0.15 x 0.70 | feedback PMOS, holds Q at 1 | as weak as six sites allow, so that XMPW wins the write of 0 |
-| XMNF | 0.15 x 0.13 | feedback NMOS, holds Q at 0 | narrow, so that XMPW wins the write of 1 at fs, and short, so that it ends the write of 0 quickly |
-| XMPO | 1.05 x 0.13 | output PMOS, drives QN | wide, to raise the trip point |
-| XMNO | 0.15 x 0.60 | output NMOS, drives QN | weak, to hold the trip point above the weak 0 under mismatch |
+| XMPW | 0.69 x 0.13 | write device, D to Q, gate WN | the widest that the lower PMOS row holds under the stack's strip, so that it wins the write of 1 |
+| XMPF | 0.15 x 0.63 | feedback PMOS, holds Q at 1 | weak, so that Q follows XMPW down in a write of 0. Its length lines Q's PMOS contacts up over the NMOS ones (Layout). |
+| XMNF | 0.15 x 0.30 | feedback NMOS, holds Q at 0 | long enough to lose to XMPW in the write of 1 |
+| XMPO | 0.50 x 0.13 | output PMOS, drives QN | the widest under the stack's QN contact |
+| XMNO | 0.15 x 0.40 | output NMOS, drives QN | weak, so that the stack wins the write of 0 quickly; seven sites hold up to 0.44 um |
+| XMPA | 0.15 x 0.13 | write stack, QN side, gate WN | the least device |
+| XMPB | 0.15 x 0.13 | write stack, VDD side, gate D | the least device |
 
-benches/sizes.py runs benches/cfgbit.sp on the schematic with other sizes, each sample with
-the kit's mismatch models and its own ngspice seed. We ran it at fs on the sizes above and on four
-changes, one at a time. A write that fails reads as 1.87 ns, when the bench's probe gives up.
-
-| sizes | runs at fs | runs with a failed write | slowest write (ns) |
-|---|---|---|---|
-| as drawn | 60, seeds 1 to 60 | 0 | 0.652 |
-| XMPF 0.40 um long | 60, seeds 1 to 60 | 25 | 1.867 |
-| XMNO 0.13 um long | 60, seeds 1 to 60 | 6 | 1.866 |
-| XMPW 0.70 um wide | 60, seeds 1 to 60 | 46 | 1.867 |
-| XMNF 0.30 um wide | 1, no mismatch | 1, the write of 1 | 1.865 |
-
-Without mismatch the schematic's slowest write takes 0.347 ns at typ, 0.677 at slow, 0.164 at
-fast, 0.496 at fs and 0.248 at sf.
+The rows cfgbit_write_range and xpt_write_range run benches/cfgbit.sp at each corner's process
+with the supply at 1.08 V and 1.32 V and the temperature at -40 C and 125 C, twenty points in
+all, since the specification's corners never pair the lowest supply with the lowest temperature.
 
 ### Layout
 
-The cell is six sites wide (2.88 x 2.94 um). The PMOS row runs D, the write gate, Q, the feedback
-gate, VDD, the output gate and QN. The NMOS row runs Q, the feedback gate, VSS, the output gate
-and QN, with its Q contact under the PMOS one, so one Metal1 column joins both. The narrow devices
-sit on Activ 0.15 um wide that widens to 0.30 um at their contacts. Each of their gates keeps Gat.d
-(0.07 um) from the wider Activ, so such a gate lies 0.14 um from its contact instead of Cnt.f's
-0.11 um.
+The cell is seven sites wide (3.36 x 2.94 um). The lower PMOS row runs QN, the output gate,
+VDD, the feedback gate, Q, the write gate and D. The feedback PMOS sits on a strip along the
+row's foot. The stack lies on a strip along the top of the PMOS row. It starts at a QN contact
+above the lower row's QN contact, runs over the whole lower row, crosses the write gate, whose
+poly is XMPW below and XMPA above, and ends past the lower row with the D gate and a VDD contact.
+The NMOS row runs QN, the output gate, VSS, the feedback gate and Q, with its QN and Q contacts
+under the PMOS ones, so one Metal1 column joins each pair. XMPF's 0.63 um spans the NMOS row's
+two gates, VSS's contact and their gaps, which lines the two Q contacts up.
 
-The feedback PMOS lies on a strip along the top of the PMOS row. Its 0.70 um gate and end caps
-then leave the space below free for the QN gate contact and the QN wire on the Metal1 track at
-y = 1.68, which passes under the VDD contacts in the upper half of the row. The Q wire runs on the middle track from
-the Q column to the output gate's contact and carries Q's two access points. WN's gate contact and
-pin sit at the lower left, under D's contacts.
+Q's gate contact sits in the well gap on the middle track, right of QN's column, and QN's on the
+low track, left of Q's column. The write gate's contact lies on the low track right of Q's
+column, and the D gate's just below the PMOS row, beside the write device's diffusion. QN is a
+column at the cell's left edge, Q a bar on the middle track, WN a bar on the low track with a
+drop to the first track, and D a block over the upper and high tracks, WN and D both on the
+sixth Metal2 track. D's bar to its gate contact is too narrow for Via1, so that D's landings on that track
+keep Mn.b from WN's (Pin access).
 
-The PMOS row needs 2.46 um of Activ and the 0.18 um margins at both sides, 2.82 um, so five sites
-(2.40 um) could hold a feedback gate of at most 0.28 um, and the study above fails 25 of 60 writes
-already at 0.40 um.
+Seven sites take 9.8784 um2, 0.320 of sg13g2_dlhq_1's area, and miss the goal cfgbit_area_ratio
+of 0.30, which stands on the pending list. With XMNO at 0.40 um and XMNF at 0.30 um, the stack's
+VDD contact ends 0.44 um past six sites' margin. Six sites would hold this arrangement only with
+both NMOS gates at the minimum length and XMPF at 0.19 um, the last row of the table above, and
+then 56 of 60 samples fail the write of 1.
 
 ### Results after extraction
 
 benches/cfgbit.sp writes four bits, each from its own stored value, 1 over 0, 1 over 1, 0 over 1
-and 0 over 0, with WN low for 1.0 ns. Each D and WN comes from its own sg13g2_inv_1, the kit's
+and 0 over 0, with WN low for 1.0 ns, and writes fe_xpt's bit the same four ways, with A high and
+PD on a 17 fF line pulled up to VDD. Each D and WN comes from its own sg13g2_inv_1, the kit's
 weakest driver. A write counts as wrong when Q is outside its new rail's 10% band 1.5 ns after WN
 rose, and its time runs from WN falling through 50% to Q entering that band for the last time. Two
-more bits hold 0 and 1 while WN stays high and D toggles ten times, one edge every nanosecond, and
-a flip is Q crossing half the supply. tests/test_cfgbit.py holds the bench's write time at typ
-against a second deck that writes one bit four times in turn, within 2%, and runs the bench on two
-broken bits, one whose write of 0 fails and one that flips under D.
+more fe_cfgbit hold 0 and 1 while WN stays high and D toggles ten times, one edge every
+nanosecond, and a flip is Q crossing half the supply. tests/test_cfgbit.py holds the bench's write
+time at typ against a second deck that writes one bit four times in turn, within 2%, and runs the
+bench on three broken bits. The write of 0 fails in the bit without its stack and in a
+five-transistor bit with a strong feedback PMOS, and a five-transistor bit whose write device
+takes its gate from D flips under D.
 
-signoff runs benches/cfgbit.sp on the extracted cell. The figures below come from `signoff sim
-signoff/feral.toml cfgbit` on the layout of this landing, without mismatch at each corner and with
-30 samples at fs.
+signoff runs benches/cfgbit.sp on the extracted cells. The figures below come from `signoff run
+signoff/feral.toml` on the tree of commit 3dc94b0, without mismatch at each corner and with 30
+samples at fs, at 1.32 V and at 1.08 V with -40 C.
 
-| corner | writes that leave Q wrong | slowest write (ns) | flips under D toggling |
-|---|---|---|---|
-| typ | 0 of 4 | 0.417 | 0 |
-| slow | 0 of 4 | 0.833 | 0 |
-| fast | 0 of 4 | 0.190 | 0 |
-| fs | 0 of 4 | 0.599 | 0 |
-| sf | 0 of 4 | 0.292 | 0 |
-| fs, 30 samples | 0 of 4 in every sample | 0.773 | 0 |
+| corner | writes that leave Q wrong | slowest write (ns) | slowest write of fe_xpt's bit (ns) | flips under D toggling |
+|---|---|---|---|---|
+| typ | 0 of 4 | 0.249 | 0.271 | 0 |
+| slow | 0 of 4 | 0.456 | 0.493 | 0 |
+| fast | 0 of 4 | 0.151 | 0.166 | 0 |
+| fs | 0 of 4 | 0.234 | 0.254 | 0 |
+| sf | 0 of 4 | 0.267 | 0.293 | 0 |
+| fs, 30 samples | 0 of 4 in every sample | 0.250 | 0.274 | 0 |
+| fs at 1.08 V and -40 C, 30 samples | 0 of 4 in every sample | 0.492 | 0.562 | 0 |
 
 The rows cfgbit_write and cfgbit_disturb allow no failure, and cfgbit_write_time allows 1.0 ns.
-The slow corner binds the write time, where the weak 0 takes longest to reach the trip point. The
-extracted cell is 20% slower than the schematic at typ.
+At the twenty points of cfgbit_write_range and xpt_write_range no write is wrong, and the slowest
+takes 0.456 ns in fe_cfgbit and 0.493 ns in fe_xpt, at ss with 1.08 V and 125 C. At ss with 1.08
+V and -40 C it takes 0.455 ns, and at fs with 1.08 V and -40 C 0.437 ns. fe_xpt's bit, whose Q
+also drives XMNB's gate, writes about 8% slower than fe_cfgbit's.
 
 ### Liberty
 
 make char gives fe_cfgbit a latch Liberty at the three corners, with enable !WN and data D, and
-doc/characterisation.md gives its figures. Q and QN are weak outputs: Q's max_capacitance is
-29 fF at typ and 11 fF at slow, and a load on either output lengthens the write, which Liberty's
+doc/characterisation.md gives its figures. Q and QN are weak outputs. Q's max_capacitance is 47
+fF at typ and 23 fF at slow, and a load on either output lengthens the write, which Liberty's
 setup tables, indexed by slews only, do not show. The tables hold at the least load on both
 outputs, so the bit is meant to drive the gates next to it, as in fe_xpt and fe_mux4c. Its
-min_pulse_width_low is the write of 0 on the slowest WN, 3.84 ns at typ, against the 1.0 ns that
-benches/cfgbit.sp writes with a WN from sg13g2_inv_1.
+min_pulse_width_low is 2.83 ns at typ, against the 1.0 ns that benches/cfgbit.sp writes with a WN
+from sg13g2_inv_1.
 
 ## fe_xpt
 
@@ -151,13 +184,13 @@ array.
 
 ### Circuit
 
-The bit is fe_cfgbit's, with the same five devices and sizes, so its writes and its disturb hold
+The bit is fe_cfgbit's, with the same seven devices and sizes, so its writes and its disturb hold
 as they do there. Q and QN are internal. Q drives the gate of XMNB, the upper device of a series
 pair from PD to VSS, and A drives XMNA, the lower one.
 
 | device | W x L (um) | role | reason |
 |---|---|---|---|
-| XMPW, XMPF, XMNF, XMPO, XMNO | as fe_cfgbit | the configuration bit | fe_cfgbit's sizing holds for the bit |
+| XMPW, XMPF, XMNF, XMPO, XMNO, XMPA, XMPB | as fe_cfgbit | the configuration bit | fe_cfgbit's sizing holds for the bit |
 | XMNB | 0.50 x 0.13 | pull-down, PD to S, gate Q | with XMNA, discharges the largest F load within the row's 1 ns at every corner |
 | XMNA | 0.50 x 0.13 | pull-down, S to VSS, gate A | as XMNB |
 
@@ -176,36 +209,38 @@ widths, one run without mismatch at each of the two corners where the fall is sl
 | width of XMNA and XMNB (um) | fall at slow (ns) | fall at sf (ns) | failed cases |
 |---|---|---|---|
 | 0.35 | 1.160 | 1.041 | 1 at slow, 1 at sf |
-| 0.40 | 1.041 | 0.935 | 1 at slow |
-| 0.45 | 0.946 | 0.850 | none |
-| 0.50, as drawn | 0.869 | 0.782 | none |
+| 0.40 | 1.042 | 0.936 | 1 at slow |
+| 0.45 | 0.947 | 0.852 | none |
+| 0.50, as drawn | 0.872 | 0.784 | none |
 
 We took 0.50 um rather than 0.45 um, so that the slowest fall keeps 13% of the row's 1 ns on the
 schematic.
 
 ### Layout
 
-The cell is eight sites wide (3.84 x 2.94 um). feral/cells/cfgbit.py draws the bit into the six
-sites on the right exactly as in fe_cfgbit, and feral/cells/xpt.py adds the pull-down under the
-two sites on the left and redraws the pins. The NMOS row of those sites runs VSS, A's gate, S
-without a contact, Q's gate and PD. The PMOS row above the pair holds no device, and A's pin
-column and gate contact sit there on the first Metal2 track.
+The cell is eight sites wide (3.84 x 2.94 um). feral/cells/cfgbit.py draws the bit into the seven
+sites on the left exactly as in fe_cfgbit, without the contacts of the write gate and the D gate,
+and feral/cells/xpt.py adds the pull-down beside the bit's NMOS row and draws the pins. The NMOS
+row there runs PD, Q's gate, S without a contact, A's gate and VSS. The PMOS row above it holds
+the bit's write device and the end of its stack.
 
-Q and QN become plain Metal1, so Q can reach the pair. A Metal1 wire on the Metal1 track at
-y = 0.84 runs from the bit's Q column to a gate contact just right of the pair, and a poly wire
-runs from there above the pair's diffusion to XMNB's gate. WN's gate contact moves up by 0.06 um
-and right, above that poly wire. WN's pin is a bar on the middle track over it, with a riser
-beside D's column to a landing at y = 1.68 on the second Metal2 track. PD is a bar on the first
-Metal1 track, at y = 0.42, over its contact, with a landing at y = 0.84 on the same Metal2 track.
+Q and QN become plain Metal1. Q's gate contact sits on the low track where the bit's NMOS row
+ends, joined to the bit's Q column, and a poly wire runs from it above the pair's diffusion to
+XMNB's gate. A's gate reaches a contact on the last Metal2 track the same way, and A's pin is a
+column there over the middle and upper tracks. The write gate's contact sits above Q's, and WN's
+pin runs from it as a bar too narrow for Via1 to a column over the low and middle tracks on the
+seventh Metal2 track. D's gate contact lies beside the lower PMOS row's end, and D's pin is a
+block over the upper and high tracks on the sixth Metal2 track. PD is a column on the same track
+below it, over its contact, with landings at y = 0.42 and 0.84.
 
-PD needs that landing. The power grid joins the Metal1 rails to the TopMetal1 straps through
-stacked vias, whose Metal2 lies within Mn.b of a Via1 landing at y = 0.42. In the first routed
-block with fe_xpt, PD had access points at y = 0.42 only, and the detailed route ended with three
-Metal2 and Via1 spacing violations between PD and such VSS vias under a strap.
+PD needs the landing at 0.84. The power grid joins the Metal1 rails to the TopMetal1 straps
+through stacked vias, whose Metal2 lies within Mn.b of a Via1 landing at y = 0.42. In the first
+routed block with fe_xpt, PD had access points at y = 0.42 only, and the detailed route ended
+with three Metal2 and Via1 spacing violations between PD and such VSS vias under a strap.
 
 Eight sites hold the cell at 11.2896 um2, 0.296 of sg13g2_dlhq_1 and sg13g2_nand2_1 together. In
-seven sites the pair's diffusion would have 0.855 um between the cell's Activ margin and Act.b to
-the bit's NMOS row, and it needs 1.12 um.
+seven sites the pair's diffusion would have 0.825 um between Q's gate contact and the cell's Activ
+margin, and it needs 1.12 um.
 
 ### Results after extraction
 
@@ -219,22 +254,22 @@ of VDD, and a line that never falls reads as 1.95 ns, when the bench's probe giv
 case gives its lowest line over 21 ns, which ends more than 20 ns after A's edge, as a share of
 VDD.
 
-The figures below come from `signoff sim signoff/feral.toml xpt --corner C` on the layout of
-commit f69cd52, which later commits leave as it is, one run at each corner C.
+The figures below come from `signoff run signoff/feral.toml` on the tree of commit 3dc94b0, one
+run at each corner.
 
 | corner | failed cases | fall, bit 1 and A 1 (ns) | lowest line, bit 1 and A 0 | bit 0 and A 1 | bit 0 and A 0 |
 |---|---|---|---|---|---|
-| typ | 0 of 4 | 0.519 | 0.99998 | 0.99999 | 0.99999 |
-| slow | 0 of 4 | 0.863 | 0.99986 | 0.99998 | 0.99989 |
-| fast | 0 of 4 | 0.360 | 0.99999 | 0.99999 | 0.99999 |
-| fs | 0 of 4 | 0.384 | 1.00000 | 0.99999 | 1.00000 |
-| sf | 0 of 4 | 0.778 | 0.99957 | 0.99969 | 0.99965 |
+| typ | 0 of 4 | 0.515 | 0.99998 | 0.99999 | 0.99999 |
+| slow | 0 of 4 | 0.856 | 0.99986 | 0.99992 | 0.99989 |
+| fast | 0 of 4 | 0.357 | 0.99999 | 0.99999 | 1.00000 |
+| fs | 0 of 4 | 0.381 | 1.00000 | 0.99999 | 1.00000 |
+| sf | 0 of 4 | 0.770 | 0.99957 | 0.99961 | 0.99965 |
 
 The row xpt_function allows no failed case, a fall within 1 ns and a held line above 0.9 of VDD.
 The slow corner binds the fall. tests/test_xpt.py runs the bench on the schematic at typ and on
 broken crosspoints, and holds the extracted fall at typ within 10% of a hand calculation: the
-line's 38.2 fF discharged by the stack's current from one DC sweep of PD gives 0.503 ns, against
-the bench's 0.519 ns.
+line's 37.7 fF discharged by the stack's current from one DC sweep of PD gives 0.497 ns, against
+the bench's 0.515 ns.
 
 ## fe_pterm and fe_pterm_nb
 
@@ -290,8 +325,8 @@ D2 pin.
 
 ### The F load and the sizing
 
-The largest F load is a true term's, 17.2 fF: six fe_xpt with their literals low, three with the
-bit set (1.94 fF each) and three clear (0.79 fF each), and 9 fF of routed wire. The wire comes from
+The largest F load is a true term's, 16.7 fF: six fe_xpt with their literals low, three with the
+bit set (1.87 fF each) and three clear (0.71 fF each), and 9 fF of routed wire. The wire comes from
 the routed test block (doc/block.md, Wire capacitance). One term's F net runs about 26.95 um. The
 block's nets of 20 to 35 um carry up to 0.223 fF/um in OpenRCX's extraction, and Magic, which
 extracts the cells, finds 1.47 times OpenRCX's figure on the same block. That gives 8.8 fF, which
@@ -315,7 +350,7 @@ own line of six crosspoints, three set and three clear, with the wire as a capac
 
 REQ rises at 1 ns and falls at 5 ns, and every edge is a 50 ps ramp from a source. The figures below
 come from `signoff sim signoff/feral.toml pterm_sizing --corner C` on the extracted cells of commit
-d844d97, one run at each corner C.
+d844d97, whose crosspoints made that line 17.2 fF, one run at each corner C.
 
 | corner | switching point (V) | lowest X1 (V) | share margin (mV) | D1 delay (ps) | REQ to T settled (ps) | X1 against the keeper (V) | keeper overcome (ps) | F cleared (ps) | X1 restored (ps) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -613,8 +648,8 @@ runs after each run of the deck, judges the waveforms that the deck writes.
 
 | part | instances | load |
 |---|---|---|
-| AND plane | fe_pterm, and three fe_xpt on F, one for each input with its own bit | 11.4 fF on F: three fe_xpt with their bits clear and 9 fF of wire |
-| OR plane | one fe_xpt on L, driven by T, its bit set | 32.5 fF on L: nine fe_xpt with their bits set and 15 fF of wire |
+| AND plane | fe_pterm, and three fe_xpt on F, one for each input with its own bit | 11.1 fF on F: three fe_xpt with their bits clear and 9 fF of wire |
+| OR plane | one fe_xpt on L, driven by T, its bit set | 31.8 fF on L: nine fe_xpt with their bits set and 15 fF of wire |
 | output | fe_oterm | 5 fF on Y, a latch input and its wire |
 | delay | fe_dly, with REQ on A; D1 and D2 drive fe_pterm | none besides fe_pterm |
 
@@ -722,14 +757,14 @@ has at least two.
 |---|---|---|---|
 | fe_inv_1 | A | 2 | (0.24, 1.26), (0.72, 1.26) |
 | fe_inv_1 | Y | 4 | (1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10) |
-| fe_cfgbit | D | 2 | (0.24, 2.10), (0.72, 2.52) |
-| fe_cfgbit | WN | 2 | (0.24, 0.84), (0.24, 1.26) |
-| fe_cfgbit | Q | 2 | (1.20, 1.26), (1.68, 1.26) |
-| fe_cfgbit | QN | 4 | (2.64, 0.84), (2.64, 1.26), (2.64, 1.68), (2.64, 2.10) |
-| fe_xpt | A | 3 | (0.24, 1.26), (0.24, 1.68), (0.24, 2.10) |
-| fe_xpt | D | 2 | (1.20, 2.10), (1.68, 2.52) |
-| fe_xpt | WN | 2 | (0.72, 1.68), (1.20, 1.26) |
-| fe_xpt | PD | 3 | (0.72, 0.42), (0.72, 0.84), (1.20, 0.42) |
+| fe_cfgbit | D | 2 | (2.64, 1.68), (2.64, 2.10) |
+| fe_cfgbit | WN | 2 | (2.64, 0.42), (2.64, 0.84) |
+| fe_cfgbit | Q | 3 | (0.72, 1.26), (1.20, 1.26), (1.68, 1.26) |
+| fe_cfgbit | QN | 4 | (0.24, 0.84), (0.24, 1.26), (0.24, 1.68), (0.24, 2.10) |
+| fe_xpt | A | 2 | (3.60, 1.26), (3.60, 1.68) |
+| fe_xpt | D | 2 | (2.64, 1.68), (2.64, 2.10) |
+| fe_xpt | WN | 2 | (3.12, 0.84), (3.12, 1.26) |
+| fe_xpt | PD | 2 | (2.64, 0.42), (2.64, 0.84) |
 | fe_pterm | REQ | 2 | (1.20, 1.68), (1.68, 1.68) |
 | fe_pterm | D1 | 3 | (6.96, 1.26), (7.44, 1.26), (7.92, 1.26) |
 | fe_pterm | D2 | 3 | (6.48, 2.10), (6.48, 2.52), (6.96, 2.10) |
@@ -747,12 +782,13 @@ has at least two.
 | fe_dly | D2 | 4 | (6.48, 0.84), (6.48, 1.26), (6.48, 1.68), (6.48, 2.10) |
 | fe_dly | Y | 4 | (11.28, 0.84), (11.28, 1.26), (11.28, 1.68), (11.28, 2.10) |
 
-We planned fe_cfgbit's and fe_xpt's positions by hand before drawing them, and
+We worked fe_cfgbit's and fe_xpt's positions out by hand from their shapes, and
 tests/test_pinaccess.py holds the count from the LEF to them. Two pins' Metal2 landings on one
 track must lie two Metal1 tracks apart, so in fe_cfgbit WN keeps to the lower two tracks of the
-first Metal2 track and D widens over it only from y = 2.10 up. In fe_xpt, PD at y = 0.42, WN at
-1.26 and D at 2.10 share the third Metal2 track in the same way, and PD at 0.84 and WN at 1.68
-share the second.
+sixth Metal2 track and D to the upper and high tracks. D's bar to its gate contact crosses the
+middle track too narrow for Via1, which leaves that track free between them. In fe_xpt, PD at
+y = 0.42 and 0.84 and D at 1.68 and 2.10 share the sixth Metal2 track in the same way, WN's bar
+passes under D's landings too narrow for Via1 to WN's own track, and A has the last.
 
 fe_tap and the fill cells have no signal pin. OpenROAD's own count in the routed test block is
 in doc/block.md.
@@ -770,13 +806,13 @@ that pin, so a device drawn at another size than the schematic's stops the build
 |---|---|---|---|---|
 | fe_inv_1 | A | 0.2275, 0.13 x (0.70 + 1.05) | none | 0.2418 |
 | fe_inv_1 | Y | none | 0.595, 0.34 x (0.70 + 1.05) | 0.6324 |
-| fe_cfgbit | D | none | 0.357, 0.34 x 1.05 | |
-| fe_cfgbit | WN | 0.1365, 0.13 x 1.05 | none | |
-| fe_cfgbit | Q | 0.2265, 0.13 x 1.05 + 0.60 x 0.15 | 0.474 | |
-| fe_cfgbit | QN | 0.1245, 0.70 x 0.15 + 0.13 x 0.15 | 0.4635 | |
+| fe_cfgbit | D | 0.0195, 0.13 x 0.15 | 0.2346, 0.34 x 0.69 | |
+| fe_cfgbit | WN | 0.1092, 0.13 x (0.69 + 0.15) | none | |
+| fe_cfgbit | Q | 0.125, 0.13 x 0.50 + 0.40 x 0.15 | 0.3516 | |
+| fe_cfgbit | QN | 0.1395, 0.63 x 0.15 + 0.30 x 0.15 | 0.6095 | |
 | fe_xpt | A | 0.065, 0.13 x 0.50 | none | |
-| fe_xpt | D | none | 0.357, 0.34 x 1.05 | |
-| fe_xpt | WN | 0.1365, 0.13 x 1.05 | none | |
+| fe_xpt | D | 0.0195, 0.13 x 0.15 | 0.2346, 0.34 x 0.69 | |
+| fe_xpt | WN | 0.1092, 0.13 x (0.69 + 0.15) | none | |
 | fe_xpt | PD | none | 0.17, 0.34 x 0.50 | |
 | fe_pterm | REQ | 0.247, 0.13 x (0.50 + 0.50 + 0.30 + 0.30 + 0.30) | none | |
 | fe_pterm | D1 | 0.208, 0.13 x (0.30 + 0.70 + 0.30 + 0.30) | none | |
@@ -882,17 +918,21 @@ at five corners. The rest are requirements on parts not built yet.
   delay that covers the fall with their largest literal load: ten crosspoints and the wire for an
   input, and four crosspoints, fe_mux4c, fe_buf_4 and the pin wire for an output. The project's
   own spec row lit_clear_margin holds both at five corners (S1, C5).
-- **PMOS write.** fe_cfgbit's PMOS write device passes a weak 0. The feedback inverter of the
-  written node is sized so that both values write at every corner and under mismatch, and a
-  stored bit survives D toggling while WN is high.
+- **PMOS write.** fe_cfgbit's PMOS write device passes a weak 0, which stays above the output
+  inverter's trip point at low supply and temperature, so the write stack pulls QN up to write a
+  0. Each write is then a ratio of PMOS against a weak NMOS, and both values write at every
+  corner's process with the supply and temperature at either end of their ranges, and under
+  mismatch where the write is slowest. A stored bit survives D toggling while WN is high.
 - **Balancing windows.** N1 draws current only while REQ is 0, D1 is 1 and X2 is 0, and N2 only
   while D1 is 1, D2 is 0 and X1 is 0. The fast pair of fe_dly therefore sets the width of N2's
   window.
 - **Keepers.** MP2 holds X1 and fe_oterm's keeper holds L once an evaluate has settled, so every
   dynamic node is static in both phases and a handshake may stop at any point for any time.
-- **Skewed corners.** A PMOS write of 0 against a fast NMOS fails first at fs (1.32 V, -40 C),
-  and the evaluate is slowest against the delay line at sf (1.08 V, 125 C) and ff. The cfgbit and
-  term rows run at five corners, and the bit's mismatch is sampled at fs.
+- **Skewed corners.** The bit's writes are weakest at fs with the lowest supply and temperature
+  (1.08 V, -40 C), which no corner of the specification pairs, so our own rows write the bit at
+  both ends of both ranges and sample its mismatch there as well as at fs (1.32 V, -40 C). The
+  evaluate is slowest against the delay line at sf (1.08 V, 125 C) and ff. The cfgbit and term
+  rows run at five corners.
 
 ### The demonstrator
 
@@ -910,9 +950,9 @@ five corners on the slices.
 
 | figure | used by | value |
 |---|---|---|
-| largest F load of fe_pterm (crosspoints per term and wire capacitance) | charge sharing, term_share_margin, term_d1_margin, xpt_function, the routed F nets | 17.2 fF: six fe_xpt with their literals low, three with the bit set (1.94 fF each) and three clear (0.79 fF each) as tests/test_xpt.py reads them from the extracted cell, and 9 fF of routed wire from the routed test block (fe_pterm, The F load and the sizing). benches/xpt.sp, written before fe_pterm was drawn, loads its lines with the plan's 10 fF of wire and 20 fF for X1, together 0.6 fF less than the 9 fF and the 21.6 fF of X1 now measured at typ. |
+| largest F load of fe_pterm (crosspoints per term and wire capacitance) | charge sharing, term_share_margin, term_d1_margin, xpt_function, the routed F nets | 16.7 fF: six fe_xpt with their literals low, three with the bit set (1.87 fF each) and three clear (0.71 fF each) as tests/test_xpt.py reads them from the extracted cell, and 9 fF of routed wire from the routed test block (fe_pterm, The F load and the sizing). benches/xpt.sp, written before fe_pterm was drawn, loads its lines with the plan's 10 fF of wire and 20 fF for X1, together 0.6 fF less than the 9 fF and the 21.6 fF of X1 now measured at typ. |
 | D1 delay, from REQ to D1 at half the supply | fe_dly's first pair, term_d1_margin | at least 594 ps at typ, 778 at slow, 517 at fast, 523 at fs and 751 at sf (fe_pterm, The F load and the sizing). fe_dly gives more at every corner (The single-term slice). |
-| largest L load of fe_oterm (ten OR crosspoints and wire capacitance) | term_or_margin, the routed L nets | 34.4 fF: ten fe_xpt with their bits set (1.94 fF each) and 15 fF of routed wire. The wire is worked out as F's: ten fe_xpt of 3.84 um in a row and 2 um to the head span 40.4 um, the block's detour of 1.076 makes 43.5 um, and at OpenRCX's 0.223 fF/um times Magic's 1.47 that is 14.3 fF, which we round up. In a PLA an output column crosses ten term rows and runs shorter. |
+| largest L load of fe_oterm (ten OR crosspoints and wire capacitance) | term_or_margin, the routed L nets | 33.7 fF: ten fe_xpt with their bits set (1.87 fF each) and 15 fF of routed wire. The wire is worked out as F's: ten fe_xpt of 3.84 um in a row and 2 um to the head span 40.4 um, the block's detour of 1.076 makes 43.5 um, and at OpenRCX's 0.223 fF/um times Magic's 1.47 that is 14.3 fF, which we round up. In a PLA an output column crosses ten term rows and runs shorter. |
 | latest literal rise after REQ and literal fall time, fe_rtzlat with ten crosspoints and the routed wire, at each corner | term_d1_margin's bench, lit_clear_margin, the routed block | to be measured (step 8). Until then fe_pterm's sizing assumes a literal that starts to rise 0.25 ns after REQ at every corner. |
 
 ## Changes to the planned interface
