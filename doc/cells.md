@@ -704,42 +704,45 @@ never below 1.26 V. The coarse pass therefore steps at most 50 ps.
 
 ### Results
 
-The rows below come from signoff run on the extracted cells of commit 92ec016, in its CI run
-(doc/design_review.rst, CI time), and every one is met at all five corners.
+The term rows below come from `signoff sim signoff/feral.toml term` on the extracted cells of
+commit 3dc94b0. dly_fast_pair comes from the dly bench in the CI run of 92ec016
+(doc/design_review.rst, CI time). That bench holds fe_dly and fe_pterm and no fe_xpt, and neither
+cell differs between the two commits. Every row is met at all five corners.
 
 | corner | term_function (errors) | term_share_margin (mV) | term_d1_margin (ps) | term_or_margin (ps) | dly_fast_pair |
 |---|---|---|---|---|---|
-| typ | 0 | 178.2 | 446.0 | 176.0 | 0.557 |
-| slow | 0 | 162.3 | 1025.3 | 302.3 | 0.595 |
-| fast | 0 | 189.5 | 166.1 | 124.1 | 0.527 |
-| fs | 0 | 227.6 | 266.1 | 125.7 | 0.528 |
-| sf | 0 | 123.9 | 731.7 | 280.1 | 0.598 |
+| typ | 0 | 190.4 | 443.5 | 193.1 | 0.557 |
+| slow | 0 | 173.6 | 1023.9 | 339.8 | 0.595 |
+| fast | 0 | 202.2 | 164.1 | 133.1 | 0.527 |
+| fs | 0 | 240.7 | 264.0 | 136.4 | 0.528 |
+| sf | 0 | 134.9 | 729.2 | 310.7 | 0.598 |
 
-The fine pass of the same runs gives the slice's timeline, each time from REQ at half the supply
-in the evaluate with no crosspoint on, except X1's fall, which is the slower of the two
+The fine pass of the same term runs gives the slice's timeline, each time from REQ at half the
+supply in the evaluate with no crosspoint on, except X1's fall, which is the slower of the two
 evaluates with one crosspoint on.
 
 | corner | switching point (V) | lowest X1 (V) | X1 at 10% (ps) | D1 (ps) | T (ps) | L at half (ps) | Y settled (ps) | fe_dly's Y (ps) | evaluate (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 0.534 | 0.712 | 576 | 1028 | 1247 | 1541 | 1802 | 1978 | 2.18 |
-| slow | 0.468 | 0.631 | 763 | 1798 | 2228 | 2725 | 3155 | 3458 | 3.66 |
-| fast | 0.590 | 0.780 | 499 | 670 | 796 | 992 | 1157 | 1281 | 1.49 |
-| fs | 0.560 | 0.788 | 503 | 773 | 923 | 1136 | 1356 | 1481 | 1.69 |
-| sf | 0.504 | 0.628 | 736 | 1475 | 1814 | 2258 | 2548 | 2828 | 3.03 |
+| typ | 0.534 | 0.724 | 579 | 1028 | 1237 | 1526 | 1786 | 1979 | 2.18 |
+| slow | 0.468 | 0.642 | 767 | 1798 | 2203 | 2692 | 3119 | 3459 | 3.66 |
+| fast | 0.590 | 0.792 | 501 | 670 | 791 | 985 | 1148 | 1281 | 1.49 |
+| fs | 0.560 | 0.801 | 506 | 773 | 917 | 1127 | 1345 | 1482 | 1.69 |
+| sf | 0.504 | 0.639 | 738 | 1476 | 1794 | 2230 | 2519 | 2829 | 3.03 |
 
-D1 comes 166 ps (fast) to 1025 ps (slow) after X1 has fallen, where the row asks for 20 ps. The
+D1 comes 164 ps (fast) to 1024 ps (slow) after X1 has fallen, where the row asks for 20 ps. The
 D1 race binds at fast because the latest literal is a fixed 0.25 ns, while fe_dly's delay
 shrinks with the corner, and fe_dly's late D1 at slow and sf costs little share margin. T takes
-a long time to rise after D1, 126 ps at fast to 430 ps at slow, since X1 sits at the
+a long time to rise after D1, 122 ps at fast to 405 ps at slow, since X1 sits at the
 charge-shared level and drives the NAND's lower NMOS with little overdrive until the keeper
 restores it.
 
 In precharge, Y falls through half the supply 63 ps (fast) to 142 ps (slow) after REQ, and L is
-back at 90% of VDD 335 ps (fast) to 801 ps (slow) after REQ, within the slice's 1 ns precharge.
-T does not pulse at the start of a precharge on this slice: fe_dly brings D1 down before X1
-passes the NAND's switching point, and T stays below 4 mV after every false evaluate. The
-balance of N1 and N2 was planned around that pulse (C2), so the balance study of step 6 has to
-look at it again.
+back at 90% of VDD 332 ps (fast) to 794 ps (slow) after REQ, within the slice's 1 ns precharge.
+T does not pulse at the start of a precharge on this slice. After a false evaluate, X1 passes the
+NAND's switching point while D1 is still high, 67 ps (fast) to 128 ps (slow) after REQ, but D1
+falls through half the supply only 44 ps (fast) to 124 ps (slow) later. That is too soon for the
+NAND to pull X2 far, and T stays below 6 mV after every false evaluate. The balance of N1 and N2
+was planned around that pulse (C2), so the balance study of step 6 has to look at it again.
 
 The planted fault foot_node_cut (tests/faults/foot_node_cut.patch) cuts the node between
 fe_pterm's foot and F in the schematic and the layout alike. On that copy term_function counts
