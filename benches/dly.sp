@@ -8,7 +8,7 @@ vaux aux 0 {vdd}
 va a 0 pwl(0 0 1n 0 {1n + ramp} {vdd} 5n {vdd} {5n + ramp} 0)
 xdly a d1 d2 y aux 0 fe_dly
 xhead a d1 d2 f t aux 0 fe_pterm
-cf f 0 17.2f
+cf f 0 16.7f
 cy y 0 5f
 
 .tran 2p 9n

@@ -36,8 +36,8 @@ of the other findings belong to parts that are not built yet.
        latest literal, the largest F load), from X1 falling through 10% of VDD to D1
        crossing 50%. The evaluate that leaves X1 high is held by term_share_margin.
      - The spec rows term_d1_margin and term_share_margin on the single-term slice,
-       benches/term.sp, met at five corners after extraction: the D1 margin is 166 ps at
-       fast and more elsewhere, the share margin 124 mV at sf and more elsewhere
+       benches/term.sp, met at five corners after extraction: the D1 margin is 164 ps at
+       fast and more elsewhere, the share margin 135 mV at sf and more elsewhere
        (doc/cells.md, The single-term slice). benches/term.py takes the D1 margin from the
        evaluates where one crosspoint conducts, and tests/test_term_bench.py holds it within
        15 ps of a second deck that simulates the two sides apart. S2 adds the literal's
@@ -297,9 +297,9 @@ given in its row. doc/cells.md carries the rules as requirements on those parts.
        any precharge where the slice's Y falls later than 200 ps after REQ or rises again by
        more than 10% of VDD (doc/cells.md, The single-term slice). term_function is met at
        five corners. tests/test_term_bench.py ties the NOR's REQN inputs off and sees the
-       errors. On the slice as drawn, T does not pulse in precharge at all, because fe_dly
-       brings D1 down before X1 passes the NAND's switching point. make sim checks check at
-       step 9.
+       errors. On the slice as drawn, T does not pulse in precharge: X1 passes the NAND's
+       switching point while D1 is still high, but D1 falls too soon after for the NAND to
+       pull X2 far (doc/cells.md, The single-term slice). make sim checks check at step 9.
 
 Findings C1 to C5 of the revised plan
 -------------------------------------
@@ -341,7 +341,8 @@ they concern is built yet, so each row names the step that will cover it.
        T = D1 & (!REQ | F) at typ and slow, with Liberty and the model. term_function and
        its test that Y never rises in precharge are met on the slice. The balance rows stand
        in signoff/pending. On the slice as drawn T does not pulse in precharge, since D1
-       falls first, so the study that builds them has to look at that pulse again.
+       falls too soon after X1 for the NAND to pull X2 far, so the study that builds them
+       has to look at that pulse again.
    * - C3
      - high
      - In Icarus only three-state pull-downs drive L, so L is z whenever its output is 0.
@@ -426,7 +427,7 @@ come with step 6.
      - benches/pterm_sizing.sp raises D1 20 ps after the slowest discharge of X1 and takes
        the lowest X1 until REQ falls. doc/cells.md gives the D1 delay at five corners, 517
        to 778 ps. fe_dly's first pair gives D1 later at every corner, and term_d1_margin on
-       the slice is met with 166 ps at fast, the least.
+       the slice is met with 164 ps at fast, the least.
    * - D3
      - medium
      - The work order said a crosspoint turning on after D1 costs time and never the result.

@@ -704,10 +704,9 @@ never below 1.26 V. The coarse pass therefore steps at most 50 ps.
 
 ### Results
 
-The term rows below come from `signoff sim signoff/feral.toml term` on the extracted cells of
-commit 3dc94b0. dly_fast_pair comes from the dly bench in the CI run of 92ec016
-(doc/design_review.rst, CI time). That bench holds fe_dly and fe_pterm and no fe_xpt, and neither
-cell differs between the two commits. Every row is met at all five corners.
+The rows below come from `signoff sim signoff/feral.toml term` and `signoff sim
+signoff/feral.toml dly` on the extracted cells of commit 3dc94b0, the dly bench with F at 16.7 fF,
+the largest F load. Every row is met at all five corners.
 
 | corner | term_function (errors) | term_share_margin (mV) | term_d1_margin (ps) | term_or_margin (ps) | dly_fast_pair |
 |---|---|---|---|---|---|
