@@ -12,6 +12,7 @@ from test_char_figures import cell_text, numbers
 
 from feral.char import tables
 from feral.char.bench import ramp_ns
+from feral.char.corners import CORNERS
 from feral.char.ngspice import run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,32 +103,38 @@ def test_pulse_width_writes_both_values_at_every_slew_and_no_less_does(tmp_path,
     assert ends[-1] > 0.6, f"a {cases_[-1][0]:.4g} ns pulse wrote 0, so {width} ns is too long"
 
 
-def energy_table(name):
+def energy_table(corner, name):
     """index_1, index_2 and rows of QN's energy table from D."""
-    text = cell_text("typ", "fe_cfgbit")
+    text = cell_text(corner, "fe_cfgbit")
     pin = text[text.index("pin (QN)"):]
     group = pin[pin.index('internal_power () {\n        related_pin : "D";'):]
     match = re.search(name + r" \(\w+\) \{\s*index_1 \(\"([^\"]+)\"\);\s*index_2 \(\"([^\"]+)\"\);"
                       r"\s*values \((.*?)\);", group, re.S)
     if not match:
-        pytest.fail(f"typ: fe_cfgbit's QN has no {name} from D")
+        pytest.fail(f"{corner}: fe_cfgbit's QN has no {name} from D")
     rows = [numbers(row) for row in re.findall(r"\"([^\"]+)\"", match.group(3))]
     return numbers(match.group(1)), numbers(match.group(2)), rows
 
 
-def test_energy_of_qn_from_d_at_its_largest_load_against_a_second_deck(tmp_path, cases, kit):
+# signoff's arcs check fails this entry at typ and fast (signoff/pending), so both stand here
+@pytest.mark.parametrize("corner", ["typ", "fast"])
+def test_energy_of_qn_from_d_at_its_largest_load_against_a_second_deck(tmp_path, cases, kit,
+                                                                        corner):
     # signoff takes Q's load off this energy too, although D charges it: this test stands in
-    slews, loads, rise = energy_table("rise_power")
-    _, _, fall = energy_table("fall_power")
+    slews, loads, rise = energy_table(corner, "rise_power")
+    _, _, fall = energy_table(corner, "fall_power")
     load = loads[-1]
+    vdd = CORNERS[corner].vdd
     stated = (rise[0][-1] + fall[0][-1]) * 1e-12
     half, stop = 20.0, 40.0
     deck = (cases / "cfgbit_energy.sp").read_text().format(
-        **header(kit), load=load, half=half, fall=half + 0.031, stop=stop)
+        **header(kit), section=CORNERS[corner].section, temp=CORNERS[corner].temp, vdd=vdd,
+        load=load, half=half, fall=half + 0.031, stop=stop)
     figures = run(deck, tmp_path, kit, ["vdd_charge", "d_charge", "leak", "q_end", "qn_end"])
-    assert figures["q_end"] < 0.024 and figures["qn_end"] > 1.176, "the outputs did not settle"
-    supplied = -1.2 * figures["vdd_charge"] - (-1.2 * figures["leak"]) * (stop - 0.1) * 1e-9
+    assert figures["q_end"] < 0.02 * vdd and figures["qn_end"] > 0.98 * vdd, (
+        "the outputs did not settle")
+    supplied = -vdd * figures["vdd_charge"] - (-vdd * figures["leak"]) * (stop - 0.1) * 1e-9
     # VDD charges QN's load once a cycle; D charges Q's, and delivers at least that charge
-    assert -figures["d_charge"] > load * 1e-12 * 1.2
+    assert -figures["d_charge"] > load * 1e-12 * vdd
     # In fJ: pytest.approx adds an absolute 1e-12 to any tolerance, which would pass any energy
-    assert stated * 1e15 == pytest.approx((supplied - load * 1e-12 * 1.44) * 1e15, rel=0.03)
+    assert stated * 1e15 == pytest.approx((supplied - load * 1e-12 * vdd ** 2) * 1e15, rel=0.03)

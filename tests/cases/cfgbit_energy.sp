@@ -1,13 +1,13 @@
 * fe_cfgbit: with WN low, D rises and falls once, with both outputs at LOAD. Prints the charge
 * that VDD and D deliver, and the leakage current at the end. A second deck for
 * tests/test_char_cfgbit.py.
-.lib {models} mos_tt
+.lib {models} {section}
 .include {netlist}
-.temp 25
+.temp {temp}
 xdut d wn q qn vdd vss fe_cfgbit
-vvdd vdd 0 1.2
+vvdd vdd 0 {vdd}
 vvss vss 0 0
-vd d 0 pwl(0 0 0.1n 0 0.131n 1.2 {half}n 1.2 {fall}n 0)
+vd d 0 pwl(0 0 0.1n 0 0.131n {vdd} {half}n {vdd} {fall}n 0)
 vwn wn 0 0
 cq q 0 {load}p
 cqn qn 0 {load}p
