@@ -539,134 +539,153 @@ rise is C V^2 of the load and of the extracted capacitors on Y, within 2%.
 
 ## fe_cfgbit
 
-These figures are those of lib/ as committed in e4a8bd4. make chars on a clean clone of commit
-197a7e3 built the same files byte for byte. Delays are at the Verilog entry, a slew of 0.0966 ns
-and the second load of each output's index, and the setup and hold at 0.0966 ns for D and for WN.
+These figures are those of lib/ as committed in 3dc94b0, which make chars built from that
+commit's extracted layout and make views copied. Delays are at the Verilog entry, a slew of
+0.0966 ns and the second load of each output's index, and the setup and hold at 0.0966 ns for D
+and for WN.
 
 | corner | max_capacitance Q / QN (pF) | capacitance D / WN (fF) | leakage, six states (pW) | min_pulse_width_low (ns) |
 |---|---|---|---|---|
-| typ | 0.0292 / 0.0603 | 11.14 / 1.48 | 63.2 to 203.0 | 3.841 |
-| slow | 0.0114 / 0.0271 | 10.96 / 1.42 | 489.9 to 931.9 | 4.172 |
-| fast | 0.0758 / 0.1274 | 11.31 / 1.53 | 82.0 to 440.2 | 3.244 |
+| typ | 0.0470 / 0.0729 | 7.80 / 1.29 | 72.7 to 146.9 | 2.833 |
+| slow | 0.0227 / 0.0370 | 7.37 / 1.26 | 401.7 to 701.5 | 3.120 |
+| fast | 0.0864 / 0.1343 | 8.27 / 1.33 | 163.8 to 276.4 | 2.488 |
 
 | corner | D to Q rise / fall (ps) | WN to Q rise / fall (ps) | WN to QN rise / fall (ps) | setup, D rise / fall (ps) | hold, D rise / fall (ps) |
 |---|---|---|---|---|---|
-| typ | 80.6 / 350.2 | 76.8 / 416.9 | 654.6 / 331.7 | 186.2 / 386.3 | -133.5 / -386.1 |
-| slow | 88.0 / 695.7 | 85.5 / 769.5 | 966.2 / 403.9 | 256.8 / 758.8 | -144.3 / -738.9 |
-| fast | 77.9 / 163.9 | 72.2 / 226.2 | 428.7 / 320.2 | 144.3 / 182.8 | -121.0 / -182.5 |
+| typ | 91.4 / 285.5 | 88.1 / 315.6 | 373.2 / 323.1 | 179.4 / 235.2 | -134.5 / -234.5 |
+| slow | 93.8 / 421.6 | 91.8 / 447.3 | 481.2 / 385.4 | 236.0 / 384.0 | -145.5 / -383.3 |
+| fast | 87.0 / 199.3 | 82.3 / 236.5 | 325.2 / 298.1 | 142.9 / 156.2 | -122.1 / -155.5 |
 
-The write of 0 is the slow one throughout. The write device passes a weak 0, and the feedback
-NMOS finishes it only once QN has risen, so Q's fall, QN's rise and the setup of a falling D are
-two to four times their counterparts. A hold is negative because Q reacts so slowly that D may
-move well before WN closes. For a falling D the hold is nearly the setup negated: Q crosses VDD/2
-only when the write succeeds. D's capacitance is large because a rising D charges Q through the
-write device against the feedback NMOS until QN falls. At slow the 0.078 share of Q's
-max_capacitance falls below 0.001 pF, so Q's tables there have six loads.
+The write device XMPW passes D to Q while WN is low, XMPF and XMNF hold Q from QN, and XMPO and
+XMNO make QN from Q. The write stack, XMPA and XMPB in series from QN to VDD, pulls QN up while WN
+and D are both 0. A write of 1 is XMPW pulling Q up against XMNF. In a write of 0 XMPW pulls Q
+only part of the way down, while the stack pulls QN up against XMNO, and XMNF then finishes Q's
+fall. The write of 0 is therefore the slower one at Q. Q's fall takes 2.3 to 4.9 times its rise,
+and the setup of a falling D 1.1 to 1.6 times that of a rising D. QN's rise, which the stack
+drives until Q has fallen, takes 1.09 to 1.25 times QN's fall, which XMNO drives. A hold is
+negative because Q reacts so slowly that D may move well before WN closes. For a falling D the
+hold is nearly the setup negated: Q crosses VDD/2 only when the write succeeds. D's capacitance
+is large because a rising D charges Q through the write device against the feedback NMOS until
+QN falls.
 
-Q and QN load each other. A heavier QN slows QN's rise and so the end of the write of 0, and a
-heavier Q slows that write directly. The tables assume both outputs carry the same load, as
-signoff's re-simulation does, and the setup and hold assume the least load on both. A setup
-search as make char runs it at commit 182e5ac, at typ with both slews 0.0966 ns and one output's
-load raised, gave these setups of a falling D:
+Q and QN load each other. A heavier QN slows the stack's pull-up and so the end of the write of
+0, and a heavier Q slows that write directly. The tables assume both outputs carry the same load,
+as signoff's re-simulation does, and the setup and hold assume the least load on both. make
+char's own setup search (feral/char/latch.py, from its full bracket), run on the extraction of
+3dc94b0 at typ with both slews 0.0966 ns and one output's load raised, gave these setups of a
+falling D:
 
 | load raised | 1 fF | 5 fF | 20 fF | 50 fF |
 |---|---|---|---|---|
-| on Q | 386 ps | 418 ps | 568 ps | 910 ps |
-| on QN | 386 ps | 530 ps | 1013 ps | no write within the search's bracket |
+| on Q | 235 ps | 257 ps | 359 ps | 577 ps |
+| on QN | 235 ps | 319 ps | 607 ps | 1156 ps |
 
-Liberty indexes a setup by slews only, so a design must keep both outputs near the least load,
-or add the growth above to its setup margin.
+The last lies just inside the search's bracket, which ends at 1161 ps. A rising D grows less, from
+179 ps to 486 ps with 50 fF on Q and to 992 ps with 50 fF on QN. Liberty indexes a setup by slews
+only, so a design must keep both outputs near the least load, or add the growth above to its
+setup margin.
 
-In that clone's signoff run (signoff 1.6c, `--only logic,liberty,arcs,rebuilt`) the arcs check
-simulated 48 delay and slew entries of fe_cfgbit again, which agreed within 1.12%. At every
+In a signoff run of the cells and views of 3dc94b0 (signoff 1.6c, all checks), the arcs check
+simulated 48 delay and slew entries of fe_cfgbit again, which agreed within 0.8%. At every
 corner the setup and hold worked 5% after the stated value and were disturbed 30% before it, and
-the logic, liberty and rebuilt checks passed. The arcs check does not simulate min_pulse_width.
+the logic, liberty and rebuilt checks passed. fe_cfgbit passed 87 of its 89 arcs items, the
+capacitances, leakage states and the energy of D, WN and Q among them. The arcs check does not
+simulate min_pulse_width.
 
 signoff's energy figures for the two outputs differ from ours by the C V^2 of the other output's
 load. For Q, whose load D charges, it takes no load off, though VDD charges QN's. For QN it takes
-both loads off, though D charges Q's. The energy items therefore pass at small loads and fail
-where that term outgrows the check's rough bound. In that run energy/QN at typ failed, at QN's
-largest load of 60.3 fF: 41.23 fJ in the table against signoff's -45.96 fJ, which is 128 fJ from
-VDD less twice 86.8 fJ. tests/test_char_cfgbit.py holds that entry against a second deck that
-writes D once each way with both outputs at 60.3 fF: 41.22 fJ, and D delivers 172 fC, more than
-the 72 fC of Q's load.
+both loads off, though D charges Q's. In that run energy/Q passed at every corner, at typ with
+30.66 fJ in the table against signoff's 98.1 fJ at Q's largest load of 47 fF, an item whose
+text notes that D charges the load. energy/QN passed at slow, where signoff took an entry at 1 fF,
+and failed at typ and at fast at QN's largest load, where Q's C V^2 outgrows the check's rough
+bound. At typ the table gives 42.2 fJ against signoff's -63.24 fJ at 72.9 fF, which is about
+147 fJ from VDD less twice 105.0 fJ, and at fast 88.1 fJ against -147.1 fJ at 134.3 fF.
+signoff/pending holds both under one 'tool:' row.
+tests/test_char_cfgbit.py holds the typical entry against a second deck that writes D once each
+way with both outputs at 72.9 fF: 42.23 fJ, and D delivers 159 fC, more than the 87 fC of Q's
+load.
 
 tests/test_char_cfgbit.py also holds the setup of a falling D at 0.0966 ns against a sweep of D's
-lead in 101 even steps of 3.9 ps, which first writes at 390.2 ps against the table's 386.3 ps. It
-drives the stated pulse width at all four slews for both values, and 3% less on the slowest WN,
-which leaves the 1 that the width was found for.
+lead in 101 even steps of 2.35 ps, which first writes at 235.2 ps against the table's 235.2 ps.
+It drives the stated pulse width at all four slews for both values, and 3% less on the slowest
+WN, which leaves the 1 that the width was found for. The figures are those of a run of the test
+file on this tree.
 
-In the clean clone above, under `taskset -c 0,1` with JOBS=2, make char took 155, 134 and 112 s
-at typ, slow and fast, and 283, 246 and 207 s of CPU. fe_inv_1 takes about 21 s of that at each
-corner, so fe_cfgbit took 4.4, 3.7 and 3.1 core-minutes. Cells and extraction took 19 s more, so
-make chars took 12.7 core-minutes in all.
+On a clean clone of commit 197a7e3, with the cells and characteriser of that commit, under
+`taskset -c 0,1` with JOBS=2, make char took 155, 134 and 112 s at typ, slow and fast, and 283,
+246 and 207 s of CPU. fe_inv_1 takes about 21 s of that at each corner, so fe_cfgbit took 4.4,
+3.7 and 3.1 core-minutes. Cells and extraction took 19 s more, so make chars took 12.7
+core-minutes in all.
 
 ## fe_xpt
 
-These figures are those of lib/ as committed in d51ccce. make char's characterisation
-step, `python -m feral.char --corner C --build build --jobs 3`, made them at each corner C from
-`signoff extract` of the layout of commit f69cd52, with the characteriser of commit 107f3b4.
-Delays and slews are at the Verilog entry, a slew of 0.0966 ns and the second load of PD's
-index, which scales with the corner's max_capacitance. The setup and hold are at 0.0966 ns for
-D and for WN, with A at 1.
+These figures are those of lib/ as committed in 3dc94b0, which make chars built from that
+commit's extracted layout and make views copied. Delays and slews are at the Verilog entry, a
+slew of 0.0966 ns and the second load of PD's index, which scales with the corner's
+max_capacitance. The setup and hold are at 0.0966 ns for D and for WN, with A at 1.
 
 | corner | max_capacitance of PD (pF) | capacitance PD / A / D / WN (fF) | leakage, twelve states (pW) | min_pulse_width_low (ns) |
 |---|---|---|---|---|
-| typ | 0.2923 | 1.309 / 1.062 / 10.62 / 1.642 | 63.2 to 230.9 | 3.791 |
-| slow | 0.1746 | 1.306 / 1.023 / 10.40 / 1.587 | 492.3 to 936.6 | 4.099 |
-| fast | 0.4181 | 1.335 / 1.105 / 10.87 / 1.699 | 82.0 to 578.1 | 3.211 |
+| typ | 0.2925 | 1.230 / 1.068 / 7.627 / 1.412 | 72.7 to 174.8 | 2.790 |
+| slow | 0.1748 | 1.227 / 1.030 / 7.197 / 1.377 | 404.1 to 706.3 | 3.054 |
+| fast | 0.4183 | 1.255 / 1.112 / 8.118 / 1.449 | 163.8 to 414.3 | 2.458 |
 
 | corner | second load (pF) | A to PD, fall / slew / disable (ps) | D to PD, fall / disable (ps) | WN to PD, fall / disable (ps) | setup, D rise / fall (ps) | hold, D rise / fall (ps) |
 |---|---|---|---|---|---|---|
-| typ | 0.0228 | 200.1 / 212.3 / 7.0 | 267.9 / 196.1 | 263.5 / 255.6 | 168.4 / 348.1 | -132.9 / -347.8 |
-| slow | 0.0136 | 212.5 / 220.8 / 10.5 | 306.3 / 298.1 | 302.8 / 342.6 | 222.8 / 674.3 | -143.1 / -674.0 |
-| fast | 0.0326 | 185.5 / 204.5 / 10.4 | 235.2 / 126.0 | 228.1 / 185.8 | 136.1 / 170.1 | -120.5 / -169.8 |
+| typ | 0.0228 | 201.2 / 213.5 / 7.05 | 270.0 / 174.6 | 264.7 / 203.6 | 168.1 / 213.5 | -133.8 / -212.7 |
+| slow | 0.0136 | 214.5 / 223.8 / 10.5 | 304.7 / 293.1 | 299.7 / 317.1 | 214.7 / 340.6 | -142.8 / -339.8 |
+| fast | 0.0326 | 186.1 / 204.9 / 10.4 | 237.6 / 113.0 | 230.3 / 146.8 | 137.7 / 146.0 | -122.2 / -145.4 |
 
-PD shows 1.31 fF with the pull-down off, in the state with the bit at 1 and A at 0. With the bit
-at 0 it shows 0.75 fF, the least of its range. A's disable takes a few picoseconds at the entry,
+PD shows 1.23 fF with the pull-down off, in the state with the bit at 1 and A at 0. With the bit
+at 0 it shows 0.66 fF, the least of its range. A's disable takes a few picoseconds at the entry,
 since the current falls with A itself, and at the slowest slew it is -56 ps at typ. D's and
-WN's disables wait for the write of 0, the slow one of the bit, which also sets the setup of a
-falling D. The setups are 5% to 13% shorter than fe_cfgbit's, and the hold of a falling D is
-again nearly its setup negated. max_capacitance is 4.6 to 11 times the 38.2 fF line of
-benches/xpt.sp, the largest F load of a term that doc/cells.md counts and X1 of fe_pterm.
+WN's disables wait for Q to fall in the write of 0, the slow one of the bit, which also sets the
+setup of a falling D. The setups are 4% to 11% shorter than fe_cfgbit's, and the hold of a
+falling D is again nearly its setup negated. max_capacitance is 4.6 to 11 times the 37.7 fF line
+of benches/xpt.sp, the largest F load of a term that doc/cells.md counts and X1 of fe_pterm, with
+the crosspoints' capacitance that tests/test_xpt.py reads from this extraction.
 
-In the signoff run of that commit's tree (signoff 1.6c, `signoff run signoff/feral.toml --only
-logic,liberty,arcs -j 3`), fe_xpt passed all its 82 items. The logic check stepped PD through 52
-vectors at each Liberty corner and through 96 from Verilog at fs and sf, pulling it to each rail
-where it floats. The liberty check found no arc missing, no sense against the function and the
-Verilog delays within the tables. The arcs check simulated the fall and slew of PD from A, D and
-WN at one grid point of each corner, and from A at three points about the sharpest bend at typ
-and fast, within 1.8%. It also compared A's, D's and WN's capacitance and energy and three
-leakage states. It printed notes for what it does not simulate: three_state_disable and
-min_pulse_width among the entry types, and fe_xpt's energy/PD and its four setup and hold
-items as not shown by any allowed input sequence. The searches hold A at 1. With A at 0 they
-gave setups and holds at the Verilog entry 0.5 to 1.7 ps shorter at typ.
+In the signoff run above, fe_xpt passed all its 82 items of the logic, liberty and arcs checks.
+The logic check stepped PD through 52 vectors at each Liberty corner and through 96 from Verilog
+at fs and sf, pulling it to each rail where it floats. The liberty check found no arc missing, no
+sense against the function and the Verilog delays within the tables. The arcs check simulated the
+fall and slew of PD from A, D and WN at one grid point of each corner, and from A at three points
+about the sharpest bend at typ and fast. Each lay within 1.7% of ngspice's figure, or of the
+nearer end of its range over A's two side states. It also compared A's, D's and WN's capacitance
+and energy, and the mean leakage and two or three leakage states at each corner. It printed notes
+for what it does not simulate: three_state_disable and min_pulse_width among the entry types,
+and fe_xpt's energy/PD and its four setup and hold items as not shown by any allowed input
+sequence. The searches hold A at 1. With A at 0 make char's own searches, from their full
+brackets, gave setups 0.6 to 1.4 ps shorter and holds 0.6 to 1.1 ps less negative at the Verilog
+entry at typ.
 
-tests/test_char_xpt.py stands in for those. Against tests/cases/xpt_second.sp at typ:
+tests/test_char_xpt.py stands in for those. Against tests/cases/xpt_second.sp at typ, in a run of
+the test file on this tree:
 
 | figure | Liberty | second deck | how the deck finds it |
 |---|---|---|---|
-| PD's capacitance, bit 1 and A 0 (fF) | 1.323 rise, 1.296 fall | 1.259 | 2 uA charging PD from 0 V to 1.2 V |
-| PD's capacitance, bit 0 and A 0 (fF) | 0.745, the least of the range | 0.748 | as above |
-| A to PD fall / slew (ps) | 200.1 / 212.3 | 202.6 / 213.8 | PD precharged by .ic, the latch closed |
-| energy of A's rise (fJ) | 0.72 | 0.78 | VDD's over the same window, less the current at its end |
-| A's disable (ps) | 7.0 | 6.8 | PD held at 0.6 V through 1 mohm |
+| PD's capacitance, bit 1 and A 0 (fF) | 1.238 rise, 1.222 fall | 1.181 | 2 uA charging PD from 0 V to 1.2 V |
+| PD's capacitance, bit 0 and A 0 (fF) | 0.664, the least of the range | 0.665 | as above |
+| A to PD fall / slew (ps) | 201.2 / 213.5 | 203.9 / 215.0 | PD precharged by .ic, the latch closed |
+| energy of A's rise (fJ) | 0.79 | 0.85 | VDD's over the same window, less the current at its end |
+| A's disable (ps) | 7.05 | 6.74 | PD held at 0.6 V through 1 mohm |
 
 The test allows 8% on the capacitance, because the characteriser holds PD at VDD for 1 ns after
 its ramp, while the stack's inner node S creeps on to 0.82 V, and the constant current stops
-with S at 0.78 V. It allows 10% on the energy, because the .ic leaves S at 1.03 V before A
+with S at 0.77 V. It allows 10% on the energy, because the .ic leaves S at 1.03 V before A
 rises, where the characteriser's pull leaves it at 0.83 V. Delays are held within 2% and 1 ps.
-tests/cases/xpt_constraint_sweep.sp moves D's fall in 21 trials 6.9 ps apart around the stated
-setup and hold of a falling D at typ. The bit is written from a lead of 355.0 ps and not at
-348.1 ps, against the stated 348.1 ps, and keeps its 1 from a lag of -347.8 ps and not at
--354.7 ps, against the stated -347.8 ps. signoff's own trial runs 5% beyond a stated setup,
+tests/cases/xpt_constraint_sweep.sp moves D's fall in 21 trials 4.3 ps apart around the stated
+setup and hold of a falling D at typ. The bit is written from a lead of 217.7 ps and not at
+213.5 ps, against the stated 213.5 ps, and keeps its 1 from a lag of -212.7 ps and not at
+-217.0 ps, against the stated -212.7 ps. signoff's own trial runs 5% beyond a stated setup,
 where the bit is written.
 
-Those runs of fe_inv_1, fe_cfgbit and fe_xpt took 4m50s, 4m30s and 5m11s at typ, slow and fast,
-and 12.9, 11.9 and 13.5 minutes of CPU, on a machine that other runs shared. Less the 4.8, 4.1
-and 3.5 core-minutes of fe_cfgbit and fe_inv_1 in the clean clone above, fe_xpt takes 8 to 10
-core-minutes a corner. The three corners took 38.3 core-minutes here, above the 35 that the
-budget gives make char, before the cells of steps 5 to 8.
+make char's runs with the characteriser of commit 107f3b4, on the layout of commit f69cd52, took
+4m50s, 4m30s and 5m11s for fe_inv_1, fe_cfgbit and fe_xpt at typ, slow and fast, and 12.9, 11.9
+and 13.5 minutes of CPU, on a machine that other runs shared. Less the 4.8, 4.1 and 3.5
+core-minutes of fe_cfgbit and fe_inv_1 in the clean clone of 197a7e3, fe_xpt took 8 to 10
+core-minutes a corner in those runs. Their three corners took 38.3 core-minutes, above the 35
+that the budget gives make char, before the cells of steps 5 to 8.
 
 ## fe_pterm and fe_pterm_nb
 
