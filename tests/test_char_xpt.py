@@ -17,8 +17,8 @@ EXTRACTED = ROOT / "build" / "extracted" / "fe_xpt.spice"
 ENTRY_SLEW = tables.SLEWS[verilog.ENTRY[0]]
 # Room for two decks that treat the stack's inner node S in other ways. The characteriser holds
 # PD at VDD for 1 ns after its ramp, while S creeps on to 0.82 V, and the constant current stops
-# at VDD with S at 0.78 V, which leaves it 5% lower. The .ic here leaves S at 1.03 V before A
-# rises, where the characteriser's pull leaves it at 0.83 V, and the energy of A's rise, 0.7 fJ,
+# at VDD with S at 0.77 V, which leaves it 5% lower. The .ic here leaves S at 1.03 V before A
+# rises, where the characteriser's pull leaves it at 0.83 V, and the energy of A's rise, 0.8 fJ,
 # then differs by 0.06 fJ.
 DELAY_SHARE, DELAY_NS = 0.02, 0.001
 CAPACITANCE_SHARE = 0.08

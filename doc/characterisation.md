@@ -601,9 +601,9 @@ and failed at typ and at fast at QN's largest load, where Q's C V^2 outgrows the
 bound. At typ the table gives 42.2 fJ against signoff's -63.24 fJ at 72.9 fF, which is about
 147 fJ from VDD less twice 105.0 fJ, and at fast 88.1 fJ against -147.1 fJ at 134.3 fF.
 signoff/pending holds both under one 'tool:' row.
-tests/test_char_cfgbit.py holds the typical entry against a second deck that writes D once each
-way with both outputs at 72.9 fF: 42.23 fJ, and D delivers 159 fC, more than the 87 fC of Q's
-load.
+tests/test_char_cfgbit.py holds both entries against a second deck that writes D once each way
+with both outputs at the entry's load. It gives 42.23 fJ at typ, where D delivers 159 fC, more
+than the 87 fC of Q's load, and 88.12 fJ at fast, where D delivers 313 fC against 177 fC.
 
 tests/test_char_cfgbit.py also holds the setup of a falling D at 0.0966 ns against a sweep of D's
 lead in 101 even steps of 2.35 ps, which first writes at 235.2 ps against the table's 235.2 ps.
