@@ -572,3 +572,17 @@ for fe_oterm and 333 for fe_dly. The slice's bench took 226 core-seconds at the 
 five runs of ``signoff sim`` of the same commit on one core each, and the fault foot_node_cut runs it again after
 make cells in its copy, so the term rows and their fault take about 8 core-minutes of the 15 that
 architecture.md gives them.
+
+For the configuration bit's write stack (R13) we ran ``.ci/run`` on a clean clone of commit
+daed998 with an empty HOME, under ``taskset -c 0,1`` with JOBS=2. It ended green (SIGNOFF OPEN)
+after 51 min 47 s of wall time, 103.6 core-minutes, over the 100 allowed. By the files' times in
+that clone, make chars took 23 min 56 s (47.9 core-minutes of make char's 35), make block 1 min
+33 s, pytest's 929 tests 602 s and signoff run 20 min 2 s (40.1 core-minutes of its 45). By make
+char's profile the ngspice runs of make chars took 2747 core-seconds. Most of the growth is the
+machine. Right after that run we ran make chars of 9889e13, the tree before this change, and of
+daed998 at the same time on two other CPUs each, with JOBS=2. They took 19 min 42 s and 21 min 1
+s, 39.4 and 42.0 core-minutes, against 27.3 for the same cells in the run of 92ec016, and the
+ngspice runs of fe_cfgbit and fe_xpt 722 and 869 core-seconds. signoff sim of the cfgbit bench's
+rows took 170 s and 224 s in the same way, 85 runs against 35. This change therefore adds about
+2.6 core-minutes to make chars and 1.8 to signoff run, and brief:budget:ci_run and
+brief:budget:make_char stand in signoff/pending with these figures.

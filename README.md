@@ -101,8 +101,10 @@ requires the match line of the kit's LVS deck in the run folder's log.
 ## CI
 
 `.ci/run` checks that the machine's EDA tools are present, installs what is missing from Debian,
-runs `make test` and prints signoff/pending. On a clean clone of commit 92ec016 with an empty HOME,
-under `taskset -c 0,1` with JOBS=2, it ended green in 28 min 20 s, 56.7 core-minutes of the 100 the
-plan allows. make chars took 27.3 core-minutes of make char's 35 in that run and signoff run 18.2
-of its 45 (doc/characterisation.md). doc/design_review.rst
+runs `make test` and prints signoff/pending. On a clean clone of commit daed998 with an empty HOME,
+under `taskset -c 0,1` with JOBS=2, it ended green in 51 min 47 s, 103.6 core-minutes, over the 100
+the plan allows. make chars took 47.9 core-minutes of make char's 35 in that run and signoff run 40.1
+of its 45. The same make chars of the tree before that change took 39.4 core-minutes on the same
+day, against 27.3 in the run of 92ec016, so most of the growth is the machine's speed, and
+brief:budget:ci_run and brief:budget:make_char stand in signoff/pending. doc/design_review.rst
 records the run of each step.
