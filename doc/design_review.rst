@@ -2,7 +2,7 @@ Design review
 =============
 
 This is the project's table of review findings. The first table holds the findings of the
-plan's design review, R1 to R12, with R13, found after step 6, the second the cases S1 to S5
+plan's design review, R1 to R12, with R13 and R14, found after step 6, the second the cases S1 to S5
 of a second reading of the plan, the third the findings C1 to C5 of the review of the revised plan, and the fourth the
 findings D1 to D5 of the review of the head's sizing. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that
@@ -10,7 +10,7 @@ covers it. Where that test is not built yet, the row names the step
 of the order of work in architecture.md that will build it, and the item stands in
 signoff/pending until then.
 
-Findings R1 to R13
+Findings R1 to R14
 ------------------
 
 R4 and R8 are built at step 1 and covered now, and step 2 adds lib/ and verilog/ to R4 and the
@@ -162,6 +162,12 @@ of the other findings belong to parts that are not built yet.
        -40 C, which no corner pairs.
      - A write stack on QN. Writes run at both ends of both ranges.
      - cfgbit_write_range, xpt_write_range, cfgbit_write_mismatch_cold
+   * - R14
+     - medium
+     - At 1.08 V and -40 C, fe_oterm's Y settles after fe_dly's Y except with ff. With ten
+       heads, L misses a 1 ns precharge at slow.
+     - Stated in doc/cells.md. A PLA needs a longer precharge.
+     - No test.
 
 Cases S1 to S5 of the second review
 -----------------------------------
@@ -240,8 +246,8 @@ given in its row. doc/cells.md carries the rules as requirements on those parts.
      - Holds. term_d1_margin ends at D1 and dly_fast_pair is a ratio of two delays inside
        fe_dly, so no row of the locked file bounds the OR plane's evaluate against the
        matched delay. The latch takes a single-rail output and its complement, so it cannot
-       tell a line that has not evaluated from a 0. The margin is likely least at sf, where
-       slow NMOS pull-downs race the delay line.
+       tell a line that has not evaluated from a 0. Of the five corners the margin is least at
+       fast, and it is less at 1.08 V and -40 C (R14).
      - A row of the project's own in signoff/feral.toml, at five corners. With the largest
        L load, stated in doc/cells.md, fe_oterm's Y settles before the delayed request from
        fe_dly opens the output latch, with a positive margin.

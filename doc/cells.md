@@ -498,7 +498,7 @@ off, and L stays low because T keeps its crosspoint on until the precharge.
 
 | device | W x L (um) | role | reason |
 |---|---|---|---|
-| XMP1 | 0.70 x 0.13 | precharge of L, gate REQ | restores the largest L load to 90% of VDD within 0.80 ns of REQ falling at every corner, with L and the crosspoint fighting while T falls |
+| XMP1 | 0.70 x 0.13 | precharge of L, gate REQ | restores the largest L load to 90% of VDD within 0.80 ns of REQ falling at every corner on the single-term slice, with L and the crosspoint fighting while T falls. With D1 driving ten heads, T's precharge pulse holds L down longer, and at slow L was seen below 90% of VDD when REQ rose after a 1 ns precharge, so such a PLA needs a longer precharge there. |
 | XMP2 | 0.15 x 0.50 | keeper of L, gate Y | weak, so that one crosspoint wins against it |
 | XMPR, XMNR | 0.50 and 0.30 x 0.13 | local inverse of REQ | its rise gates Y off at the start of the precharge |
 | XMPN | 1.00 x 0.13 | NOR pull-up, gate REQN, at the supply side | wide, since Y rises through two PMOS in series |
@@ -905,7 +905,11 @@ at five corners. The rest are requirements on parts not built yet.
 - **The OR plane against the matched delay.** The output latch takes Y and L when the delayed
   request (fe_dly's Y) arrives, and before the OR plane evaluates, Y = 0 and L = 1 read as a
   valid 0. fe_oterm's Y therefore settles before fe_dly's Y with the largest L load stated below.
-  The project's own spec row term_or_margin holds this at five corners (S3).
+  The project's own spec row term_or_margin holds this at five corners (S3). At 1.08 V and -40 C
+  it holds only with ff devices, by 15 ps. With the other four processes Y reaches 90% of VDD
+  only after fe_dly's Y has crossed half the supply, though Y is past half the supply by then.
+  In benches/term.sp, run outside signoff on the extracted cells at 1.08 V and -40 C with each
+  process, Y is at 70% (ss) to 93% (ff) of VDD when fe_dly's Y crosses half the supply.
 - **Monotonic inputs.** Literals are 0 during precharge, and at most one of each pair rises in
   evaluate. The input latches return to zero, and the crosspoint stack puts A at the VSS side.
   Every literal of a PLA comes from an fe_rtzlat, the checker's included, because an fe_oterm's L
@@ -932,9 +936,9 @@ at five corners. The rest are requirements on parts not built yet.
   dynamic node is static in both phases and a handshake may stop at any point for any time.
 - **Skewed corners.** The bit's writes are weakest at fs with the lowest supply and temperature
   (1.08 V, -40 C), which no corner of the specification pairs, so our own rows write the bit at
-  both ends of both ranges and sample its mismatch there as well as at fs (1.32 V, -40 C). The
-  evaluate is slowest against the delay line at sf (1.08 V, 125 C) and ff. The cfgbit and term
-  rows run at five corners.
+  both ends of both ranges and sample its mismatch there as well as at fs (1.32 V, -40 C). The OR
+  plane is slowest against the delay line at 1.08 V and -40 C, with every process. The cfgbit
+  and term rows run at five corners.
 
 ### The demonstrator
 
@@ -944,9 +948,10 @@ p and their complements from the output latches, and its REQ is the output latch
 therefore starts only after all three have settled, and every literal it sees starts at 0 (S4).
 The project's own spec row demo_vectors runs the eight vectors back to back at transistor level,
 at sf only, because about 1,400 transistors over eight handshakes cost about 9 core-minutes a
-corner and the bundling margins bind where the NMOS evaluate is slowest against the inverter
-delay line (C4). term_d1_margin, term_or_margin and lit_clear_margin hold the same races at all
-five corners on the slices.
+corner (C4). sf is not where the bundling margins are least. On the single-term slice the D1 and
+OR margins are least at fast and the share margin at sf, and the OR margin is less at 1.08 V and
+-40 C than at any corner (Timing and loads). term_d1_margin, term_or_margin and lit_clear_margin
+hold the same races at all five corners on the slices.
 
 ### Figures the rules need
 
